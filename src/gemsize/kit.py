@@ -1,0 +1,138 @@
+import json
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    pcell: str
+    pins: tuple
+    polarity: str = ""
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+    pcell_library: str
+    devices: dict
+    layers: dict
+    min_contacted_finger_um: float
+    finger_step_um: float
+    grid_um: float
+    rules: dict = field(repr=False)
+
+    @property
+    def klayout_path(self):
+        return self.root / "libs.tech" / "klayout"
+
+    @property
+    def spiceinit(self):
+        return self.root / "libs.tech" / "ngspice" / ".spiceinit"
+
+    def device(self, model):
+        try:
+            return self.devices[model]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no device '{model}'") from None
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no layer '{name}'") from None
+
+    def rule(self, name):
+        try:
+            return float(self.rules[name])
+        except KeyError:
+            raise KitError(f"kit {self.name} has no rule '{name}'") from None
+
+    def snap(self, value_um):
+        return round(value_um / self.grid_um) * self.grid_um
+
+    def check_finger(self, w_um, ng):
+        """Raise ValueError for a MOS finger that the kit's PCell would draw without contacts."""
+        if ng < 1 or int(ng) != ng:
+            raise ValueError(f"ng = {ng}: must be a whole number of 1 or more")
+        finger_um = w_um / ng
+        wmin_um = self.rule("Act_a")
+        if finger_um < wmin_um - 1e-9:
+            raise ValueError(f"finger width {finger_um:.4g} um (w {w_um} um / ng {ng}) is under the kit's {wmin_um} um")
+        steps = finger_um / self.finger_step_um
+        if finger_um < self.min_contacted_finger_um and not math.isclose(steps, round(steps), abs_tol=1e-6):
+            raise ValueError(
+                f"finger width {finger_um:.4g} um (w {w_um} um / ng {ng}) is under "
+                f"{self.min_contacted_finger_um} um and no multiple of {self.finger_step_um * 1000:.0f} nm, "
+                "so the PCell draws it without contacts")
+        return finger_um
+
+
+# KIT FACTS
+
+SG13G2_DEVICES = {
+    "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", ("d", "g", "s", "b"), "n"),
+    "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", ("d", "g", "s", "b"), "p"),
+    "rppd": Device("rppd", "rppd", ("1", "2", "bn")),
+}
+
+# (layer, datatype); labels go on the metal's text datatype 25 beside a pin box on datatype 2
+SG13G2_LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "Substrate": (40, 0),
+    "TEXT": (63, 0),
+    "prBoundary": (189, 4),
+}
+
+KNOWN_KITS = ("ihp-sg13g2",)
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def load_kit(name="ihp-sg13g2", root=None):
+    if name not in KNOWN_KITS:
+        raise KitError(f"unknown kit '{name}': gemsize knows {', '.join(KNOWN_KITS)}")
+    kit_root = Path(root) if root else pdk_root() / name
+    tech_json = kit_root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    if not tech_json.is_file():
+        raise KitError(f"kit {name}: no technology file at {tech_json} (is PDK_ROOT set?)")
+    try:
+        rules = json.loads(tech_json.read_text())["techParams"]
+    except (ValueError, KeyError) as error:
+        raise KitError(f"kit {name}: cannot read {tech_json}: {error}") from None
+    return Kit(
+        name=name,
+        root=kit_root,
+        pcell_library="SG13_dev",
+        devices=dict(SG13G2_DEVICES),
+        layers=dict(SG13G2_LAYERS),
+        min_contacted_finger_um=0.3,
+        finger_step_um=0.01,
+        grid_um=float(rules.get("grid", 0.005)),
+        rules=rules,
+    )
