@@ -7,10 +7,11 @@ from .unit import SizesError, read_sizes
 
 
 def command_unit(args):
+    sizes = read_sizes(args.sizes)
+
     from .layout.unit import draw_unit
     from .netlist import write_unit_netlist
 
-    sizes = read_sizes(args.sizes)
     out = Path(args.out)
     netlist = out / "vga_unit.spice"
     write_unit_netlist(sizes, netlist, source=args.sizes)

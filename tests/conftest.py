@@ -1,0 +1,18 @@
+from pathlib import Path
+
+import pytest
+
+
+@pytest.fixture(scope="session")
+def repo():
+    return Path(__file__).parents[1]
+
+
+@pytest.fixture(scope="session")
+def first_cut(repo):
+    return repo / "specs" / "unit_first_cut.json"
+
+
+@pytest.fixture(scope="session")
+def size_cases(repo):
+    return repo / "tests" / "cases" / "sizes"

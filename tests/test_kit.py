@@ -1,0 +1,69 @@
+import pytest
+
+from gemsize.kit import KitError, load_kit
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+def test_unknown_kit_is_named():
+    with pytest.raises(KitError, match=r"^unknown kit 'nokit'") as caught:
+        load_kit("nokit")
+    assert "\n" not in str(caught.value)
+
+
+def test_rules_come_from_the_kit(kit):
+    assert kit.rule("M1_b") == pytest.approx(0.18, rel=1e-9)
+    assert kit.rule("Cnt_a") == pytest.approx(0.16, rel=1e-9)
+
+
+def test_unknown_rule_fails(kit):
+    with pytest.raises(KitError, match=r"no rule 'M1_zz'"):
+        kit.rule("M1_zz")
+
+
+def test_unknown_device_fails(kit):
+    with pytest.raises(KitError, match=r"no device 'sg13_xx_nmos'"):
+        kit.device("sg13_xx_nmos")
+
+
+def test_root_without_technology_file_fails(tmp_path):
+    with pytest.raises(KitError, match=r"no technology file at"):
+        load_kit(root=tmp_path)
+
+
+def test_garbled_technology_file_fails(tmp_path):
+    tech = tmp_path / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    tech.parent.mkdir(parents=True)
+    tech.write_text("{techParams")
+    with pytest.raises(KitError, match=r"cannot read"):
+        load_kit(root=tmp_path)
+
+
+# CONTACTED FINGERS
+
+@pytest.mark.parametrize("w_um, ng, finger_um", [
+    (0.58, 2, 0.29),
+    (0.6, 2, 0.3),
+    (0.3, 1, 0.3),
+    (6.5, 2, 3.25),
+])
+def test_finger_passes(kit, w_um, ng, finger_um):
+    assert kit.check_finger(w_um, ng) == pytest.approx(finger_um, rel=1e-9)
+
+
+def test_uncontacted_finger_fails(kit):
+    with pytest.raises(ValueError, match=r"finger width 0\.2975 um .* no multiple of 10 nm"):
+        kit.check_finger(0.595, 2)
+
+
+def test_finger_under_minimum_width_fails(kit):
+    with pytest.raises(ValueError, match=r"finger width 0\.14 um .* under the kit's 0\.15 um"):
+        kit.check_finger(0.28, 2)
+
+
+def test_zero_fingers_fail(kit):
+    with pytest.raises(ValueError, match=r"ng = 0: must be a whole number"):
+        kit.check_finger(1.0, 0)

@@ -1,0 +1,96 @@
+import contextlib
+import io
+import json
+import shutil
+
+import gdstk
+import pytest
+
+from gemsize.cli import main
+
+PORTS = ("OUTP", "OUTN", "INP", "INN", "B", "BN", "VBN", "VSS")
+
+# Metal1 to Metal5, TopMetal1 and TopMetal2
+METAL_LAYERS = (8, 10, 30, 50, 67, 126, 134)
+
+TEXT, PIN = 25, 2
+ACTIV, GATPOLY = (1, 0), (5, 0)
+
+
+@pytest.fixture(scope="module")
+def unit_out(first_cut, tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH: the unit layout needs the kit's PCells run in KLayout")
+    out = tmp_path_factory.mktemp("unit")
+    errors = io.StringIO()
+    with contextlib.redirect_stderr(errors):
+        status = main(["unit", str(first_cut), "--out", str(out)])
+    if status != 0:
+        pytest.fail(f"gemsize unit returned {status}: {errors.getvalue().strip()}")
+    return out
+
+
+@pytest.fixture(scope="module")
+def library(unit_out):
+    return gdstk.read_gds(str(unit_out / "vga_unit.gds"))
+
+
+@pytest.fixture(scope="module")
+def top(library):
+    cells = library.top_level()
+    assert len(cells) == 1, [cell.name for cell in cells]
+    return cells[0]
+
+
+def merged(cell, layer):
+    number, datatype = layer
+    return gdstk.boolean(cell.get_polygons(layer=number, datatype=datatype), [], "or")
+
+
+def count_references(cell, names):
+    count = 0
+    for reference in cell.references:
+        repeats = reference.repetition.size if reference.repetition.size else 1
+        if reference.cell.name in names:
+            count += repeats
+        else:
+            count += repeats * count_references(reference.cell, names)
+    return count
+
+
+def test_one_top_cell_named_vga_unit(library):
+    assert [cell.name for cell in library.top_level()] == ["vga_unit"]
+
+
+@pytest.mark.parametrize("port", PORTS)
+def test_port_label_and_pin_box(top, port):
+    labels = [label for label in top.labels if label.text == port and label.texttype == TEXT]
+    assert len(labels) == 1, f"{port}: {len(labels)} labels on datatype {TEXT}"
+    label = labels[0]
+    assert label.layer in METAL_LAYERS, f"{port} is labelled on layer {label.layer}"
+
+    boxes = top.get_polygons(layer=label.layer, datatype=PIN)
+    assert any(box.contain(label.origin) for box in boxes), f"no {label.layer}/{PIN} pin box holds {port}"
+
+
+def test_no_other_port_labels(top):
+    texts = {label.text for label in top.get_labels() if label.texttype == TEXT}
+    assert texts <= set(PORTS), sorted(texts - set(PORTS))
+
+
+def test_active_and_gate_poly_drawn(top):
+    assert merged(top, ACTIV)
+    assert merged(top, GATPOLY)
+
+
+def test_seven_device_instances(unit_out, top):
+    device_cells = {cell.name for cell in gdstk.read_gds(str(unit_out / "devices.gds")).cells}
+    device_cells.discard("devices")
+    assert count_references(top, device_cells) == 7
+
+
+def test_gate_area_matches_sizes(first_cut, top):
+    entries = json.loads(first_cut.read_text())["devices"].values()
+    expected_um2 = sum(entry["w_um"] * entry["l_um"] for entry in entries)
+    gates = gdstk.boolean(merged(top, ACTIV), merged(top, GATPOLY), "and")
+    assert sum(gate.area() for gate in gates) == pytest.approx(expected_um2, rel=1e-3)
