@@ -14,6 +14,7 @@ TRACK_WIDTH_UM = 0.4
 TRACK_PITCH_UM = 0.8
 VERTICAL_WIDTH_UM = 0.28
 BAR_HEIGHT_UM = 0.3
+DRAIN_BAR_GAP_UM = 0.25
 ROW_MARGIN_UM = 0.4
 RING_WIDTH_UM = 0.36
 RING_CLEARANCE_UM = 0.4
@@ -119,56 +120,53 @@ def via1_pad(drawing, x, y):
 class DeviceModule:
     """A placed device with its gate strap, source bar below and drain bar above."""
 
-    def __init__(self, name, geometry, x, y):
+    def __init__(self, kit, name, geometry, x, y):
+        self.kit = kit
         self.name = name
         self.geometry = geometry
         self.dx = x - geometry.activ.x0
         self.dy = y - geometry.activ.y0
         self.activ = geometry.activ.moved(self.dx, self.dy)
-        kit_pad = 0.29
-        self.gate_y = self.activ.y0 - GATE_CONTACT_CLEARANCE_UM - 0.08
-        self.gate_pad = Box(0, self.gate_y - 0.17, 0, self.gate_y + 0.17)
-        self.source_bar = Box(0, 0, 0, 0)
-        self.pad = kit_pad
+        self.pad = kit.snap(kit.rule("V1_a") + 2 * kit.rule("V1_c1") + 0.004)
+        self.gate_pad_height = max(self.pad, kit.snap(kit.rule("M1_d") / self.pad + 0.004))
+        contact = kit.rule("Cnt_a")
+        self.gate_y = self.activ.y0 - GATE_CONTACT_CLEARANCE_UM - contact / 2
+        self.bottom = self.gate_y - self.gate_pad_height / 2 - kit.rule("M1_b") - BAR_HEIGHT_UM
+        self.top = self.activ.y1 + DRAIN_BAR_GAP_UM + BAR_HEIGHT_UM
+
+    @classmethod
+    def at_bottom(cls, kit, name, geometry, x, bottom):
+        probe = cls(kit, name, geometry, x, 0)
+        return cls(kit, name, geometry, x, bottom - probe.bottom)
 
     def shifted(self, box):
         return box.moved(self.dx, self.dy)
 
-    def extent(self, drawing):
-        kit = drawing.kit
-        bottom = self.gate_pad.y0 - kit.rule("M1_b") - BAR_HEIGHT_UM
-        top = self.activ.y1 + kit.rule("M1_b") + 0.07 + BAR_HEIGHT_UM
-        return bottom, top
-
     def draw(self, drawing, device_cell):
-        kit = drawing.kit
+        kit = self.kit
         geometry = self.geometry
         drawing.place(device_cell, self.dx, self.dy)
         fingers = [self.shifted(box) for box in geometry.fingers]
         sources = [self.shifted(box) for box in geometry.sources]
         drains = [self.shifted(box) for box in geometry.drains]
-        bottom, top = self.extent(drawing)
         half = self.pad / 2
 
         # gate strap and contact
         contact = kit.rule("Cnt_a")
-        enclosure = kit.rule("Cnt_d")
-        contact_y0 = self.activ.y0 - GATE_CONTACT_CLEARANCE_UM - contact
-        drawing.rect("GatPoly", fingers[0].x0, contact_y0 - enclosure, fingers[-1].x1, fingers[0].y0)
+        drawing.rect("GatPoly", fingers[0].x0, self.gate_y - contact / 2 - kit.rule("Cnt_d"), fingers[-1].x1, fingers[0].y0)
         self.gate_x = drains[0].cx
-        self.gate_y = contact_y0 + contact / 2
         drawing.centred("Cont", self.gate_x, self.gate_y, contact, contact)
-        drawing.rect("Metal1", self.gate_x - half, self.gate_y - 0.17, self.gate_x + half, self.gate_y + 0.17)
+        drawing.centred("Metal1", self.gate_x, self.gate_y, self.pad, self.gate_pad_height)
 
         # source bar below the gate strap
-        self.source_bar = drawing.rect("Metal1", sources[0].cx - half, bottom, sources[-1].cx + half, bottom + BAR_HEIGHT_UM)
+        self.source_bar = drawing.rect("Metal1", sources[0].cx - half, self.bottom, sources[-1].cx + half, self.bottom + BAR_HEIGHT_UM)
         for strip in sources:
-            drawing.rect("Metal1", strip.x0, bottom + BAR_HEIGHT_UM / 2, strip.x1, strip.y1)
+            drawing.rect("Metal1", strip.x0, self.source_bar.cy, strip.x1, strip.y1)
 
         # drain bar above the fingers
-        self.drain_bar = drawing.rect("Metal1", drains[0].cx - half, top - BAR_HEIGHT_UM, drains[-1].cx + half, top)
+        self.drain_bar = drawing.rect("Metal1", drains[0].cx - half, self.top - BAR_HEIGHT_UM, drains[-1].cx + half, self.top)
         for strip in drains:
-            drawing.rect("Metal1", strip.x0, strip.y0, strip.x1, top - BAR_HEIGHT_UM / 2)
+            drawing.rect("Metal1", strip.x0, strip.y0, strip.x1, self.drain_bar.cy)
 
         self.source_candidates = self.bar_candidates(self.source_bar, [strip.cx for strip in sources])
         self.drain_candidates = self.bar_candidates(self.drain_bar, [strip.cx for strip in drains])
@@ -292,13 +290,11 @@ def draw_unit(sizes, out_dir, kit=None):
         x = (cell_width - row_widths[band_index]) / 2
         row_modules = []
         for name in row:
-            module = DeviceModule(name, geometry[name], x, 0)
-            bottom, _ = module.extent(drawing)
-            module = DeviceModule(name, geometry[name], x, y + (module.activ.y0 - bottom))
+            module = DeviceModule.at_bottom(kit, name, geometry[name], x, y)
             row_modules.append(module)
             modules[name] = module
             x += geometry[name].width_um + DEVICE_GAP_UM
-        top = max(module.extent(drawing)[1] for module in row_modules)
+        top = max(module.top for module in row_modules)
         if is_pairs:
             ring_inner = Box(row_modules[0].activ.x0 - RING_CLEARANCE_UM - 0.2, y - RING_CLEARANCE_UM,
                              row_modules[-1].activ.x1 + RING_CLEARANCE_UM + 0.2, top + RING_CLEARANCE_UM)

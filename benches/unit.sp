@@ -1,0 +1,53 @@
+vga_unit testbench: signed gain at 10 MHz with the bit high over the bit low
+
+* PARAMETERS
+* The load is 31 times the block's RL of about 265 ohm, so one unit puts its
+* outputs at the block's level and the pair sees the block's drain bias.
+* VINCM puts the pair's common source near 0.4 V, so the tail keeps about
+* 0.35 V across it and the pair stays saturated with the output at 0.73 V.
+.param vincm=0.9
+.param iref=122u
+.param rload=8.2k
+.param bit=1
+
+* SUPPLY AND TAIL BIAS
+Vdd vdd 0 {vdd}
+Iref vdd vbn {iref}
+XMREF vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+
+* CODE BIT
+Vb b 0 {bit*vdd}
+Vbn bn 0 {(1-bit)*vdd}
+
+* INPUT
+Vinp inp 0 dc {vincm} ac 0.5
+Vinn inn 0 dc {vincm} ac 0.5 180
+
+* LOAD
+Rloadp vdd outp {rload}
+Rloadn vdd outn {rload}
+
+* DEVICE UNDER TEST
+xdut outp outn inp inn b bn vbn 0 vga_unit
+
+.control
+op
+let vout_cm = (v(outp) + v(outn)) / 2
+let itail_ua = 1e6 * (2 * v(vdd) - v(outp) - v(outn)) / @rloadp[resistance]
+let vbn_dc = v(vbn)
+print vout_cm itail_ua vbn_dc
+ac lin 1 10meg 10meg
+let gain_high = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
+print gain_high
+
+alterparam bit=0
+reset
+ac lin 1 10meg 10meg
+let gain_low = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
+print gain_low
+
+let gain_ratio = ac1.gain_high / gain_low
+print gain_ratio
+.endc
+
+.end
