@@ -1,10 +1,10 @@
 vga_unit testbench: signed gain at 10 MHz with the bit high over the bit low
 
 * PARAMETERS
-* The load is 31 times the block's RL of about 265 ohm, so one unit puts its
-* outputs at the block's level and the pair sees the block's drain bias.
-* VINCM puts the pair's common source near 0.4 V, so the tail keeps about
-* 0.35 V across it and the pair stays saturated with the output at 0.73 V.
+* Each 8.2 kOhm load drops about 0.5 V at half the unit current, near the load
+* drop of the block's headroom budget, so the pair sees the block's drain bias.
+* VINCM of 0.9 V leaves the tail about 0.35 V and the pair in saturation
+* (outputs at 0.73 V at ss_hot on the schematic).
 .param vincm=0.9
 .param iref=122u
 .param rload=8.2k
