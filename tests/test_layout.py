@@ -94,3 +94,38 @@ def test_gate_area_matches_sizes(first_cut, top):
     expected_um2 = sum(entry["w_um"] * entry["l_um"] for entry in entries)
     gates = gdstk.boolean(merged(top, ACTIV), merged(top, GATPOLY), "and")
     assert sum(gate.area() for gate in gates) == pytest.approx(expected_um2, rel=1e-3)
+
+
+def label_y(top, port):
+    return next(label.origin[1] for label in top.labels if label.text == port and label.texttype == TEXT)
+
+
+def test_vss_track_between_outputs(top):
+    width = top.bounding_box()[1][0]
+    low, high = sorted((label_y(top, "OUTP"), label_y(top, "OUTN")))
+    full_tracks = [polygon.bounding_box() for polygon in top.get_polygons(layer=30, datatype=0, depth=0)
+                   if polygon.bounding_box()[0][0] <= 0 and polygon.bounding_box()[1][0] >= width]
+    between = [box for box in full_tracks if low < (box[0][1] + box[1][1]) / 2 < high]
+    assert len(between) == 1
+    middle_y = (between[0][0][1] + between[0][1][1]) / 2
+
+    # the middle track reaches the labelled VSS track through a Metal2 strap at the cell edge
+    vss_y = label_y(top, "VSS")
+    straps = [polygon.bounding_box() for polygon in top.get_polygons(layer=10, datatype=0, depth=0)
+              if polygon.bounding_box()[0][0] <= 0]
+    assert any(box[0][1] <= min(vss_y, middle_y) and box[1][1] >= max(vss_y, middle_y) for box in straps)
+
+
+def test_other_sizes_are_drawn(first_cut, tmp_path):
+    entries = json.loads(first_cut.read_text())
+    for name in ("MA1", "MA2", "MB1", "MB2"):
+        entries["devices"][name].update(w_um=4.0, l_um=0.15, ng=2)
+    entries["devices"]["MT"].update(w_um=12.0, l_um=1.0, ng=6)
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps(entries))
+    assert main(["unit", str(sizes), "--out", str(tmp_path / "out")]) == 0
+
+    top = gdstk.read_gds(str(tmp_path / "out" / "vga_unit.gds")).top_level()[0]
+    expected_um2 = sum(entry["w_um"] * entry["l_um"] for entry in entries["devices"].values())
+    gates = gdstk.boolean(merged(top, ACTIV), merged(top, GATPOLY), "and")
+    assert sum(gate.area() for gate in gates) == pytest.approx(expected_um2, rel=1e-3)

@@ -1,0 +1,117 @@
+Design review table
+===================
+
+This table repeats each finding of the Design review of the plan (DR1 to DR7):
+the case that fails, its severity, the fix taken into the plan, and the test or
+run that covers it.
+
+None of the tests or runs named below exists yet. The only check the project
+has is the sign-off of the unit cell ``vga_unit``, which is not counted as
+covering any finding here. Until a finding's test or run is built and passes,
+its part keeps a row in ``signoff/pending``; the Status column names the rows
+(DR5's row is still to be added).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 7 22 24 11
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Design review of the plan, DR1: the tables leave out almost all of the drain capacitance
+     - A 6.5/0.13 µm pair device (ng 2) at 61 µA, ss_hot: 0.02 fF of intrinsic cdd
+       against 4.6 fF measured on its drain, so the predicted bandwidth is
+       46 % high, and the off pair's source (0.64 to 0.74 V) lies beyond a
+       0.4 V VSB axis.
+     - high
+     - Tables store node capacitances (Cgd = cgd + cgdol,
+       Cdd = cdd + cgdol + cjd, Css = css + cgsol + cjs); the VSB axis runs to
+       0.8 V; check-lookup compares Cdd too.
+     - ``gemsize check-lookup`` on tests/cases/offgrid.csv (ID, gm, gds, Cgg
+       and Cdd between grid lines), with one point held against an AC run
+       that measures the drain capacitance of a single device, and a lookup
+       at the off pair's bias.
+     - Not built yet; its part keeps the rows ``gemsize:tables`` and
+       ``gemsize:check_lookup`` in ``signoff/pending``.
+   * - Design review of the plan, DR2: gain × bandwidth at ss_hot cannot absorb the output wiring
+     - At ss_hot, 3.96 GHz of gain × bandwidth before layout against the
+       3.98 GHz needed, less 42 to 75 fF of wiring per half circuit, gives
+       0.95 to 0.98 GHz at 12.0 dB.
+     - high
+     - The sizer adds a wiring term (50 fF per half circuit until the first
+       extraction, OUTP to OUTN coupling counted twice); a VSS track separates
+       OUTP and OUTN; RL holds the gain row with margin and the bandwidth row
+       carries the shortfall; the smaller-IREF and drain-sharing levers are
+       dropped.
+     - A sizer test of the wiring term (coupling counted twice, gain row met,
+       shortfall on the bandwidth row); the bandwidth row at ss_hot, whose
+       three recorded attempts begin with the first full layout and which
+       carries the out_of_reach record if they fail.
+     - Not built yet; its part keeps the rows ``vga:spec:bandwidth`` (with
+       this analysis, from the start) and ``gemsize:sizer`` in
+       ``signoff/pending``.
+   * - Design review of the plan, DR3: three planted faults cannot be caught as first planned
+     - Swapped axis vectors make RegularGridInterpolator reject the grid, so
+       ``gemsize agree`` crashes (no catch), and a Python patch with no build
+       step is judged on the old build and an old predictions.csv.
+     - high
+     - Both table faults patch the forward lookups that predict.py makes after
+       sizing; agree recomputes the predictions on every run, ends a miss with
+       ``agree: miss`` and exits with another code on an exception; patches to
+       the sizer or the layout carry ``build = "make vga"``.
+     - The ``[[fault]]`` entries ``pmos_table`` and ``swapped_axes``, each
+       caught by ``gemsize agree`` with ``agree: miss``, and ``load_halved``
+       (build ``make vga``), caught by the gain_max row.
+     - Not built yet; its part keeps the rows ``gemsize:agree``,
+       ``gemsize:fault:pmos_table``, ``gemsize:fault:swapped_axes`` and
+       ``gemsize:fault:load_halved`` in ``signoff/pending``.
+   * - Design review of the plan, DR4: the gain spread cannot be measured, and MREF alone exceeds it
+     - gain_max_db printed at codes 0 and 31 gives two values per run, so
+       the gain_spread row is never measured; MREF as a 0.53 copy of one MT
+       gives 0.13 to 0.19 dB against 0.05 dB.
+     - medium
+     - The ac bench prints the lower of codes 0 and 31 once for each figure;
+       MT and MREF are lengthened together at constant W/L (about 4.8 times)
+       so that MREF's share is about 0.04 dB.
+     - The ac bench printing gain_max_db and bw_ghz once each, the lower of
+       codes 0 and 31, read by the gain_spread row over 40 mismatch samples;
+       a sizing check that MT and MREF share one length long enough for
+       gain_spread.
+     - Not built yet; its part keeps the rows ``gemsize:bench:ac`` and
+       ``gemsize:spec:gain_spread`` in ``signoff/pending``.
+   * - Design review of the plan, DR5: the CI time budget counted one block and eight cores
+     - Two blocks need 172 bench runs and ten fault entries: 39 to 73 minutes
+       on 8 cores and 80 to 160 minutes of benches alone on 2 cores.
+     - medium
+     - The ac bench runs codes 0 and 31 only; every issue that adds a bench
+       records one block's ``signoff run`` time on 8 cores and under
+       ``taskset -c 0,1``; the budget is kept per block and per core count.
+     - ``doc/ci_time.md`` with one block's ``signoff run`` time on 8 cores and
+       under ``taskset -c 0,1``. The first timing is to land with the unit
+       cell's sign-off.
+     - Not built yet: no timing is recorded, and ``signoff/pending`` has
+       no row for it yet (to be added, e.g. ``gemsize:ci_time``).
+   * - Design review of the plan, DR6: the Verilog-A check cannot see the output sign
+     - Since A(31 − k) = −A(k), a Verilog-A model with every bit inverted (or
+       OUTP and OUTN exchanged) matches every gain magnitude and the bandwidth.
+     - medium
+     - The check compares the signed gain per code (real part at 10 MHz), and
+       a model with inverted bits is planted to fail it.
+     - The Verilog-A check (openvaf, ngspice beside the transistor netlist):
+       signed gain per code within 0.2 dB and bandwidth within 10 %, with the
+       inverted-bit model planted and required to fail.
+     - Not built yet; its part keeps the row ``gemsize:veriloga`` in
+       ``signoff/pending``.
+   * - Design review of the plan, DR7: the pulse row cannot catch a fault of this design
+     - With a 1 GHz pole the residue 267 ns after a 1 ns pulse is many orders
+       below 1 %, so no plausible fault of this design moves the pulse row.
+     - low
+     - None to the row; it guards against a slow node a design could add (an
+       input coupling capacitor, a filtered bias line).
+     - The settling measurement tests of measure.py against single-pole hand
+       calculations, with a residue just above and just below 1 %.
+     - Not built yet; its part keeps the rows ``gemsize:bench:pulse`` and
+       ``vga:spec:pulse_settling`` in ``signoff/pending``.
