@@ -62,6 +62,8 @@ class Drawing:
         return self.rect(layer, box.x0, box.y0, box.x1, box.y1)
 
     def centred(self, layer, x, y, width, height):
+        """A rectangle about (x, y); the centre is snapped first, so an odd-grid size such as a via keeps its size."""
+        x, y = self.snap(x), self.snap(y)
         return self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def label(self, layer, text, x, y):

@@ -80,9 +80,10 @@ class Router:
     def free(self, net, x, y0, y1):
         pitch = VERTICAL_WIDTH_UM + self.drawing.kit.rule("Mn_b") + 0.01
         for other in self.verticals:
-            if other.net == net:
-                continue
             if y0 > other.y1 + pitch or y1 < other.y0 - pitch:
+                continue
+            # same-net lines may coincide, but two vias a fraction of a pitch apart merge into an illegal cut
+            if other.net == net and abs(other.x - x) < 1e-6:
                 continue
             if abs(other.x - x) < pitch:
                 return False
@@ -124,8 +125,8 @@ class DeviceModule:
         self.kit = kit
         self.name = name
         self.geometry = geometry
-        self.dx = x - geometry.activ.x0
-        self.dy = y - geometry.activ.y0
+        self.dx = kit.snap(x - geometry.activ.x0)
+        self.dy = kit.snap(y - geometry.activ.y0)
         self.activ = geometry.activ.moved(self.dx, self.dy)
         self.pad = kit.snap(kit.rule("V1_a") + 2 * kit.rule("V1_c1") + 0.004)
         self.gate_pad_height = max(self.pad, kit.snap(kit.rule("M1_d") / self.pad + 0.004))
@@ -279,7 +280,7 @@ def draw_unit(sizes, out_dir, kit=None):
         for net_index, net in enumerate(band):
             if net_index > 0:
                 y += TRACK_PITCH_UM
-            track_y.setdefault(net, []).append(y)
+            track_y.setdefault(net, []).append(kit.snap(y))
         if band_index == len(ROWS):
             break
         row = ROWS[band_index]
