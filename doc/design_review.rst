@@ -5,11 +5,11 @@ This table repeats each finding of the Design review of the plan (DR1 to DR7):
 the case that fails, its severity, the fix taken into the plan, and the test or
 run that covers it.
 
-None of the tests or runs named below exists yet. The only check the project
-has is the sign-off of the unit cell ``vga_unit``, which is not counted as
-covering any finding here. Until a finding's test or run is built and passes,
-its part keeps a row in ``signoff/pending``; the Status column names the rows
-(DR5's row is still to be added).
+Most tests and runs named below do not exist yet. What exists is the unit
+cell ``vga_unit`` with its layout tests and sign-off, the first timing of CI
+(DR5) and the output tracks of the unit layout (part of DR2). Until a
+finding's test or run is built and passes, its part keeps a row in
+``signoff/pending``, and the Status column names the rows.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +50,11 @@ its part keeps a row in ``signoff/pending``; the Status column names the rows
        shortfall on the bandwidth row); the bandwidth row at ss_hot, whose
        three recorded attempts begin with the first full layout and which
        carries the out_of_reach record if they fail.
-     - Not built yet; its part keeps the rows ``vga:spec:bandwidth`` (with
-       this analysis, from the start) and ``gemsize:sizer`` in
-       ``signoff/pending``.
+     - The unit layout runs OUTP and OUTN on Metal3 tracks with a VSS track
+       between them (``tests/test_layout.py::test_vss_track_between_outputs``).
+       The rest is not built yet, and its part keeps the rows
+       ``vga:spec:bandwidth`` (with this analysis, from the start) and
+       ``gemsize:sizer`` in ``signoff/pending``.
    * - Design review of the plan, DR3: three planted faults cannot be caught as first planned
      - Swapped axis vectors make RegularGridInterpolator reject the grid, so
        ``gemsize agree`` crashes (no catch), and a Python patch with no build
@@ -90,10 +92,10 @@ its part keeps a row in ``signoff/pending``; the Status column names the rows
        records one block's ``signoff run`` time on 8 cores and under
        ``taskset -c 0,1``; the budget is kept per block and per core count.
      - ``doc/ci_time.md`` with one block's ``signoff run`` time on 8 cores and
-       under ``taskset -c 0,1``. The first timing is to land with the unit
-       cell's sign-off.
-     - Not built yet: no timing is recorded, and ``signoff/pending`` has
-       no row for it yet (to be added, e.g. ``gemsize:ci_time``).
+       under ``taskset -c 0,1``, renewed by each change that adds a bench.
+     - First timing recorded, for the unit cell alone (commit 1dba5c9). The
+       benches that dominate the budget are not built yet and keep their
+       ``gemsize:bench:*`` rows in ``signoff/pending``.
    * - Design review of the plan, DR6: the Verilog-A check cannot see the output sign
      - Since A(31 − k) = −A(k), a Verilog-A model with every bit inverted (or
        OUTP and OUTN exchanged) matches every gain magnitude and the bandwidth.
