@@ -251,7 +251,7 @@ def draw_unit(sizes, out_dir, kit=None):
         target.unlink()
 
     variants = device_variants(sizes)
-    devices_gds = run_pcells(kit, [dict(v, devices=None) for v in variants.values()], out_dir)
+    devices_gds = run_pcells(kit, [{key: v[key] for key in ("name", "pcell", "params")} for v in variants.values()], out_dir)
     cells = read_cells(devices_gds)
     cell_of = {}
     for key, variant in variants.items():
