@@ -56,7 +56,7 @@ class Kit:
             raise KitError(f"kit {self.name} has no rule '{name}'") from None
 
     def snap(self, value_um):
-        return round(value_um / self.grid_um) * self.grid_um
+        return round(round(value_um / self.grid_um) * self.grid_um, 6)
 
     def check_finger(self, w_um, ng):
         """Raise ValueError for a MOS finger that the kit's PCell would draw without contacts."""

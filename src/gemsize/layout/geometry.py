@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 PCELL_SCRIPT = Path(__file__).with_name("pcells.py")
+CUT_RULES = {"Via1": "V1_a", "Via2": "Vn_a"}
 
 
 @dataclass(frozen=True)
@@ -47,7 +48,7 @@ class Drawing:
         self.cell = gdstk.Cell(name)
 
     def snap(self, value):
-        return round(self.kit.snap(value), 6)
+        return self.kit.snap(value)
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = self.kit.layer(layer)
@@ -65,6 +66,11 @@ class Drawing:
         """A rectangle about (x, y); the centre is snapped first, so an odd-grid size such as a via keeps its size."""
         x, y = self.snap(x), self.snap(y)
         return self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def cut(self, layer, x, y):
+        """A square via of the kit's size (Via1 or Via2) centred at (x, y)."""
+        size = self.kit.rule(CUT_RULES[layer])
+        return self.centred(layer, x, y, size, size)
 
     def label(self, layer, text, x, y):
         number, datatype = self.kit.layer(layer)
@@ -87,7 +93,7 @@ def run_pcells(kit, variants, out_dir):
     environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path))
     command = ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"variants={request}", "-rd", f"out={target}"]
     try:
-        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise RuntimeError("klayout not found on PATH") from None
     if result.returncode != 0 or not target.is_file():

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -40,7 +41,6 @@ class DeviceGeometry:
     sources: list
     drains: list
     width_um: float
-    height_um: float
 
 
 def device_geometry(cell, kit):
@@ -58,7 +58,6 @@ def device_geometry(cell, kit):
         sources=strips[0::2],
         drains=strips[1::2],
         width_um=activ.width,
-        height_um=activ.height,
     )
 
 
@@ -100,22 +99,17 @@ class Router:
         """Draw a Metal2 line from a Via1 landing at y_from to a Via2 landing at y_to."""
         drawing = self.drawing
         kit = drawing.kit
-        via1 = kit.rule("V1_a")
-        via2 = kit.rule("Vn_a")
-        end = kit.rule("Vn_c1") + via1 / 2
+        end = kit.rule("Vn_c1") + kit.rule("V1_a") / 2
         y0, y1 = sorted((y_from, y_to))
         drawing.rect("Metal2", x - VERTICAL_WIDTH_UM / 2, y0 - end, x + VERTICAL_WIDTH_UM / 2, y1 + end)
-        drawing.centred("Via1", x, y_from, via1, via1)
-        drawing.centred("Via2", x, y_to, via2, via2)
+        drawing.cut("Via1", x, y_from)
+        drawing.cut("Via2", x, y_to)
         self.verticals.append(Vertical(net, x, y0 - end, y1 + end))
 
 
-def via1_pad(drawing, x, y):
-    kit = drawing.kit
-    via = kit.rule("V1_a")
-    pad = via + 2 * kit.rule("V1_c1")
-    drawing.centred("Via1", x, y, via, via)
-    drawing.centred("Metal1", x, y, pad, pad)
+def via_pad(kit):
+    """Metal1 landing for a Via1, with the end-of-line enclosure on every side."""
+    return kit.snap(kit.rule("V1_a") + 2 * kit.rule("V1_c1"))
 
 
 class DeviceModule:
@@ -128,8 +122,10 @@ class DeviceModule:
         self.dx = kit.snap(x - geometry.activ.x0)
         self.dy = kit.snap(y - geometry.activ.y0)
         self.activ = geometry.activ.moved(self.dx, self.dy)
-        self.pad = kit.snap(kit.rule("V1_a") + 2 * kit.rule("V1_c1") + 0.004)
-        self.gate_pad_height = max(self.pad, kit.snap(kit.rule("M1_d") / self.pad + 0.004))
+        self.pad = via_pad(kit)
+        # rounded up to twice the grid: the lone pad keeps the Metal1 minimum area and its half-height stays on grid
+        step = 2 * kit.grid_um
+        self.gate_pad_height = max(self.pad, step * math.ceil(kit.rule("M1_d") / self.pad / step - 1e-6))
         contact = kit.rule("Cnt_a")
         self.gate_y = self.activ.y0 - GATE_CONTACT_CLEARANCE_UM - contact / 2
         self.bottom = self.gate_y - self.gate_pad_height / 2 - kit.rule("M1_b") - BAR_HEIGHT_UM
@@ -313,7 +309,7 @@ def draw_unit(sizes, out_dir, kit=None):
     for x in (VERTICAL_WIDTH_UM / 2, cell_width - VERTICAL_WIDTH_UM / 2):
         drawing.rect("Metal2", x - VERTICAL_WIDTH_UM / 2, vss_low - 0.15, x + VERTICAL_WIDTH_UM / 2, vss_high + 0.15)
         for y_via in (vss_low, vss_high):
-            drawing.centred("Via2", x, y_via, kit.rule("Vn_a"), kit.rule("Vn_a"))
+            drawing.cut("Via2", x, y_via)
         router.verticals.append(Vertical("VSS", x, vss_low - 0.15, vss_high + 0.15))
 
     # DEVICE CONNECTIONS
@@ -343,7 +339,6 @@ def draw_unit(sizes, out_dir, kit=None):
     # GUARD RING around the pairs, tied to the upper VSS track
     _, ring_middle = draw_ring(drawing, ring_inner)
     ring_candidates = [ring_middle.x0 + 0.3 + index * 0.05 for index in range(int((ring_middle.width - 0.6) / 0.05))]
-    ring_candidates.sort(key=lambda x: abs(x - ring_middle.cx))
     for side in (ring_middle.x0 + 0.3, ring_middle.x1 - 0.3):
         x_ring = router.choose("VSS", sorted(ring_candidates, key=lambda x: abs(x - side)), ring_middle.y1, vss_high)
         router.vertical("VSS", x_ring, ring_middle.y1, vss_high)
@@ -352,9 +347,10 @@ def draw_unit(sizes, out_dir, kit=None):
     tie = draw_tie(drawing, CELL_MARGIN_UM / 2, cell_width - CELL_MARGIN_UM / 2, vss_low)
     for x_tie in (tie.x0 + 0.3, tie.cx, tie.x1 - 0.3):
         x_tie = router.choose("VSS", [x_tie + step * 0.05 for step in range(0, 40)], vss_low, vss_low)
-        via1_pad(drawing, x_tie, vss_low)
+        drawing.cut("Via1", x_tie, vss_low)
+        drawing.centred("Metal1", x_tie, vss_low, via_pad(kit), via_pad(kit))
         drawing.centred("Metal2", x_tie, vss_low, VERTICAL_WIDTH_UM + 0.02, 0.5)
-        drawing.centred("Via2", x_tie, vss_low, kit.rule("Vn_a"), kit.rule("Vn_a"))
+        drawing.cut("Via2", x_tie, vss_low)
         router.verticals.append(Vertical("VSS", x_tie, vss_low - 0.25, vss_low + 0.25))
 
     # TRACKS AND PINS
