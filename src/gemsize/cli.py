@@ -2,7 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kit import KitError
+from .kit import KitError, load_kit
+from .spec import SpecError, read_spec
+from .spice import SpiceError
+from .tables import GRIDS, TABLE_DEVICES, TableError, build_tables
 from .unit import SizesError, read_sizes
 
 
@@ -21,6 +24,20 @@ def command_unit(args):
     return 0
 
 
+def names(text):
+    return [name for name in text.split(",") if name]
+
+
+def command_tables(args):
+    spec = read_spec(args.spec)
+    kit = load_kit(spec.kit or "ihp-sg13g2")
+    command = "gemsize tables " + " ".join(args.argv)
+    build_tables(kit, spec, Path(args.out), corners=names(args.corners) if args.corners else None,
+                 devices=names(args.devices), grid=GRIDS[args.grid], runs=Path(args.runs), jobs=args.jobs,
+                 command=command)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gemsize", description="gm/ID sizing of the SG13G2 baseband VGA")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -30,10 +47,22 @@ def main(argv=None):
     unit.add_argument("--out", default="build/vga", help="output folder (default build/vga)")
     unit.set_defaults(run=command_unit)
 
+    tables = commands.add_parser("tables", help="gm/ID tables of the MOS devices, one ngspice run per corner and device")
+    tables.add_argument("spec", help="spec file (TOML) that names the limits file with the corners")
+    tables.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    tables.add_argument("--corners", default="", help="comma-separated corners (default every corner of the limits file)")
+    tables.add_argument("--devices", default=",".join(TABLE_DEVICES), help="comma-separated devices")
+    tables.add_argument("--grid", choices=sorted(GRIDS), default="full", help="sweep grid (default full)")
+    tables.add_argument("--runs", default="build/runs/tables", help="folder of the ngspice runs")
+    tables.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
+    tables.set_defaults(run=command_tables)
+
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    args.argv = argv[1:]
     try:
         return args.run(args)
-    except (SizesError, KitError, ValueError, RuntimeError, OSError) as error:
+    except (SizesError, SpecError, TableError, SpiceError, KitError, ValueError, RuntimeError, OSError) as error:
         print(f"gemsize {args.command}: error: {error}", file=sys.stderr)
         return 1
 

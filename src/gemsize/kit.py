@@ -37,6 +37,28 @@ class Kit:
     def spiceinit(self):
         return self.root / "libs.tech" / "ngspice" / ".spiceinit"
 
+    @property
+    def model_folder(self):
+        return self.root / "libs.tech" / "ngspice" / "models"
+
+    def mos_library(self, process):
+        """Return the (file, section) of the low-voltage MOS models at a process corner."""
+        if process not in MOS_PROCESSES:
+            raise KitError(f"kit {self.name} has no MOS corner '{process}' (it has {', '.join(MOS_PROCESSES)})")
+        return ("cornerMOSlv.lib", f"mos_{process}")
+
+    def versions(self):
+        """Return the tool versions that the kit's versions file lists."""
+        path = self.root / "versions.txt"
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: no versions file at {path}")
+        versions = {}
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) >= 2:
+                versions[" ".join(words[:-1])] = words[-1]
+        return versions
+
     def device(self, model):
         try:
             return self.devices[model]
@@ -106,6 +128,8 @@ SG13G2_LAYERS = {
     "TEXT": (63, 0),
     "prBoundary": (189, 4),
 }
+
+MOS_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 KNOWN_KITS = ("ihp-sg13g2",)
 
