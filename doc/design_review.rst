@@ -6,8 +6,9 @@ the case that fails, its severity, the fix taken into the plan, and the test or
 run that covers it.
 
 Most tests and runs named below do not exist yet. What exists is the unit
-cell ``vga_unit`` with its layout tests and sign-off, the first timing of CI
-(DR5) and the output tracks of the unit layout (part of DR2). Until a
+cell ``vga_unit`` with its layout tests and sign-off, the gm/ID tables with
+their lookup check (DR1), the first timing of CI (DR5) and the output tracks
+of the unit layout (part of DR2). Until a
 finding's test or run is built and passes, its part keeps a row in
 ``signoff/pending``, and the Status column names the rows.
 
@@ -30,12 +31,19 @@ finding's test or run is built and passes, its part keeps a row in
      - Tables store node capacitances (Cgd = cgd + cgdol,
        Cdd = cdd + cgdol + cjd, Css = css + cgsol + cjs); the VSB axis runs to
        0.8 V; check-lookup compares Cdd too.
-     - ``gemsize check-lookup`` on tests/cases/offgrid.csv (ID, gm, gds, Cgg
-       and Cdd between grid lines), with one point held against an AC run
-       that measures the drain capacitance of a single device, and a lookup
-       at the off pair's bias.
-     - Not built yet; its part keeps the rows ``gemsize:tables`` and
-       ``gemsize:check_lookup`` in ``signoff/pending``.
+     - ``gemsize check-lookup`` on tests/cases/offgrid.csv, run by ``make test``:
+       ID, gm, gds, Cgg and Cdd at 54 points between the grid lines, among
+       them the off pair's bias (``n_*_offpair``, VSB 0.718 V), and the point
+       ``n_ss_hot_pair`` held against an AC run that measures the drain
+       capacitance of a single device.
+       ``tests/test_conventions.py`` holds PSP's operating-point variables of
+       both devices against an AC run (gm, gds, Cgg and Cdd) and checks that
+       the intrinsic cdd is under 2 % of the overlap and junction terms.
+     - Built. At ``n_ss_hot_pair`` the table's Cdd is 1.1 % under the AC
+       value (tolerance 3 %). Cdd at the tail's bias (2.5 µm on the
+       saturation knee) misses at tt and ff_cold and stands in
+       ``signoff/pending`` as ``gemsize:check_lookup:n_tt_l25`` and
+       ``gemsize:check_lookup:n_ff_cold_l25``.
    * - Design review of the plan, DR2: gain × bandwidth at ss_hot cannot absorb the output wiring
      - At ss_hot, 3.96 GHz of gain × bandwidth before layout against the
        3.98 GHz needed, less 42 to 75 fF of wiring per half circuit, gives

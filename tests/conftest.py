@@ -16,3 +16,13 @@ def first_cut(repo):
 @pytest.fixture(scope="session")
 def size_cases(repo):
     return repo / "tests" / "cases" / "sizes"
+
+
+@pytest.fixture(scope="session")
+def table_cases(repo):
+    return repo / "tests" / "cases" / "tables"
+
+
+@pytest.fixture(scope="session")
+def spec_cases(repo):
+    return repo / "tests" / "cases" / "specs"

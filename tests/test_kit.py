@@ -67,3 +67,23 @@ def test_finger_under_minimum_width_fails(kit):
 def test_zero_fingers_fail(kit):
     with pytest.raises(ValueError, match=r"ng = 0: must be a whole number"):
         kit.check_finger(1.0, 0)
+
+
+# RELEASE AND VERSIONS
+
+def test_release_comes_from_the_changelog(kit):
+    assert kit.release().startswith("[")
+
+
+def test_changelog_without_release_heading_fails(tmp_path):
+    tech = tmp_path / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    tech.parent.mkdir(parents=True)
+    tech.write_text('{"techParams": {}}')
+    stripped = load_kit(root=tmp_path)
+    with pytest.raises(KitError, match=r"no changelog at"):
+        stripped.release()
+    (tmp_path / "CHANGELOG.md").write_text("# Changelog\n\nNo releases yet.\n")
+    with pytest.raises(KitError, match=r"has no release heading"):
+        stripped.release()
+    with pytest.raises(KitError, match=r"no versions file at"):
+        stripped.versions()

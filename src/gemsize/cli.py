@@ -30,12 +30,25 @@ def names(text):
 
 def command_tables(args):
     spec = read_spec(args.spec)
-    kit = load_kit(spec.kit or "ihp-sg13g2")
+    kit = load_kit(spec.kit)
     command = "gemsize tables " + " ".join(args.argv)
     build_tables(kit, spec, Path(args.out), corners=names(args.corners) if args.corners else None,
                  devices=names(args.devices), grid=GRIDS[args.grid], runs=Path(args.runs), jobs=args.jobs,
                  command=command)
     return 0
+
+
+def command_check_lookup(args):
+    from .lookup_check import check_lookup
+
+    # Any failure to run exits 2 and names itself, because exit 1 means a miss.
+    try:
+        return check_lookup(Path(args.tables), Path(args.points), Path(args.runs),
+                            pending=Path(args.pending) if args.pending else None, jobs=args.jobs)
+    except Exception as error:
+        kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
+        print(f"check-lookup: error: {kind}{error}", file=sys.stderr)
+        return 2
 
 
 def main(argv=None):
@@ -56,6 +69,14 @@ def main(argv=None):
     tables.add_argument("--runs", default="build/runs/tables", help="folder of the ngspice runs")
     tables.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     tables.set_defaults(run=command_tables)
+
+    check = commands.add_parser("check-lookup", help="table lookups against direct ngspice operating points")
+    check.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
+    check.add_argument("--points", default="tests/cases/offgrid.csv", help="points file (default tests/cases/offgrid.csv)")
+    check.add_argument("--runs", default="build/runs/check_lookup", help="folder of the ngspice runs")
+    check.add_argument("--pending", default=None, help="pending file whose gemsize:check_lookup:POINT rows list misses")
+    check.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
+    check.set_defaults(run=command_check_lookup)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)

@@ -47,6 +47,16 @@ class Kit:
             raise KitError(f"kit {self.name} has no MOS corner '{process}' (it has {', '.join(MOS_PROCESSES)})")
         return ("cornerMOSlv.lib", f"mos_{process}")
 
+    def release(self):
+        """Return the newest release heading of the kit's changelog, which is all the revision it carries."""
+        path = self.root / "CHANGELOG.md"
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: no changelog at {path}")
+        for line in path.read_text(errors="replace").splitlines():
+            if line.startswith("## ["):
+                return line[3:].strip()
+        raise KitError(f"kit {self.name}: changelog {path} has no release heading")
+
     def versions(self):
         """Return the tool versions that the kit's versions file lists."""
         path = self.root / "versions.txt"

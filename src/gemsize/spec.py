@@ -59,6 +59,10 @@ class Spec:
         return tuple(self.corner(name) for name in names)
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
@@ -94,15 +98,27 @@ def read_row(entry, corners, path):
     corner_names = tuple(corner.name for corner in corners)
     typical = tuple(corner.name for corner in corners if corner.process == "tt")[:1]
     default = typical if "samples" in entry else corner_names
-    corners = tuple(entry.get("corners", default))
+    corners = entry.get("corners", default)
+    if not isinstance(corners, (list, tuple)):
+        raise SpecError(f"limits file {path}: row {entry['name']}: corners is not a list")
+    corners = tuple(corners)
     unknown = [name for name in corners if name not in corner_names]
     if unknown:
-        raise SpecError(f"limits file {path}: row {entry['name']} names unknown corner(s) {', '.join(unknown)}")
+        raise SpecError(f"limits file {path}: row {entry['name']} names unknown corner(s) "
+                        f"{', '.join(map(str, unknown))}")
+    if not corners:
+        raise SpecError(f"limits file {path}: row {entry['name']} runs at no corner "
+                        "(a row with samples and no corners needs a corner of process tt)")
+    for key in LIMIT_KEYS & set(entry):
+        if not is_number(entry[key]):
+            raise SpecError(f"limits file {path}: row {entry['name']}: {key} {entry[key]!r} is not a number")
+    if not isinstance(entry.get("stretch", False), bool):
+        raise SpecError(f"limits file {path}: row {entry['name']}: stretch is not true or false")
     at = entry.get("at", {})
     if not isinstance(at, dict):
         raise SpecError(f"limits file {path}: row {entry['name']}: 'at' is not a table")
     return Row(str(entry["name"]), str(entry["figure"]), entry.get("min"), entry.get("max"),
-               bool(entry.get("stretch", False)), corners, dict(at))
+               entry.get("stretch", False), corners, dict(at))
 
 
 def read_limits(path):
@@ -115,7 +131,10 @@ def read_limits(path):
     if len(set(names)) != len(names):
         raise SpecError(f"limits file {path} names a corner twice")
     rows = tuple(read_row(entry, corners, path) for entry in data.get("spec", []))
-    return str(data.get("kit", "")), corners, rows
+    kit = data.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise SpecError(f"limits file {path} names no kit")
+    return kit, corners, rows
 
 
 def read_spec(path):
@@ -132,13 +151,10 @@ def read_spec(path):
     limits_path = path.parent / str(data["limits"])
     kit, corners, rows = read_limits(limits_path)
 
-    try:
-        finger_um = float(data["finger_um"])
-        table_fingers = data["table_fingers"]
-    except (TypeError, ValueError) as error:
-        raise SpecError(f"spec file {path}: finger_um: {error}") from None
-    if not (math.isfinite(finger_um) and finger_um > 0):
-        raise SpecError(f"spec file {path}: finger_um {data['finger_um']} is not a positive width")
+    finger_um = data["finger_um"]
+    table_fingers = data["table_fingers"]
+    if not (is_number(finger_um) and finger_um > 0):
+        raise SpecError(f"spec file {path}: finger_um {finger_um!r} is not a positive width")
     if not isinstance(table_fingers, int) or isinstance(table_fingers, bool) or table_fingers < 1:
         raise SpecError(f"spec file {path}: table_fingers {table_fingers!r} is not a whole number of 1 or more")
-    return Spec(path, limits_path, kit, finger_um, table_fingers, corners, rows)
+    return Spec(path, limits_path, kit, float(finger_um), table_fingers, corners, rows)

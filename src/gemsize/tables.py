@@ -150,7 +150,7 @@ def sweep_deck(kit, device, corner, grid, finger_um, fingers):
         for vsb_index, vsb_v in enumerate(grid.vsb_v):
             instance = instance_name(l_index, vsb_index)
             bulk = f"b{l_index}_{vsb_index}"
-            lines.append(f"vb{l_index}_{vsb_index} {bulk} 0 dc {-sign * vsb_v:g}")
+            lines.append(f"vb{l_index}_{vsb_index} {bulk} 0 dc {-sign * vsb_v + 0.0:g}")
             lines.append(f"{instance} d g 0 {bulk} {device} w={width_um:.6g}u l={l_um:g}u ng={fingers}")
             saves += [op_vector(kit, device, instance, variable) for variable in OP_VARIABLES]
     lines += ["", "* ANALYSIS"]
@@ -202,6 +202,9 @@ def sweep_arrays(kit, device, grid, traces, sign):
                 vector = traces.get(op_vector(kit, device, instance, variable).lower())
                 if vector is None:
                     raise SpiceError(f"the sweep saved no {op_vector(kit, device, instance, variable)}")
+                if vector.size != points:
+                    raise SpiceError(f"{op_vector(kit, device, instance, variable)} has {vector.size} points "
+                                     f"where {points} were asked")
                 op[variable] = vector.reshape(n_vds, n_vgs)
             for name, values in node_quantities(op).items():
                 if not np.all(np.isfinite(values)):
@@ -244,7 +247,8 @@ def table_meta(kit, device, corner, grid, finger_um, fingers, versions, command)
         "temp_c": corner.temp_c,
         "library": [f"{library} {section}"],
         "kit": kit.name,
-        "kit_versions": versions["kit"],
+        "kit_release": versions["kit_release"],
+        "kit_tool_versions": versions["kit"],
         "ngspice": versions["ngspice"],
         "finger_um": finger_um,
         "fingers": fingers,
@@ -281,10 +285,12 @@ def build_tables(kit, spec, out, corners=None, devices=TABLE_DEVICES, grid=GRIDS
         kit.device(device)
     for corner in corners:
         kit.mos_library(corner.process)
-    versions = {"kit": kit.versions(), "ngspice": ngspice_version()}
+    versions = {"kit": kit.versions(), "kit_release": kit.release(), "ngspice": ngspice_version()}
 
-    jobs = jobs or min(len(corners) * len(devices), os.cpu_count() or 1)
     runs_asked = [(corner, device) for corner in corners for device in devices]
+    if not runs_asked:
+        raise KitError("no corner or no device was asked for, so there is no table to build")
+    jobs = jobs or min(len(runs_asked), os.cpu_count() or 1)
     report(f"gemsize tables: {len(runs_asked)} runs on {jobs} workers, grid {grid.name} "
            f"{'x'.join(str(n) for n in grid.shape)} (L, VSB, VDS, VGS)")
     paths = []
@@ -337,6 +343,10 @@ class Table:
             raise TableError(f"table {npz_path} is for corner {meta.get('corner')}, not {corner}")
         if meta.get("device") != device:
             raise TableError(f"table {npz_path} is for device {meta.get('device')}, not {device}")
+        width_um = meta.get("width_um")
+        if not (isinstance(width_um, (int, float)) and not isinstance(width_um, bool)
+                and math.isfinite(width_um) and width_um > 0):
+            raise TableError(f"table metadata {json_path}: width_um {width_um!r} is not a positive width")
 
         try:
             with np.load(npz_path, allow_pickle=False) as archive:
@@ -350,6 +360,8 @@ class Table:
             values = axes[name]
             if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
                 raise TableError(f"table {npz_path}: axis {name} does not strictly increase")
+        if axes["l_um"][0] <= 0:
+            raise TableError(f"table {npz_path}: axis l_um starts at {axes['l_um'][0]:g}, and lengths must be positive")
         if list(shape) != list(meta.get("shape", [])):
             raise TableError(f"table {npz_path}: axes of shape {shape} against {meta.get('shape')} in its metadata")
         for name, values in data.items():
@@ -370,15 +382,29 @@ class Table:
         return np.broadcast_arrays(*(np.asarray(point[name], dtype=float) for name in AXES))
 
     def raw(self, quantity, points):
-        # Length is interpolated in log(L), because the grid's length steps grow to a factor of 2
-        # and currents and charges scale roughly as powers of L.
+        # The voltages are interpolated linearly at the two grid lengths on either side, and the two
+        # values are then joined geometrically in log(L) where both are positive. The length steps
+        # grow to a factor of 2, and currents, conductances and charges go as powers of L, which a
+        # geometric join follows exactly. Values of mixed sign are joined linearly in log(L).
         if quantity not in self.interpolators:
-            grid = (np.log(self.axes["l_um"]),) + tuple(self.axes[name] for name in AXES[1:])
+            grid = (np.arange(len(self.axes["l_um"]), dtype=float),) + tuple(self.axes[name] for name in AXES[1:])
             self.interpolators[quantity] = RegularGridInterpolator(
                 grid, self.data[quantity], method="linear", bounds_error=True)
+        interpolator = self.interpolators[quantity]
         shape = points[0].shape
-        coordinates = [np.log(points[0]).ravel()] + [p.ravel() for p in points[1:]]
-        values = self.interpolators[quantity](np.stack(coordinates, axis=-1))
+        lengths = self.axes["l_um"]
+        l_um = points[0].ravel()
+        lower = np.clip(np.searchsorted(lengths, l_um, side="right") - 1, 0, len(lengths) - 2)
+        fraction = (np.log(l_um) - np.log(lengths[lower])) / (np.log(lengths[lower + 1]) - np.log(lengths[lower]))
+        voltages = [p.ravel() for p in points[1:]]
+        below = interpolator(np.stack([lower.astype(float)] + voltages, axis=-1))
+        above = interpolator(np.stack([(lower + 1).astype(float)] + voltages, axis=-1))
+        values = below + fraction * (above - below)
+        positive = (below > 0) & (above > 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            geometric = below * np.power(above / below, fraction)
+        values = np.where(positive, geometric, values)
+        values = np.where(fraction == 1.0, above, values)
         return values.reshape(shape)
 
     def lookup(self, quantity, *, l_um, vgs_v, vds_v, vsb_v=0.0):
@@ -388,6 +414,9 @@ class Table:
             numerator, denominator = (self.raw(name, points) for name in DERIVED[quantity][1])
             with np.errstate(divide="ignore", invalid="ignore"):
                 values = numerator / denominator
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{quantity} is undefined where {DERIVED[quantity][1][1]} is zero "
+                                 f"(l_um {l_um}, vgs_v {vgs_v}, vds_v {vds_v}, vsb_v {vsb_v})")
             if quantity == "ft":
                 values = values / (2 * math.pi)
         elif quantity in QUANTITIES:
@@ -403,7 +432,8 @@ class Table:
         if (gm_id is None) == (id_w is None):
             raise TableError("vgs_for takes exactly one of gm_id and id_w")
         quantity, target = ("gm_id", gm_id) if gm_id is not None else ("id", id_w)
-        if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        if not (isinstance(target, (int, float)) and not isinstance(target, bool) and math.isfinite(target)
+                and target > 0):
             raise TableError(f"{quantity} target {target!r} is not a positive number")
         vgs = self.axes["vgs_v"]
         self.check_point(l_um, vgs[0], vds_v, vsb_v)

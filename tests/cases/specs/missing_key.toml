@@ -1,0 +1,2 @@
+limits = "two_corners.limits.toml"
+finger_um = 3.25

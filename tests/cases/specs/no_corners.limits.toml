@@ -1,0 +1,6 @@
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_max_db"
+min = 12

@@ -1,0 +1,14 @@
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+res = "typ"
+cap = "typ"
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_max_db"
+min = 12

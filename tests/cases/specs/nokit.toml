@@ -1,0 +1,3 @@
+limits = "nokit.limits.toml"
+finger_um = 3.25
+table_fingers = 2

@@ -8,7 +8,22 @@ The tool builds gm/ID tables from ngspice for each corner, sizes the block from 
 
 ## What is built now
 
-The unit cell `vga_unit`: `make all` writes its netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, from the first-cut sizes in `specs/unit_first_cut.json`, and `make signoff` runs signoff on it. The tables, the sizer, the full block and its views are not built yet.
+The gm/ID tables and the unit cell `vga_unit`.
+
+`make all` builds the tables and the unit. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos and sg13_lv_pmos, ten runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep.
+
+| Axis | Values |
+|---|---|
+| L | 0.13, 0.15, 0.2, 0.3, 0.5, 0.75, 1.0, 2.0, 3.0 µm |
+| VSB | 0 to 0.8 V in 0.1 V |
+| VDS | 0 to 1.2 V in 50 mV |
+| VGS | 0 to 1.2 V in 10 mV |
+
+The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 µm sharing a drain). The tables hold ID, gm, gds, gmb, VTH, VDSAT, the thermal and flicker noise current densities and the node capacitances Cgg, Cgs, Cgd, Cdd and Css, which add PSP's overlap and junction terms to its intrinsic ones. Lookups are per µm of width, interpolated linearly in log L and in the three voltages, and a point off the grid raises an error. PMOS values are magnitudes.
+
+`gemsize check-lookup` holds the lookups against direct ngspice operating points at the points of `tests/cases/offgrid.csv`, which lie between the grid lines, and one drain capacitance against an AC run. `make test` runs pytest and then check-lookup, whose misses are rows of `signoff/pending`. Plots of the tables are in [doc/tables](doc/tables/README.md).
+
+The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, come from the first-cut sizes in `specs/unit_first_cut.json`, and `make signoff` runs signoff on it. The sizer, the full block and its views are not built yet.
 
 | Port | Use |
 |---|---|
@@ -29,7 +44,7 @@ All are sg13_lv_nmos with their bulk on VSS.
 
 ## Set-up
 
-On a fresh machine, from the repository's root, install and run the main job (build the unit cell's netlist and layout, then sign it off):
+On a fresh machine, from the repository's root, install and run the main job (build the tables and the unit cell's netlist and layout, then sign the unit off):
 
     python3 -m pip install -e '.[test]' && make all signoff
 
@@ -37,7 +52,7 @@ Run the tests:
 
     make test
 
-`make test` is `python3 -m pytest`. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
+`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables, and builds the tables first if they are missing. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, one row each with its reason.
 
@@ -55,4 +70,4 @@ Tools expected on PATH:
 
 The kit ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`).
 
-Python 3.10 or newer. numpy, scipy, pandas, spicelib and gdstk install from PyPI with the command above; the `test` extra adds pytest and matplotlib.
+Python 3.11 or newer. numpy, scipy, pandas, spicelib and gdstk install from PyPI with the command above; the `test` extra adds pytest and matplotlib.
