@@ -60,7 +60,9 @@ def test_good_deck_returns_its_raw_file(kit, tmp_path, foreign_pdk):
 
     traces = read_traces(raw)
     assert raw == tmp_path / "good" / "divider.raw"
-    assert (tmp_path / "good" / ".spiceinit").read_text() == kit.spiceinit.read_text()
+    spiceinit = (tmp_path / "good" / ".spiceinit").read_text()
+    assert spiceinit.startswith(kit.spiceinit.read_text().rstrip("\n"))
+    assert spiceinit.splitlines()[-1] == "set num_threads=1"
     middle_v = traces["v(b)"][0]
     assert 0.1 < middle_v < 0.9
     assert traces["@n.xm1.nsg13_lv_nmos[ids]"][0] == pytest.approx((1.2 - middle_v) / 1e3 - middle_v / 3e3, rel=1e-6)

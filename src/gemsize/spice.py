@@ -59,7 +59,10 @@ def run_deck(kit, deck_text, folder, name):
     folder.mkdir(parents=True)
     if not kit.spiceinit.is_file():
         raise SpiceError(f"kit {kit.name}: no .spiceinit at {kit.spiceinit}")
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    # ngspice evaluates devices on two OpenMP threads unless told otherwise, and OMP_NUM_THREADS
+    # does not override it, so every run is held to one thread here.
+    spiceinit = kit.spiceinit.read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\n\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
 
