@@ -39,8 +39,8 @@ finding's test or run is built and passes, its part keeps a row in
        ``tests/test_conventions.py`` holds PSP's operating-point variables of
        both devices against an AC run (gm, gds, Cgg and Cdd) and checks that
        the intrinsic cdd is under 2 % of the overlap and junction terms.
-     - Built. At ``n_ss_hot_pair`` the table's Cdd is 1.1 % under the AC
-       value (tolerance 3 %). Cdd at the tail's bias (2.5 µm on the
+     - Built. In ``make test`` at commit 8421114, the table's Cdd at
+       ``n_ss_hot_pair`` is 1.1 % under the AC value (tolerance 3 %). Cdd at the tail's bias (2.5 µm on the
        saturation knee) misses at tt and ff_cold and stands in
        ``signoff/pending`` as ``gemsize:check_lookup:n_tt_l25`` and
        ``gemsize:check_lookup:n_ff_cold_l25``.
@@ -101,8 +101,9 @@ finding's test or run is built and passes, its part keeps a row in
        ``taskset -c 0,1``; the budget is kept per block and per core count.
      - ``doc/ci_time.md`` with one block's ``signoff run`` time on 8 cores and
        under ``taskset -c 0,1``, renewed by each change that adds a bench.
-     - First timing recorded, for the unit cell alone (commit 1dba5c9). The
-       benches that dominate the budget are not built yet and keep their
+     - Timed for the gm/ID tables and the unit cell (commit 8421114): the
+       ten tables take 24.5 s on 8 cores and 60.8 s on two. The benches that
+       dominate the budget are not built yet and keep their
        ``gemsize:bench:*`` rows in ``signoff/pending``.
    * - Design review of the plan, DR6: the Verilog-A check cannot see the output sign
      - Since A(31 − k) = −A(k), a Verilog-A model with every bit inverted (or

@@ -54,6 +54,17 @@ Run the tests:
 
 `make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables, and builds the tables first if they are missing. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
 
+| Target | Runs |
+|---|---|
+| `make tables` | `gemsize tables specs/vga.toml`, the ten tables in `build/tables` |
+| `make unit` | `gemsize unit specs/unit_first_cut.json`, the unit's netlist and layout |
+| `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
+| `make small-tables` | the small table committed in `tests/cases/tables` for the fast tests |
+| `make table-plots` | `python3 -m gemsize.plots`, which redraws `doc/tables` (matplotlib, from the `test` extra) |
+| `make signoff` | `signoff run signoff/vga.toml` |
+
+check-lookup exits 0 when every point is within its tolerance or listed in `signoff/pending`, 1 on an unlisted miss or a pending row that no longer misses, and 2 when it cannot run.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, one row each with its reason.
 
 ## Requirements
