@@ -42,8 +42,8 @@ finding's test or run is built and passes, its part keeps a row in
      - Built. In ``make test`` at commit 8421114, the table's Cdd at
        ``n_ss_hot_pair`` is 1.1 % under the AC value (tolerance 3 %). Cdd at the tail's bias (2.5 µm on the
        saturation knee) misses at tt and ff_cold and stands in
-       ``signoff/pending`` as ``gemsize:check_lookup:n_tt_l25`` and
-       ``gemsize:check_lookup:n_ff_cold_l25``.
+       ``signoff/pending`` as ``gemsize:check_lookup:n_tt_l25:cdd`` and
+       ``gemsize:check_lookup:n_ff_cold_l25:cdd``.
    * - Design review of the plan, DR2: gain × bandwidth at ss_hot cannot absorb the output wiring
      - At ss_hot, 3.96 GHz of gain × bandwidth before layout against the
        3.98 GHz needed, less 42 to 75 fF of wiring per half circuit, gives

@@ -142,7 +142,7 @@ def verdict(listed, table_a=1.05, ac_table=1.0):
 
 
 def test_listed_miss_exits_0():
-    status, lines = verdict({"a"})
+    status, lines = verdict({"a:id"})
 
     assert status == 0
     assert lines[1].split()[-2:] == ["listed", "miss"]
@@ -154,19 +154,27 @@ def test_unlisted_miss_exits_1():
 
     assert status == 1
     assert lines[1].split()[-1] == "MISS"
-    assert lines[-1].startswith("check-lookup: fail, 1 miss ") and lines[-1].endswith("unlisted at a")
+    assert lines[-1].startswith("check-lookup: fail, 1 miss ") and lines[-1].endswith("unlisted at a:id")
+
+
+def test_point_listed_for_another_quantity_still_fails():
+    status, lines = verdict({"a:gm"})
+
+    assert status == 1
+    assert lines[1].split()[-1] == "MISS"
+    assert "check-lookup: stale pending row gemsize:check_lookup:a:gm: nothing misses at a:gm: remove it" in lines
 
 
 def test_stale_listed_row_exits_1():
-    status, lines = verdict({"a", "b"})
+    status, lines = verdict({"a:id", "b:gm"})
 
     assert status == 1
-    assert "check-lookup: stale pending row gemsize:check_lookup:b: nothing misses at b: remove it" in lines
+    assert "check-lookup: stale pending row gemsize:check_lookup:b:gm: nothing misses at b:gm: remove it" in lines
     assert lines[-1].endswith("1 stale pending row")
 
 
 def test_ac_miss_is_listed_under_its_point():
-    status, lines = verdict({"a", "b"}, ac_table=1.04)
+    status, lines = verdict({"a:id", f"b:{AC_QUANTITY}"}, ac_table=1.04)
 
     assert status == 0
     assert lines[-2].endswith("error +4.000 %, tolerance 3 %: listed miss")
@@ -182,12 +190,13 @@ def test_nothing_missing_passes():
 def test_pending_rows(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# TOOL\ngemsize:check_lookup        the tool row\n\n"
-                       "gemsize:check_lookup:n_tt_l15   the 1 to 2 um step\nvga:spec:gain_max  not measured\n")
-    assert read_pending(pending) == {"n_tt_l15"}
+                       "gemsize:check_lookup:n_tt_l15:cgg   the 1 to 2 um step\nvga:spec:gain_max  not measured\n")
+    assert read_pending(pending) == {"n_tt_l15:cgg"}
 
-    pending.write_text("gemsize:check_lookup:   a row without its point\n")
-    with pytest.raises(CheckError, match=r"line 1: row gemsize:check_lookup: names no point"):
-        read_pending(pending)
+    for key in ("gemsize:check_lookup:", "gemsize:check_lookup:n_tt_l15", "gemsize:check_lookup:n_tt_l15:vth"):
+        pending.write_text(f"{key}   a row without its point and quantity\n")
+        with pytest.raises(CheckError, match=rf"line 1: row {key} names no point and quantity"):
+            read_pending(pending)
 
 
 def test_missing_pending_file_fails(tmp_path, capsys):
@@ -201,7 +210,9 @@ def test_missing_pending_file_fails(tmp_path, capsys):
 
 def test_small_table_end_to_end(small_tables, tmp_path, capsys):
     pending = tmp_path / "pending"
-    pending.write_text("gemsize:check_lookup:n_between   between the small grid's lines\n")
+    # The small grid's VGS step of 50 mV and VDS step of 0.3 V are too coarse for ID, gm and Cdd here.
+    pending.write_text("".join(f"gemsize:check_lookup:n_between:{quantity}   between the small grid's lines\n"
+                               for quantity in ("id", "gm", "cdd")))
 
     status, out, err = run_cli(capsys, "--tables", small_tables, "--points", CASES / "good.csv",
                                "--runs", tmp_path / "runs", "--pending", pending)

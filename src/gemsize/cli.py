@@ -74,7 +74,7 @@ def main(argv=None):
     check.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
     check.add_argument("--points", default="tests/cases/offgrid.csv", help="points file (default tests/cases/offgrid.csv)")
     check.add_argument("--runs", default="build/runs/check_lookup", help="folder of the ngspice runs")
-    check.add_argument("--pending", default=None, help="pending file whose gemsize:check_lookup:POINT rows list misses")
+    check.add_argument("--pending", default=None, help="pending file whose gemsize:check_lookup:POINT:QUANTITY rows list misses")
     check.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     check.set_defaults(run=command_check_lookup)
 

@@ -174,8 +174,12 @@ def read_points(path):
     return PointList(tuple(points), tolerances, points[names.index(ac_name)])
 
 
+def listing(comparison):
+    return f"{comparison.point}:{comparison.quantity}"
+
+
 def read_pending(path):
-    """Return the point names that the pending file lists under gemsize:check_lookup:."""
+    """Return the POINT:QUANTITY items that the pending file lists under gemsize:check_lookup:."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"pending file {path} not found")
@@ -186,8 +190,10 @@ def read_pending(path):
             continue
         if words[0].startswith(PENDING_PREFIX):
             name = words[0][len(PENDING_PREFIX):]
-            if not POINT_NAME.match(name):
-                raise CheckError(f"{path} line {number}: row {words[0]} names no point")
+            point, _, quantity = name.rpartition(":")
+            if not POINT_NAME.match(point) or quantity not in TOLERANCE_KEYS:
+                raise CheckError(f"{path} line {number}: row {words[0]} names no point and quantity "
+                                 f"(POINT:QUANTITY, the quantity one of {', '.join(TOLERANCE_KEYS)})")
             listed.add(name)
     return listed
 
@@ -409,13 +415,13 @@ def worst(comparisons):
 
 def judge(comparisons, listed):
     """Return each comparison's result, the stale pending names and the exit status."""
-    missed = {comparison.point for comparison in comparisons if not comparison.ok}
+    missed = {listing(comparison) for comparison in comparisons if not comparison.ok}
     results = []
     for comparison in comparisons:
         if comparison.ok:
             results.append("ok")
         else:
-            results.append("listed miss" if comparison.point in listed else "MISS")
+            results.append("listed miss" if listing(comparison) in listed else "MISS")
     stale = sorted(name for name in listed if name not in missed)
     status = 1 if "MISS" in results or stale else 0
     return results, stale, status
@@ -456,7 +462,7 @@ def report_results(comparisons, ac, listed, pending_name=None, report=print, ac_
     everything = list(comparisons) + [ac]
     missed = [comparison for comparison, result in zip(everything, results) if result != "ok"]
     missed_points = {comparison.point for comparison in missed}
-    unlisted = sorted({comparison.point for comparison, result in zip(everything, results) if result == "MISS"})
+    unlisted = sorted({listing(comparison) for comparison, result in zip(everything, results) if result == "MISS"})
     checked = f"{len(comparisons)} comparisons and the ac point"
     if not missed and not stale:
         verdict = f"pass, {checked} within tolerance"
