@@ -12,7 +12,7 @@ Within `make all`, `gemsize tables specs/vga.toml` alone took 24.5 s on 8 cores 
 
 The sign-off run covers DRC, LVS and extraction of `vga_unit` and the unit row at three corners. It ends in SIGNOFF OPEN, because every row of the block stands in `signoff/pending`.
 
-The whole `.ci/run` from a fresh clone of commit 9125ba1, with an empty HOME and the pip install included, took 127 s on 8 cores. That commit still ran ngspice on two threads.
+The whole `.ci/run` from a fresh clone of commit d1c9231, with an empty HOME and the pip install included, took 90 s on 8 cores and 128 s under `taskset -c 0,1`. The same run of commit 9125ba1, which still ran ngspice on two threads, took 127 s on 8 cores.
 
 ## Table build against one operating point per run
 
