@@ -716,3 +716,26 @@ def test_nothing_to_build_fails(kit, vga_spec, tmp_path, corners, devices):
     with pytest.raises(KitError, match=r"no corner or no device was asked for"):
         build_tables(kit, vga_spec, tmp_path / "tables", corners=corners, devices=devices, grid=GRIDS["small"],
                      runs=tmp_path / "runs", report=lambda line: None)
+
+
+# LENGTH JOIN
+
+@pytest.mark.parametrize("l_um", [0.2, 0.36, 1.0, 1.9])
+def test_current_that_goes_as_one_over_length_is_exact_between_lengths(synthetic, l_um):
+    vgs_v, vds_v, vsb_v = 0.55, 0.4, 0.4
+    expected = 1e-6 * math.exp(3 * vgs_v) * (1 + vds_v) * (0.5 / l_um) * (1 - 0.2 * vsb_v)
+
+    assert synthetic.lookup("id", l_um=l_um, vgs_v=vgs_v, vds_v=vds_v, vsb_v=vsb_v) == pytest.approx(expected, rel=1e-12)
+
+
+def test_length_join_is_geometric_for_positive_values_and_linear_for_mixed_signs():
+    table = synthetic_table(one_peak)
+    per_length = np.array([-1.0, 3.0, 12.0])[:, None, None, None]
+    table.data["gmb"] = per_length * np.ones(table.data["gmb"].shape)
+
+    # Each probe sits half way between two grid lengths in log L.
+    mixed = table.lookup("gmb", l_um=math.sqrt(0.13 * 0.5), vgs_v=0.6, vds_v=0.4) * SYNTHETIC_WIDTH_UM
+    positive = table.lookup("gmb", l_um=1.0, vgs_v=0.6, vds_v=0.4) * SYNTHETIC_WIDTH_UM
+
+    assert mixed == pytest.approx((-1.0 + 3.0) / 2, rel=1e-12)
+    assert positive == pytest.approx(math.sqrt(3.0 * 12.0), rel=1e-12)
