@@ -81,4 +81,4 @@ Tools expected on PATH:
 
 The kit ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`).
 
-Python 3.11 or newer. numpy, scipy, pandas, spicelib and gdstk install from PyPI with the command above; the `test` extra adds pytest and matplotlib.
+Python 3.11 or newer. numpy, scipy, pandas, spicelib and gdstk install from PyPI with the command above; the `test` extra adds pytest, matplotlib and Pillow (for the table plots).
