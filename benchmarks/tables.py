@@ -9,7 +9,7 @@ import numpy as np
 from gemsize.kit import load_kit
 from gemsize.spec import read_spec
 from gemsize.spice import ngspice_version, run_deck
-from gemsize.tables import (OP_VARIABLES, Grid, node_quantities, op_vector, read_traces, sweep_arrays,
+from gemsize.tables import (OP_VARIABLES, Grid, node_quantities, op_vector, read_traces, save_lines, sweep_arrays,
                             sweep_deck)
 
 REPO = Path(__file__).resolve().parents[1]
@@ -46,7 +46,7 @@ def point_deck(kit, corner, spec, l_um, vsb_v, vds_v, vgs_v):
         f"{INSTANCE} d g 0 b {DEVICE} w={width_um:.6g}u l={l_um:g}u ng={spec.table_fingers}",
         "",
     ]
-    lines += [(".save " if index == 0 else "+ ") + " ".join(saves[index:index + 6]) for index in range(0, len(saves), 6)]
+    lines += save_lines(saves)
     lines += [".op", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -87,3 +87,13 @@ def test_changelog_without_release_heading_fails(tmp_path):
         stripped.release()
     with pytest.raises(KitError, match=r"no versions file at"):
         stripped.versions()
+
+
+@pytest.mark.parametrize("model, sign", [("sg13_lv_nmos", 1), ("sg13_lv_pmos", -1)])
+def test_mos_sign(kit, model, sign):
+    assert kit.device(model).sign == sign
+
+
+def test_resistor_has_no_sign(kit):
+    with pytest.raises(KitError, match=r"device rppd is no MOS device"):
+        kit.device("rppd").sign

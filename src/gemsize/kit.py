@@ -16,6 +16,13 @@ class Device:
     pins: tuple
     polarity: str = ""
 
+    @property
+    def sign(self):
+        """Return +1 for NMOS and -1 for PMOS, the sign that turns magnitudes into node voltages."""
+        if self.polarity not in ("n", "p"):
+            raise KitError(f"device {self.model} is no MOS device")
+        return 1 if self.polarity == "n" else -1
+
 
 @dataclass(frozen=True)
 class Kit:

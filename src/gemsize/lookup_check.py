@@ -11,7 +11,8 @@ from spicelib import RawRead
 
 from .kit import KitError, load_kit
 from .spice import SpiceError, run_deck
-from .tables import OP_VARIABLES, TABLE_DEVICES, Table, TableError, node_quantities, op_vector, read_traces
+from .tables import (OP_VARIABLES, TABLE_DEVICES, Table, TableError, node_quantities, op_vector, read_traces,
+                     save_lines)
 
 COMPARED = ("id", "gm", "gds", "cgg", "cdd")
 AC_QUANTITY = "cdd_ac"
@@ -236,7 +237,7 @@ def spice_number(value):
 def instance_lines(kit, table, index, point, drain_ac=False):
     """Return one point's bias sources and device. PMOS sources are turned round, so the values are magnitudes."""
     device = table.meta["device"]
-    sign = 1 if kit.device(device).polarity == "n" else -1
+    sign = kit.device(device).sign
     gate, drain, bulk = f"g{index}", f"d{index}", f"b{index}"
     gate_nodes, drain_nodes = (f"{gate} 0", f"{drain} 0") if sign > 0 else (f"0 {gate}", f"0 {drain}")
     return [
@@ -265,10 +266,6 @@ def deck_head(kit, table, what):
         f".temp {meta['temp_c']:g}",
         "",
     ]
-
-
-def save_lines(saves):
-    return [(".save " if index == 0 else "+ ") + " ".join(saves[index:index + 6]) for index in range(0, len(saves), 6)]
 
 
 def operating_point_deck(kit, table, points):
@@ -304,7 +301,7 @@ def single_value(traces, name):
 def operating_points(kit, table, points, raw_path):
     """Return {point name: stored quantities} read from an operating-point run."""
     traces = read_traces(raw_path)
-    sign = 1 if kit.device(table.meta["device"]).polarity == "n" else -1
+    sign = kit.device(table.meta["device"]).sign
     direct = {}
     for index, point in enumerate(points):
         for node, value in (("g", point.vgs_v), ("d", point.vds_v), ("b", -point.vsb_v)):

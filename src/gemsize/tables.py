@@ -125,11 +125,11 @@ def op_vector(kit, device, instance, variable):
 
 def sweep_deck(kit, device, corner, grid, finger_um, fingers):
     """Return the ngspice deck of one table: every (L, VSB) instance in one nested DC sweep."""
-    polarity = kit.device(device).polarity
+    model = kit.device(device)
     if device not in TABLE_DEVICES:
         raise KitError(f"no table is built for device '{device}' (tables exist for {', '.join(TABLE_DEVICES)})")
     library, section = kit.mos_library(corner.process)
-    sign = 1 if polarity == "n" else -1
+    sign = model.sign
     width_um = finger_um * fingers
 
     lines = [
@@ -154,13 +154,17 @@ def sweep_deck(kit, device, corner, grid, finger_um, fingers):
             lines.append(f"{instance} d g 0 {bulk} {device} w={width_um:.6g}u l={l_um:g}u ng={fingers}")
             saves += [op_vector(kit, device, instance, variable) for variable in OP_VARIABLES]
     lines += ["", "* ANALYSIS"]
-    lines += [".save " + " ".join(saves[index:index + 6]) if index == 0 else "+ " + " ".join(saves[index:index + 6])
-              for index in range(0, len(saves), 6)]
+    lines += save_lines(saves)
     vgs_start, vgs_stop, vgs_step = grid.sweep(grid.vgs_v)
     vds_start, vds_stop, vds_step = grid.sweep(grid.vds_v)
     lines.append(f".dc vgs {vgs_start:g} {vgs_stop:g} {vgs_step:g} vds {vds_start:g} {vds_stop:g} {vds_step:g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def save_lines(saves):
+    """Return a .save card of the vectors, six to a line."""
+    return [(".save " if index == 0 else "+ ") + " ".join(saves[index:index + 6]) for index in range(0, len(saves), 6)]
 
 
 # RAW FILE
@@ -267,8 +271,7 @@ def build_one(kit, device, corner, grid, finger_um, fingers, out, runs, versions
     deck = sweep_deck(kit, device, corner, grid, finger_um, fingers)
     run_folder = Path(runs) / corner.name / device
     raw = run_deck(kit, deck, run_folder, "table")
-    sign = 1 if kit.device(device).polarity == "n" else -1
-    stored = sweep_arrays(kit, device, grid, read_traces(raw), sign)
+    stored = sweep_arrays(kit, device, grid, read_traces(raw), kit.device(device).sign)
     raw.unlink()
     meta = table_meta(kit, device, corner, grid, finger_um, fingers, versions, command)
     path = write_table(out, corner.name, device, grid, stored, meta)
