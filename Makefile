@@ -1,16 +1,17 @@
 PYTHON ?= python3
 SPEC ?= specs/vga.toml
-SIZES ?= specs/unit_first_cut.json
 BUILD := build/vga
 TABLES := build/tables
-TABLE_SOURCES := $(addprefix src/gemsize/,tables.py spice.py spec.py kit.py)
+TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py spice.py spec.py kit.py)
+SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py netlist.py unit.py) $(TABLE_SOURCES)
 
-.PHONY: all tables unit test check-lookup small-tables table-plots signoff clean
+.PHONY: all tables vga unit test check-lookup small-tables table-plots signoff clean
 
-all: tables unit
+all: tables vga unit
 
 # TABLES
-# One stamp stands for the ten tables, because gemsize tables builds them in one call.
+# One stamp stands for the fifteen tables (five corners of NMOS, PMOS and rppd), because
+# gemsize tables builds them in one call.
 tables: $(TABLES)/built
 
 $(TABLES)/built: $(SPEC) signoff/vga.limits.toml $(TABLE_SOURCES)
@@ -18,19 +19,25 @@ $(TABLES)/built: $(SPEC) signoff/vga.limits.toml $(TABLE_SOURCES)
 	touch $@
 
 small-tables:
-	gemsize tables specs/vga.toml --grid small --corners tt --out tests/cases/tables --runs build/runs/small_tables
+	gemsize tables specs/vga.toml --grid small --corners tt,ss_hot,ff_cold --out tests/cases/tables --runs build/runs/small_tables --devices sg13_lv_nmos,sg13_lv_pmos,rppd
 
 table-plots: tables
 	$(PYTHON) -m gemsize.plots $(TABLES) doc/tables
 
+# BLOCK
+vga: $(BUILD)/sizing.json
+
+$(BUILD)/sizing.json $(BUILD)/predictions.csv $(BUILD)/vga.spice: $(TABLES)/built $(SPEC) signoff/vga.limits.toml $(SIZER_SOURCES)
+	gemsize size $(SPEC) --tables $(TABLES) --out $(BUILD)
+
 # UNIT CELL
 unit: $(BUILD)/vga_unit.gds
 
-$(BUILD)/vga_unit.gds $(BUILD)/vga_unit.spice: $(SIZES) $(wildcard src/gemsize/*.py src/gemsize/layout/*.py)
-	gemsize unit $(SIZES) --out $(BUILD)
+$(BUILD)/vga_unit.gds $(BUILD)/vga_unit.spice: $(BUILD)/sizing.json $(wildcard src/gemsize/*.py src/gemsize/layout/*.py)
+	gemsize unit $(BUILD)/sizing.json --out $(BUILD)
 
 # CHECKS
-test: tables
+test: all
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-lookup
 

@@ -1,19 +1,23 @@
 vga_unit testbench: signed gain at 10 MHz with the bit high over the bit low
 
 * PARAMETERS
-* Each 8.2 kOhm load drops about 0.5 V at half the unit current, near the load
-* drop of the block's headroom budget, so the pair sees the block's drain bias.
-* VINCM of 0.9 V leaves the tail about 0.35 V and the pair in saturation
-* (outputs at 0.73 V at ss_hot on the schematic).
-.param vincm=0.9
-.param iref=122u
-.param rload=8.2k
+* mt_w, mt_l, mt_ng, iunit and vincm copy MT, the tt unit current and VINCM of
+* build/vga/sizing.json, and gemsize.netlist.bench_mismatch fails when they differ,
+* because MREF must mirror MT 1:1.
+* Each load drops 0.5 V at half the unit current, near the load drop of the block's
+* headroom budget, so the pair sees the block's drain bias.
+.param mt_w=110.5u
+.param mt_l=2u
+.param mt_ng=34
+.param iunit=119.27u
+.param rload={1/iunit}
+.param vincm=0.85
 .param bit=1
 
 * SUPPLY AND TAIL BIAS
 Vdd vdd 0 {vdd}
-Iref vdd vbn {iref}
-XMREF vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+Iref vdd vbn {iunit}
+XMREF vbn vbn 0 0 sg13_lv_nmos w={mt_w} l={mt_l} ng={mt_ng}
 
 * CODE BIT
 Vb b 0 {bit*vdd}

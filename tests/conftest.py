@@ -10,7 +10,7 @@ def repo():
 
 @pytest.fixture(scope="session")
 def first_cut(repo):
-    return repo / "specs" / "unit_first_cut.json"
+    return repo / "tests" / "cases" / "sizing" / "first_cut.json"
 
 
 @pytest.fixture(scope="session")

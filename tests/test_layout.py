@@ -90,7 +90,7 @@ def test_seven_device_instances(unit_out, top):
 
 
 def test_gate_area_matches_sizes(first_cut, top):
-    entries = json.loads(first_cut.read_text())["devices"].values()
+    entries = json.loads(first_cut.read_text())["unit"].values()
     expected_um2 = sum(entry["w_um"] * entry["l_um"] for entry in entries)
     gates = gdstk.boolean(merged(top, ACTIV), merged(top, GATPOLY), "and")
     assert sum(gate.area() for gate in gates) == pytest.approx(expected_um2, rel=1e-3)
@@ -119,13 +119,24 @@ def test_vss_track_between_outputs(top):
 def test_other_sizes_are_drawn(first_cut, tmp_path):
     entries = json.loads(first_cut.read_text())
     for name in ("MA1", "MA2", "MB1", "MB2"):
-        entries["devices"][name].update(w_um=4.0, l_um=0.15, ng=2)
-    entries["devices"]["MT"].update(w_um=12.0, l_um=1.0, ng=6)
+        entries["unit"][name].update(w_um=4.0, l_um=0.15, ng=2)
+    entries["unit"]["MT"].update(w_um=12.0, l_um=1.0, ng=6)
     sizes = tmp_path / "sizes.json"
     sizes.write_text(json.dumps(entries))
     assert main(["unit", str(sizes), "--out", str(tmp_path / "out")]) == 0
 
     top = gdstk.read_gds(str(tmp_path / "out" / "vga_unit.gds")).top_level()[0]
-    expected_um2 = sum(entry["w_um"] * entry["l_um"] for entry in entries["devices"].values())
+    expected_um2 = sum(entry["w_um"] * entry["l_um"] for entry in entries["unit"].values())
     gates = gdstk.boolean(merged(top, ACTIV), merged(top, GATPOLY), "and")
     assert sum(gate.area() for gate in gates) == pytest.approx(expected_um2, rel=1e-3)
+
+
+def test_unit_device_with_multiplier_refused(first_cut, tmp_path, capsys):
+    entries = json.loads(first_cut.read_text())
+    entries["unit"]["MT"]["m"] = 2
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps(entries))
+
+    assert main(["unit", str(sizes), "--out", str(tmp_path / "out")]) == 1
+    assert "device MT has m = 2" in capsys.readouterr().err
+    assert list(tmp_path.rglob("*.gds")) == []

@@ -1,7 +1,7 @@
 import pytest
 
 from gemsize.cli import main
-from gemsize.spec import SpecError, read_limits, read_spec
+from gemsize.spec import SpecError, read_limits, read_spec, spice_number
 
 
 def write_spec(folder, limits, finger_um="3.25", table_fingers="2"):
@@ -27,7 +27,9 @@ def test_spec_names_its_limits_file(spec_cases):
 @pytest.mark.parametrize("case, message", [
     ("absent.toml", r"^spec file .*absent\.toml not found$"),
     ("garbled.toml", r"^spec file .*garbled\.toml is not valid TOML"),
-    ("unknown_key.toml", r"^spec file .*unknown_key\.toml: unknown key\(s\) cload$"),
+    ("unknown_key.toml", r"^spec file .*unknown_key\.toml: unknown key\(s\) fingers_um$"),
+    ("repeated_load.toml", r"^spec file .*repeated_load\.toml repeats cload of limits file .*two_corners"),
+    ("repeated_limit.toml", r"^spec file .*repeated_limit\.toml repeats gain of limits file .*two_corners"),
     ("missing_key.toml", r"^spec file .*missing_key\.toml lacks table_fingers$"),
     ("missing_limits.toml", r"^limits file .*absent\.limits\.toml not found$"),
     ("negative_finger.toml", r"^spec file .*: finger_um -3\.25 is not a positive width$"),
@@ -141,3 +143,110 @@ def test_limits_file_naming_an_unknown_kit_fails_in_the_command(spec_cases, tmp_
     assert error.count("\n") == 1
     assert not (tmp_path / "tables").exists()
     assert not (tmp_path / "runs").exists()
+
+
+# SIZING SECTIONS
+
+def sized_text(spec_cases, section, key, value):
+    """Return the text of sized.toml with one key of one section set to a new value (None drops it)."""
+    lines, current = [], None
+    for line in (spec_cases / "sized.toml").read_text().splitlines():
+        if line.startswith("["):
+            current = line.strip("[]")
+        if current == section and line.split("=")[0].strip() == key:
+            if value is None:
+                continue
+            line = f"{key} = {value}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def write_sized(tmp_path, spec_cases, section, key, value):
+    (tmp_path / "two_corners.limits.toml").write_text((spec_cases / "two_corners.limits.toml").read_text())
+    path = tmp_path / "spec.toml"
+    path.write_text(sized_text(spec_cases, section, key, value))
+    return path
+
+
+def test_sizing_sections_are_read(spec_cases):
+    design = read_spec(spec_cases / "sized.toml").sizing()
+
+    assert design.vincm_v == 0.9
+    assert design.iref_a == pytest.approx(65e-6, rel=1e-12)
+    assert design.pair_l_um == (0.13, 0.15)
+    assert design.tail_l_um == (2.0, 2.5)
+    assert design.current_margin == 0.03
+    assert design.wiring_f == pytest.approx(50e-15, rel=1e-12)
+    assert design.coupling_f == 0.0
+
+
+def test_spec_without_sizing_sections_cannot_be_sized(spec_cases):
+    with pytest.raises(SpecError, match=r"has no \[interface\], \[lengths\] and \[margins\], so it cannot be sized"):
+        read_spec(spec_cases / "basic.toml").sizing()
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("interface", "iref_ua", None, r"\[interface\] lacks iref_ua$"),
+    ("interface", "iref_ua", "-65", r"\[interface\] iref_ua -65 is not positive$"),
+    ("interface", "vincm_v", '"0.9"', r"\[interface\] vincm_v '0\.9' is not a number$"),
+    ("lengths", "pair_um", "[0.15, 0.13]", r"\[lengths\] pair_um \[0\.15, 0\.13\] does not strictly increase$"),
+    ("lengths", "tail_um", "[]", r"\[lengths\] tail_um \[\] is not a list of positive lengths$"),
+    ("lengths", "tail_um", "2.0", r"\[lengths\] tail_um 2\.0 is not a list of positive lengths$"),
+    ("margins", "current_reserve", "1.0", r"\[margins\] current_reserve 1\.0 is not a fraction from 0 to below 1$"),
+    ("margins", "current_reserve", "-0.01", r"\[margins\] current_reserve -0\.01 is not a fraction from 0 to below 1$"),
+    ("margins", "wiring_ff", "-1", r"\[margins\] wiring_ff -1 is negative$"),
+    ("margins", "wiring_um", "3", None),
+])
+def test_bad_sizing_entry_fails_with_its_own_message(tmp_path, spec_cases, section, key, value, message):
+    if message is None:
+        text = sized_text(spec_cases, section, "", None).replace("[margins]", "[margins]\nwiring_um = 3")
+        (tmp_path / "two_corners.limits.toml").write_text((spec_cases / "two_corners.limits.toml").read_text())
+        path = tmp_path / "spec.toml"
+        path.write_text(text)
+        message = r"\[margins\] unknown key\(s\) wiring_um$"
+    else:
+        path = write_sized(tmp_path, spec_cases, section, key, value)
+    with pytest.raises(SpecError, match=message):
+        read_spec(path)
+
+
+def test_spec_missing_a_sizing_section_fails(tmp_path, spec_cases):
+    (tmp_path / "two_corners.limits.toml").write_text((spec_cases / "two_corners.limits.toml").read_text())
+    text = (spec_cases / "sized.toml").read_text().split("[margins]")[0]
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    with pytest.raises(SpecError, match=r"lacks section\(s\) \[margins\]$"):
+        read_spec(path)
+
+
+@pytest.mark.parametrize("text, value", [("300f", 300e-15), ("1p", 1e-12), ("1.5meg", 1.5e6), ("2k", 2e3), (4, 4.0)])
+def test_spice_numbers(text, value):
+    assert spice_number(text, "cload") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["300x", "", "f", "nan"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(SpecError, match="cload"):
+        spice_number(text, "cload")
+
+
+def test_load_of_the_vga_rows(repo):
+    assert read_spec(repo / "specs" / "vga.toml").cload_f == pytest.approx(300e-15, rel=1e-12)
+
+
+def test_rows_that_set_two_loads_fail(tmp_path, repo):
+    text = (repo / "signoff" / "vga.limits.toml").read_text()
+    (tmp_path / "vga.limits.toml").write_text(text.replace('at = {cload = "300f"}', 'at = {cload = "1p"}', 1))
+    (tmp_path / "spec.toml").write_text('limits = "vga.limits.toml"\nfinger_um = 3.25\ntable_fingers = 2\n')
+    with pytest.raises(SpecError, match=r"rows set cload to 1p, 300f, and the sizer needs one load$"):
+        read_spec(tmp_path / "spec.toml").cload_f
+
+
+def test_row_the_sizer_needs_must_exist_and_read_its_figure(spec_cases):
+    spec = read_spec(spec_cases / "sized.toml")
+
+    assert spec.row("gain", "ac.gain_max_db").min == 12
+    with pytest.raises(SpecError, match=r"has no row bandwidth \(ac\.bw_ghz\), which the sizer aims at$"):
+        spec.row("bandwidth", "ac.bw_ghz")
+    with pytest.raises(SpecError, match=r"row gain reads ac\.gain_max_db, and the sizer aims it at ac\.bw_ghz$"):
+        spec.row("gain", "ac.bw_ghz")

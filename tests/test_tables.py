@@ -15,8 +15,8 @@ from gemsize.tables import (AXES, GRIDS, OP_VARIABLES, QUANTITIES, Grid, Table, 
                             node_quantities, op_vector, read_traces, sweep_arrays, sweep_deck)
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-SMALL_TABLE_COMMAND = ("gemsize tables specs/vga.toml --grid small --corners tt --out tests/cases/tables "
-                       "--runs build/runs/small_tables")
+SMALL_TABLE_COMMAND = ("gemsize tables specs/vga.toml --grid small --corners tt,ss_hot,ff_cold --out tests/cases/tables "
+                       "--runs build/runs/small_tables --devices sg13_lv_nmos,sg13_lv_pmos,rppd")
 
 # Axis sizes differ from each other, so that a swapped axis changes the shape.
 TINY = Grid("tiny", l_um=(0.13, 0.5), vsb_v=(0.0, 0.4, 0.8), vds_v=(0.0, 0.4, 0.8, 1.2),

@@ -5,22 +5,45 @@ from pathlib import Path
 from .kit import KitError, load_kit
 from .spec import SpecError, read_spec
 from .spice import SpiceError
-from .tables import GRIDS, TABLE_DEVICES, TableError, build_tables
+from .tables import BUILD_DEVICES, GRIDS, TableError, build_tables
 from .unit import SizesError, read_sizes
 
 
 def command_unit(args):
-    sizes = read_sizes(args.sizes)
+    sizes = read_sizes(args.sizing)
 
     from .layout.unit import draw_unit
     from .netlist import write_unit_netlist
 
     out = Path(args.out)
     netlist = out / "vga_unit.spice"
-    write_unit_netlist(sizes, netlist, source=args.sizes)
+    write_unit_netlist(sizes, netlist, source=args.sizing)
     print(f"gemsize unit: netlist {netlist}")
     gds = draw_unit(sizes, out)
     print(f"gemsize unit: layout {gds}")
+    return 0
+
+
+def command_size(args):
+    from .predict import PredictError
+    from .sizing import NoDesign, block_summary, margin_table, size, write_outputs
+
+    spec = read_spec(args.spec)
+    command = "gemsize size " + " ".join(args.argv)
+    try:
+        best, targets = size(spec, Path(args.tables), jobs=args.jobs)
+    except NoDesign as error:
+        text = str(error)
+        print(f"gemsize size: {text if text.startswith('no design') else 'no design: ' + text}", file=sys.stderr)
+        return 1
+    except PredictError as error:
+        print(f"gemsize size: error: {error}", file=sys.stderr)
+        return 1
+    paths = write_outputs(spec, best, targets, Path(args.out), command)
+    print(block_summary(best))
+    print(margin_table(spec, best, targets))
+    for path in paths:
+        print(f"gemsize size: wrote {path}")
     return 0
 
 
@@ -56,15 +79,22 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     unit = commands.add_parser("unit", help="netlist and layout of the unit commutating cell")
-    unit.add_argument("sizes", help="sizes file (JSON) with every device of the unit")
+    unit.add_argument("sizing", help="sizing file (JSON, as gemsize size writes it) whose unit table is read")
     unit.add_argument("--out", default="build/vga", help="output folder (default build/vga)")
     unit.set_defaults(run=command_unit)
+
+    sizer = commands.add_parser("size", help="size the VGA from the tables and the rows of its limits file")
+    sizer.add_argument("spec", help="spec file (TOML) that names the limits file")
+    sizer.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
+    sizer.add_argument("--out", default="build/vga", help="output folder (default build/vga)")
+    sizer.add_argument("--jobs", type=int, default=None, help="parallel candidates (default one per core)")
+    sizer.set_defaults(run=command_size)
 
     tables = commands.add_parser("tables", help="gm/ID tables of the MOS devices, one ngspice run per corner and device")
     tables.add_argument("spec", help="spec file (TOML) that names the limits file with the corners")
     tables.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
     tables.add_argument("--corners", default="", help="comma-separated corners (default every corner of the limits file)")
-    tables.add_argument("--devices", default=",".join(TABLE_DEVICES), help="comma-separated devices")
+    tables.add_argument("--devices", default=",".join(BUILD_DEVICES), help="comma-separated devices")
     tables.add_argument("--grid", choices=sorted(GRIDS), default="full", help="sweep grid (default full)")
     tables.add_argument("--runs", default="build/runs/tables", help="folder of the ngspice runs")
     tables.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")

@@ -54,6 +54,70 @@ class Kit:
             raise KitError(f"kit {self.name} has no MOS corner '{process}' (it has {', '.join(MOS_PROCESSES)})")
         return ("cornerMOSlv.lib", f"mos_{process}")
 
+    def res_library(self, res):
+        """Return the (file, section) of the resistor models at a resistor corner."""
+        if res not in RES_CORNERS:
+            raise KitError(f"kit {self.name} has no resistor corner '{res}' (it has {', '.join(RES_CORNERS)})")
+        return ("cornerRES.lib", f"res_{res}")
+
+    def mismatch(self, model):
+        """Return the Pelgrom coefficients of a MOS model from the kit's mismatch library.
+
+        delvto_v_um is sigma(VTO) times sqrt(W L), factuo_um the relative sigma of the
+        mobility factor times sqrt(W L), dw_um and dl_um the absolute sigma of W and L.
+        """
+        if self.device(model).polarity not in ("n", "p"):
+            raise KitError(f"device {model} is no MOS device, so it has no Pelgrom coefficients")
+        path = self.model_folder / "sg13g2_moslv_mismatch.lib"
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: no mismatch library at {path}")
+        prefix = "sg13g2_" + model.removeprefix("sg13_") + "_"
+        values = {}
+        for line in path.read_text().splitlines():
+            words = line.replace("=", " = ").split()
+            if len(words) == 4 and words[0] == ".param" and words[2] == "=" and words[1].startswith(prefix):
+                try:
+                    values[words[1][len(prefix):]] = float(words[3])
+                except ValueError:
+                    raise KitError(f"kit {self.name}: {path}: unreadable value in '{line.strip()}'") from None
+        names = {"delvto_mm": ("delvto_v_um", 1.0), "factuo_mm": ("factuo_um", 1.0),
+                 "dw_mm": ("dw_um", 1e6), "dl_mm": ("dl_um", 1e6)}
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise KitError(f"kit {self.name}: {path} gives no {', '.join(prefix + name for name in missing)}")
+        return {key: values[name] * scale for name, (key, scale) in names.items()}
+
+    def resistor_mismatch(self, model):
+        """Return the local-variation coefficients of a resistor model in the kit's mismatch library.
+
+        rsh_pct_um is the relative sigma of the sheet resistance in % times sqrt(W L), w_um15 and
+        l_um15 the sigma of W times sqrt(L) and of L times sqrt(W), as the r3_cmc model scales them.
+        """
+        if model not in self.devices or self.devices[model].polarity:
+            raise KitError(f"device {model} is no resistor of kit {self.name}")
+        path = self.model_folder / "resistors_mod_mismatch.lib"
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: no resistor mismatch library at {path}")
+        values, inside = {}, False
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:2] == [".model", f"res_{model}"]:
+                inside = True
+                continue
+            if inside and words and words[0].startswith(".") and words[0] != ".model":
+                break
+            if inside and line.startswith("+") and "=" in line:
+                key, _, rest = line[1:].partition("=")
+                if key.strip() in ("smm_rsh", "smm_w", "smm_l"):
+                    try:
+                        values[key.strip()] = float(rest.split(";")[0])
+                    except ValueError:
+                        raise KitError(f"kit {self.name}: {path}: unreadable value in '{line.strip()}'") from None
+        missing = [name for name in ("smm_rsh", "smm_w", "smm_l") if name not in values]
+        if missing:
+            raise KitError(f"kit {self.name}: {path} gives no {', '.join(missing)} for res_{model}")
+        return {"rsh_pct_um": values["smm_rsh"], "w_um15": values["smm_w"], "l_um15": values["smm_l"]}
+
     def release(self):
         """Return the newest release heading of the kit's changelog, which is all the revision it carries."""
         path = self.root / "CHANGELOG.md"
@@ -147,6 +211,7 @@ SG13G2_LAYERS = {
 }
 
 MOS_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RES_CORNERS = ("typ", "bcs", "wcs")
 
 KNOWN_KITS = ("ihp-sg13g2",)
 

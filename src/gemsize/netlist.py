@@ -1,18 +1,48 @@
-from .unit import UNIT_CELL, UNIT_DEVICES, UNIT_PORTS
+import json
+import math
+import re
+from pathlib import Path
+
+from .unit import CELL_WEIGHTS, UNIT_CELL, UNIT_DEVICES, UNIT_PORTS, SizesError, number, read_sizes
+
+VGA_CELL = "vga"
+VGA_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF") + tuple(f"B{bit}" for bit in range(len(CELL_WEIGHTS)))
+
+# The units' VBN pins sit on the IREF port itself, because SPICE cannot give one net two names
+# without an element between them, and an ideal element must not stand in the block.
+BIAS_NET = "IREF"
+
+BENCH_PARAMETERS = ("mt_w", "mt_l", "mt_ng", "iunit", "vincm")
+BENCH_TOLERANCE = 1e-4  # relative, so a bench value written to five digits still matches
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+class BenchError(ValueError):
+    pass
 
 
 def format_um(value_um):
     return f"{value_um:.6g}u"
 
 
+def multiplier(size):
+    return f" m={size.m}" if size.m != 1 else ""
+
+
+def mos_line(name, nets, size):
+    drain, gate, source, bulk = nets
+    return (f"{name} {drain} {gate} {source} {bulk} {size.model} "
+            f"w={format_um(size.w_um)} l={format_um(size.l_um)} ng={size.ng}{multiplier(size)}")
+
+
 def unit_subckt(sizes, source=""):
     """Return the vga_unit subcircuit as SPICE text."""
     lines = [f".subckt {UNIT_CELL} {' '.join(UNIT_PORTS)}"]
-    for name, (drain, gate, source_net, bulk) in UNIT_DEVICES.items():
-        size = sizes[name]
-        lines.append(
-            f"X{name} {drain} {gate} {source_net} {bulk} {size.model} "
-            f"w={format_um(size.w_um)} l={format_um(size.l_um)} ng={size.ng}")
+    for name, nets in UNIT_DEVICES.items():
+        lines.append(mos_line(f"X{name}", nets, sizes[name]))
     lines.append(f".ends {UNIT_CELL}")
     return "\n".join(lines) + "\n"
 
@@ -23,3 +53,124 @@ def write_unit_netlist(sizes, path, source=""):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return text
+
+
+def vga_subckt(design):
+    """Return the vga subcircuit as SPICE text, with every device a kit subcircuit."""
+    lines = [f".subckt {VGA_CELL} {' '.join(VGA_PORTS)}"]
+
+    lines.append("* REFERENCE MIRROR on the IREF port, which is the units' VBN net")
+    lines.append(mos_line("xmref", (BIAS_NET, BIAS_NET, "VSS", "VSS"), design.mref))
+
+    lines.append("* BIT INVERTERS")
+    for bit in range(len(CELL_WEIGHTS)):
+        lines.append(mos_line(f"xmp{bit}", (f"BN{bit}", f"B{bit}", "VDD", "VDD"), design.inverter["MP"]))
+        lines.append(mos_line(f"xmn{bit}", (f"BN{bit}", f"B{bit}", "VSS", "VSS"), design.inverter["MN"]))
+
+    lines.append("* LOADS")
+    load = design.load
+    for suffix, output in (("p", "OUTP"), ("n", "OUTN")):
+        lines.append(f"xrl{suffix} VDD {output} VSS {load.model} "
+                     f"w={format_um(load.w_um)} l={format_um(load.l_um)} b={load.b}{multiplier(load)}")
+
+    lines.append("* CELLS")
+    for bit, weight in enumerate(design.cells):
+        for index in range(weight):
+            nets = ("OUTP", "OUTN", "INP", "INN", f"B{bit}", f"BN{bit}", BIAS_NET, "VSS")
+            lines.append(f"xc{bit}_u{index} {' '.join(nets)} {UNIT_CELL}")
+
+    lines.append(f".ends {VGA_CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def vga_netlist(design, source):
+    """Return the block's netlist: a header line, vga_unit and vga."""
+    return f"* {VGA_CELL}: written by gemsize from {source}\n" + unit_subckt(design.unit) + "\n" + vga_subckt(design)
+
+
+def write_vga_netlist(design, path, source):
+    path = Path(path)
+    text = vga_netlist(design, source)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text
+
+
+# UNIT BENCH AGAINST THE SIZING
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        return None
+    scale = SPICE_SCALE[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
+
+
+def bench_parameters(bench_path):
+    bench_path = Path(bench_path)
+    if not bench_path.is_file():
+        raise BenchError(f"bench {bench_path} not found")
+    values = {}
+    for line in bench_path.read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, text in PARAMETER.findall(line[len(".param"):]):
+            if name not in BENCH_PARAMETERS:
+                continue
+            if name in values:
+                raise BenchError(f"bench {bench_path} sets .param {name} twice")
+            value = spice_number(text)
+            if value is None:
+                raise BenchError(f"bench {bench_path}: .param {name} = {text} is no plain number")
+            values[name] = value
+    missing = [name for name in BENCH_PARAMETERS if name not in values]
+    if missing:
+        raise BenchError(f"bench {bench_path} has no .param {', '.join(missing)}")
+    return values
+
+
+def unit_current(sizing_path):
+    data = json.loads(Path(sizing_path).read_text())
+    corners = data.get("corners") if isinstance(data, dict) else None
+    tt = corners.get("tt") if isinstance(corners, dict) else None
+    if not isinstance(tt, dict) or "unit_current_a" not in tt:
+        raise SizesError(f"sizing file {sizing_path} gives no corners.tt.unit_current_a")
+    value = number(tt["unit_current_a"])
+    if value is None or value <= 0:
+        raise SizesError(f"sizing file {sizing_path}: corners.tt.unit_current_a {tt['unit_current_a']!r} "
+                         "must be a positive number")
+    return value
+
+
+def input_common_mode(sizing_path):
+    data = json.loads(Path(sizing_path).read_text())
+    value = number(data.get("vincm_v")) if isinstance(data, dict) else None
+    if value is None or value <= 0:
+        raise SizesError(f"sizing file {sizing_path} gives no positive vincm_v")
+    return value
+
+
+def bench_mismatch(bench_path, sizing_path):
+    """Return one line for every bench parameter or MREF connection that no longer copies MT and its current.
+
+    An empty list means the bench matches. A missing or unreadable bench or sizing file raises.
+    """
+    values = bench_parameters(bench_path)
+    mt = read_sizes(sizing_path)["MT"]
+    expected = {"mt_w": mt.w_um * 1e-6, "mt_l": mt.l_um * 1e-6, "mt_ng": mt.ng, "iunit": unit_current(sizing_path),
+                "vincm": input_common_mode(sizing_path)}
+
+    misses = []
+    for name in BENCH_PARAMETERS:
+        if not math.isclose(values[name], expected[name], rel_tol=BENCH_TOLERANCE):
+            misses.append(f"{bench_path}: .param {name} is {values[name]:.6g}, sizing file {sizing_path} gives "
+                          f"{expected[name]:.6g}")
+
+    lines = [line.split() for line in Path(bench_path).read_text().lower().splitlines()]
+    mref = [words for words in lines if words and words[0] == "xmref"]
+    copy = ["w={mt_w}", "l={mt_l}", "ng={mt_ng}"]
+    if len(mref) != 1 or mref[0][-3:] != copy:
+        misses.append(f"{bench_path}: XMREF is not one device ending in {' '.join(copy)}")
+    if not any(words and words[0].startswith("i") and words[-1] == "{iunit}" for words in lines):
+        misses.append(f"{bench_path}: no current source carries {{iunit}}")
+    return misses

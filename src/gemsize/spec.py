@@ -4,6 +4,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 SPEC_KEYS = {"limits", "finger_um", "table_fingers"}
+
+# Sections that only the sizer reads, each key with the kind of value it takes
+DESIGN_SECTIONS = {
+    "interface": {"vincm_v": "voltage", "iref_ua": "positive"},
+    "lengths": {"pair_um": "lengths", "tail_um": "lengths", "switch_um": "lengths", "inverter_um": "lengths"},
+    "margins": {"current_reserve": "fraction", "gain_db": "positive", "pair_vds_v": "voltage", "tail_vds_v": "voltage",
+                "switch_drop_v": "voltage", "bandwidth_shortfall": "fraction", "wiring_ff": "capacitance",
+                "coupling_ff": "capacitance"},
+}
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 LIMIT_KEYS = {"min", "max"}
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
@@ -34,6 +44,24 @@ class Row:
 
 
 @dataclass(frozen=True)
+class Design:
+    vincm_v: float
+    iref_a: float
+    pair_l_um: tuple
+    tail_l_um: tuple
+    switch_l_um: tuple
+    inverter_l_um: tuple
+    current_margin: float
+    gain_margin_db: float
+    pair_vds_margin_v: float
+    tail_vds_margin_v: float
+    switch_drop_v: float
+    bandwidth_shortfall: float
+    wiring_f: float
+    coupling_f: float
+
+
+@dataclass(frozen=True)
 class Spec:
     path: Path
     limits_path: Path
@@ -42,6 +70,34 @@ class Spec:
     table_fingers: int
     corners: tuple
     rows: tuple
+    design: Design | None = None
+
+    def row(self, name, figure):
+        """Return the row of that name, which must read that figure."""
+        for row in self.rows:
+            if row.name == name:
+                if row.figure != figure:
+                    raise SpecError(f"limits file {self.limits_path}: row {name} reads {row.figure}, "
+                                    f"and the sizer aims it at {figure}")
+                return row
+        raise SpecError(f"limits file {self.limits_path} has no row {name} ({figure}), which the sizer aims at")
+
+    def sizing(self):
+        if self.design is None:
+            raise SpecError(f"spec file {self.path} has no [interface], [lengths] and [margins], "
+                            "so it cannot be sized")
+        return self.design
+
+    @property
+    def cload_f(self):
+        """Return the load between OUTP and OUTN that every row with a load names."""
+        values = {row.at["cload"] for row in self.rows if "cload" in row.at}
+        if not values:
+            raise SpecError(f"limits file {self.limits_path}: no row sets cload")
+        if len(values) > 1:
+            raise SpecError(f"limits file {self.limits_path}: rows set cload to {', '.join(sorted(map(str, values)))}, "
+                            "and the sizer needs one load")
+        return spice_number(values.pop(), f"limits file {self.limits_path}: cload")
 
     def corner(self, name):
         for corner in self.corners:
@@ -61,6 +117,26 @@ class Spec:
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def spice_number(value, what):
+    """Return a SPICE value such as 300f or 1.5meg as a float."""
+    if is_number(value):
+        return float(value)
+    text = str(value).strip().lower()
+    for suffix in sorted(SPICE_SCALE, key=len, reverse=True):
+        if text.endswith(suffix):
+            text, scale = text[:-len(suffix)], SPICE_SCALE[suffix]
+            break
+    else:
+        scale = 1.0
+    try:
+        number = float(text) * scale
+    except ValueError:
+        raise SpecError(f"{what} {value!r} is not a SPICE number") from None
+    if not math.isfinite(number):
+        raise SpecError(f"{what} {value!r} is not finite")
+    return number
 
 
 def read_toml(path, what):
@@ -137,19 +213,97 @@ def read_limits(path):
     return kit, corners, rows
 
 
+def repeated_limits(data, rows):
+    """Return the keys of a spec file that restate a row's limit or the load."""
+    names = {"cload", "load", "min", "max"}
+    for row in rows:
+        names.add(row.name)
+        names.add(row.figure.rsplit(".", 1)[-1])
+    keys = []
+    for key, value in data.items():
+        keys.append(key)
+        if isinstance(value, dict):
+            keys.extend(value)
+    return sorted({key for key in keys if key in names})
+
+
+def read_value(path, section, key, kind, value):
+    where = f"spec file {path}: [{section}] {key}"
+    if kind == "lengths":
+        if not isinstance(value, list) or not value or not all(is_number(item) and item > 0 for item in value):
+            raise SpecError(f"{where} {value!r} is not a list of positive lengths")
+        if sorted(set(value)) != list(value):
+            raise SpecError(f"{where} {value!r} does not strictly increase")
+        return tuple(float(item) for item in value)
+    if not is_number(value):
+        raise SpecError(f"{where} {value!r} is not a number")
+    if kind == "fraction" and not 0 <= value < 1:
+        raise SpecError(f"{where} {value!r} is not a fraction from 0 to below 1")
+    if kind == "positive" and value <= 0:
+        raise SpecError(f"{where} {value!r} is not positive")
+    if kind in ("voltage", "capacitance") and value < 0:
+        raise SpecError(f"{where} {value!r} is negative")
+    return float(value)
+
+
+def read_design(path, data):
+    present = [name for name in DESIGN_SECTIONS if name in data]
+    if not present:
+        return None
+    missing = [name for name in DESIGN_SECTIONS if name not in data]
+    if missing:
+        raise SpecError(f"spec file {path} lacks section(s) {', '.join('[' + name + ']' for name in missing)}")
+    values = {}
+    for section, keys in DESIGN_SECTIONS.items():
+        table = data[section]
+        if not isinstance(table, dict):
+            raise SpecError(f"spec file {path}: {section} is not a [{section}] table")
+        unknown = sorted(set(table) - set(keys))
+        if unknown:
+            raise SpecError(f"spec file {path}: [{section}] unknown key(s) {', '.join(unknown)}")
+        absent = sorted(set(keys) - set(table))
+        if absent:
+            raise SpecError(f"spec file {path}: [{section}] lacks {', '.join(absent)}")
+        for key, kind in keys.items():
+            values[(section, key)] = read_value(path, section, key, kind, table[key])
+    return Design(
+        vincm_v=values[("interface", "vincm_v")],
+        iref_a=values[("interface", "iref_ua")] * 1e-6,
+        pair_l_um=values[("lengths", "pair_um")],
+        tail_l_um=values[("lengths", "tail_um")],
+        switch_l_um=values[("lengths", "switch_um")],
+        inverter_l_um=values[("lengths", "inverter_um")],
+        current_margin=values[("margins", "current_reserve")],
+        gain_margin_db=values[("margins", "gain_db")],
+        pair_vds_margin_v=values[("margins", "pair_vds_v")],
+        tail_vds_margin_v=values[("margins", "tail_vds_v")],
+        switch_drop_v=values[("margins", "switch_drop_v")],
+        bandwidth_shortfall=values[("margins", "bandwidth_shortfall")],
+        wiring_f=values[("margins", "wiring_ff")] * 1e-15,
+        coupling_f=values[("margins", "coupling_ff")] * 1e-15,
+    )
+
+
 def read_spec(path):
     """Read a spec file and the limits file it names."""
     path = Path(path)
     data = read_toml(path, "spec file")
-    unknown = sorted(set(data) - SPEC_KEYS)
+    if "limits" not in data:
+        raise SpecError(f"spec file {path} lacks limits")
+    limits_path = path.parent / str(data["limits"])
+    kit, corners, rows = read_limits(limits_path)
+
+    # Targets and the load come from the limits file alone, so that the sizer aims at what sign-off judges.
+    repeated = repeated_limits(data, rows)
+    if repeated:
+        raise SpecError(f"spec file {path} repeats {', '.join(repeated)} of limits file {limits_path}; "
+                        "limits and the load are read from the limits file only")
+    unknown = sorted(set(data) - SPEC_KEYS - set(DESIGN_SECTIONS))
     if unknown:
         raise SpecError(f"spec file {path}: unknown key(s) {', '.join(unknown)}")
     missing = sorted(SPEC_KEYS - set(data))
     if missing:
         raise SpecError(f"spec file {path} lacks {', '.join(missing)}")
-
-    limits_path = path.parent / str(data["limits"])
-    kit, corners, rows = read_limits(limits_path)
 
     finger_um = data["finger_um"]
     table_fingers = data["table_fingers"]
@@ -157,4 +311,5 @@ def read_spec(path):
         raise SpecError(f"spec file {path}: finger_um {finger_um!r} is not a positive width")
     if not isinstance(table_fingers, int) or isinstance(table_fingers, bool) or table_fingers < 1:
         raise SpecError(f"spec file {path}: table_fingers {table_fingers!r} is not a whole number of 1 or more")
-    return Spec(path, limits_path, kit, float(finger_um), table_fingers, corners, rows)
+    design = read_design(path, data)
+    return Spec(path, limits_path, kit, float(finger_um), table_fingers, corners, rows, design)

@@ -17,6 +17,8 @@ from .spice import SpiceError, ngspice_version, run_deck
 
 TABLE_FORMAT = "gemsize-table-1"
 TABLE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR_DEVICES = ("rppd",)
+BUILD_DEVICES = TABLE_DEVICES + RESISTOR_DEVICES
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
 
 # stored quantity: (unit, scales with width)
@@ -278,16 +280,21 @@ def build_one(kit, device, corner, grid, finger_um, fingers, out, runs, versions
     return path, time.monotonic() - started
 
 
-def build_tables(kit, spec, out, corners=None, devices=TABLE_DEVICES, grid=GRIDS["full"], runs="build/runs/tables",
+def build_tables(kit, spec, out, corners=None, devices=BUILD_DEVICES, grid=GRIDS["full"], runs="build/runs/tables",
                  jobs=None, command="gemsize tables", report=print):
     """Build one table per corner and device, each in its own ngspice run, and return their paths."""
+    from .resistors import build_resistor_one, grid_lines, resistor_grid
+
     corners = spec.corners if corners is None else tuple(spec.corner(name) for name in corners)
     for device in devices:
-        if device not in TABLE_DEVICES:
-            raise KitError(f"no table is built for device '{device}' (tables exist for {', '.join(TABLE_DEVICES)})")
+        if device not in BUILD_DEVICES:
+            raise KitError(f"no table is built for device '{device}' (tables exist for {', '.join(BUILD_DEVICES)})")
         kit.device(device)
+    rppd_grid = resistor_grid(grid.name) if set(devices) & set(RESISTOR_DEVICES) else None
     for corner in corners:
         kit.mos_library(corner.process)
+        if rppd_grid:
+            kit.res_library(corner.res)
     versions = {"kit": kit.versions(), "kit_release": kit.release(), "ngspice": ngspice_version()}
 
     runs_asked = [(corner, device) for corner in corners for device in devices]
@@ -296,10 +303,15 @@ def build_tables(kit, spec, out, corners=None, devices=TABLE_DEVICES, grid=GRIDS
     jobs = jobs or min(len(runs_asked), os.cpu_count() or 1)
     report(f"gemsize tables: {len(runs_asked)} runs on {jobs} workers, grid {grid.name} "
            f"{'x'.join(str(n) for n in grid.shape)} (L, VSB, VDS, VGS)")
+    if rppd_grid:
+        for line in grid_lines(kit, rppd_grid):
+            report(line)
     paths = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {(corner.name, device): pool.submit(build_one, kit, device, corner, grid, spec.finger_um,
                                                       spec.table_fingers, out, runs, versions, command)
+                   if device in TABLE_DEVICES else
+                   pool.submit(build_resistor_one, kit, corner, rppd_grid, out, runs, versions, command)
                    for corner, device in runs_asked}
         failures = []
         for (corner_name, device), future in futures.items():
@@ -400,6 +412,11 @@ class Table:
         lower = np.clip(np.searchsorted(lengths, l_um, side="right") - 1, 0, len(lengths) - 2)
         fraction = (np.log(l_um) - np.log(lengths[lower])) / (np.log(lengths[lower + 1]) - np.log(lengths[lower]))
         voltages = [p.ravel() for p in points[1:]]
+        # Lengths on the grid need one slice only, which halves the work of a sizing search.
+        if np.all(fraction == 0.0):
+            return interpolator(np.stack([lower.astype(float)] + voltages, axis=-1)).reshape(shape)
+        if np.all(fraction == 1.0):
+            return interpolator(np.stack([(lower + 1).astype(float)] + voltages, axis=-1)).reshape(shape)
         below = interpolator(np.stack([lower.astype(float)] + voltages, axis=-1))
         above = interpolator(np.stack([(lower + 1).astype(float)] + voltages, axis=-1))
         values = below + fraction * (above - below)

@@ -228,6 +228,8 @@ def draw_tie(drawing, x0, x1, y):
 def device_variants(sizes):
     variants = {}
     for name, size in sizes.items():
+        if size.m != 1:
+            raise ValueError(f"device {name} has m = {size.m}: the unit layout draws one instance per device, so m must be 1")
         key = f"nmos_w{size.w_um:g}_l{size.l_um:g}_ng{size.ng}".replace(".", "p")
         variants.setdefault(key, {
             "name": key,

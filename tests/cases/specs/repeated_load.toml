@@ -1,0 +1,4 @@
+limits = "two_corners.limits.toml"
+finger_um = 3.25
+table_fingers = 2
+cload = "300f"
