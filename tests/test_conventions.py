@@ -90,3 +90,26 @@ def test_drain_capacitance_is_mostly_overlap_and_junction(kit, tmp_path):
     terms = {name: float(np.asarray(traces[op_vector(kit, "sg13_lv_nmos", "xop", name).lower()])[0]) for name in variables}
 
     assert abs(terms["cdd"]) < 0.02 * (terms["cgdol"] + terms["cjd"])
+
+
+def drain_noise(kit, folder, frequencies_hz):
+    """Drain current noise density of one device, read as the voltage it makes across a noiseless 1 ohm."""
+    lines = ["sg13_lv_nmos drain noise", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+             f"vgnz gnz 0 dc {VGS_V:g} ac 1", f"vsup sup 0 dc {VDS_V:g}", f"vbnz bnz 0 dc {-VSB_V:g}",
+             "rsense sup dnz 1 noisy=0", "xnz dnz gnz 0 bnz sg13_lv_nmos w=6.5u l=0.13u ng=2",
+             f".noise v(dnz) vgnz dec 1 {min(frequencies_hz):g} {max(frequencies_hz):g}", ".end"]
+    raw = RawRead(str(run_deck(kit, "\n".join(lines) + "\n", folder, "noise")), traces_to_read="*", verbose=False)
+    frequency = np.real(np.asarray(raw.get_trace("frequency").get_wave(), dtype=complex))
+    density = np.real(np.asarray(raw.get_trace("onoise_spectrum").get_wave(), dtype=complex))
+    return {float(f): float(d) ** 2 for f, d in zip(frequency, density)}
+
+
+def test_flicker_density_is_given_at_one_hertz(kit, tmp_path):
+    # predict.py adds sid and sfl / f, so sfl must be the flicker density at 1 Hz with a 1/f slope.
+    stored = operating_point(kit, "sg13_lv_nmos", 1, tmp_path / "op")
+    measured = drain_noise(kit, tmp_path / "noise", (1e3, 1e7))
+
+    for frequency_hz in (1e3, 1e4, 1e5, 1e6, 1e7):
+        key = min(measured, key=lambda value: abs(value / frequency_hz - 1))
+        expected = stored["sid"] + stored["sfl"] / frequency_hz
+        assert measured[key] == pytest.approx(expected, rel=0.02), f"{frequency_hz:g} Hz"

@@ -414,3 +414,16 @@ def test_unit_bench_against_missing_or_garbled_sizing(unit_bench, first_cut, tmp
 def test_unit_bench_sizing_without_unit_current(unit_bench, first_cut, tmp_path, change, message):
     with pytest.raises(SizesError, match=message):
         bench_mismatch(unit_bench, changed_sizing(first_cut, tmp_path, change))
+
+
+def test_op_bench_follows_the_sizing(repo):
+    sizing = repo / "build" / "vga" / "sizing.json"
+    assert sizing.is_file(), f"{sizing} is missing: run make vga first"
+    data = json.loads(sizing.read_text())
+    values = {}
+    for line in (repo / "benches" / "op.sp").read_text().splitlines():
+        if line.startswith(".param "):
+            name, _, text = line[len(".param "):].partition("=")
+            values[name.strip()] = text.strip()
+    assert float(values["vincm"]) == pytest.approx(data["vincm_v"], rel=1e-6)
+    assert float(values["iref"].removesuffix("u")) * 1e-6 == pytest.approx(data["iref_a"], rel=1e-6)

@@ -14,7 +14,7 @@ from gemsize.kit import KitError, load_kit
 from gemsize.spec import Corner, read_spec
 from gemsize.spice import SpiceError
 from gemsize.resistors import (AC_PLOT, OP_PLOT, RESISTOR_FORMAT, RESISTOR_GRIDS, ResistorGrid, ResistorTable,
-                               build_resistor_tables, kit_grid, kit_widths, read_plots, resistor_arrays,
+                               kit_grid, kit_widths, read_plots, resistor_arrays,
                                resistor_deck, resistor_meta, rppd_limits, spice_length_um, write_resistor_table)
 from gemsize.tables import GRIDS, Grid, TableError, build_tables
 
@@ -308,8 +308,8 @@ def hand_parts(model, w_um, l_um):
 def built(tmp_path_factory, kit, vga_spec):
     folder = tmp_path_factory.mktemp("rppd")
     lines = []
-    paths = build_resistor_tables(kit, vga_spec, folder / "tables", corners=list(BINDING), grid="small",
-                                  runs=folder / "runs", command=SMALL_TABLE_COMMAND, report=lines.append)
+    paths = build_tables(kit, vga_spec, folder / "tables", corners=list(BINDING), devices=("rppd",),
+                         grid=GRIDS["small"], runs=folder / "runs", command=SMALL_TABLE_COMMAND, report=lines.append)
     return folder / "tables", paths, lines
 
 
@@ -317,7 +317,7 @@ def test_build_writes_one_table_per_corner(built):
     folder, paths, lines = built
 
     assert sorted(paths) == sorted(folder / corner / "rppd.npz" for corner in BINDING)
-    assert re.fullmatch(r"gemsize tables: 3 rppd runs on \d+ workers", lines[0])
+    assert re.fullmatch(r"gemsize tables: 3 runs on \d+ workers, grid small .*", lines[0])
     assert lines[1] == "gemsize tables: rppd grid small 3x6 (W, L)"
     assert not list(folder.rglob("*partial*"))
 
@@ -431,10 +431,9 @@ def test_mos_grid_without_an_rppd_grid_fails(kit, vga_spec, tmp_path):
 def test_unknown_resistor_corner_fails_before_any_run(kit, vga_spec, tmp_path):
     odd = dataclasses.replace(vga_spec, corners=vga_spec.corners + (Corner("odd", "tt", 1.2, 27.0, "xx", "typ"),))
 
-    for build in (build_tables, build_resistor_tables):
-        with pytest.raises(KitError, match=r"has no resistor corner 'xx'"):
-            build(kit, odd, tmp_path / "tables", corners=["tt", "odd"], runs=tmp_path / "runs",
-                  report=lambda line: None)
+    with pytest.raises(KitError, match=r"has no resistor corner 'xx'"):
+        build_tables(kit, odd, tmp_path / "tables", corners=["tt", "odd"], devices=("rppd",), runs=tmp_path / "runs",
+                     report=lambda line: None)
     assert not (tmp_path / "runs").exists()
 
 
@@ -445,9 +444,9 @@ def test_failed_run_fails_the_build(kit, vga_spec, tmp_path, monkeypatch):
     monkeypatch.setattr(resistors, "run_deck", broken_run)
     lines = []
 
-    with pytest.raises(SpiceError, match=r"^1 of 1 rppd runs failed, first tt rppd: ngspice error on table.sp"):
-        build_resistor_tables(kit, vga_spec, tmp_path / "tables", corners=["tt"], grid="small",
-                              runs=tmp_path / "runs", report=lines.append)
+    with pytest.raises(SpiceError, match=r"^1 of 1 table runs failed, first tt rppd: ngspice error on table.sp"):
+        build_tables(kit, vga_spec, tmp_path / "tables", corners=["tt"], devices=("rppd",), grid=GRIDS["small"],
+                     runs=tmp_path / "runs", report=lines.append)
     assert lines[-1] == "gemsize tables: tt rppd: failed: ngspice error on table.sp: unknown subckt"
     assert not (tmp_path / "tables").exists()
 
@@ -571,7 +570,7 @@ def test_missing_npz_fails(table_cases, tmp_path):
     npz_path, _ = copy_table(table_cases, tmp_path)
     npz_path.unlink()
 
-    with pytest.raises(TableError, match=r"rppd table of corner tt not found at .*rppd.npz \(run gemsize tables\)"):
+    with pytest.raises(TableError, match=r"table tt/rppd not found at .*rppd.npz \(run gemsize tables\)"):
         ResistorTable.load(tmp_path, "tt")
 
 
@@ -584,7 +583,7 @@ def test_missing_json_fails(table_cases, tmp_path):
 
 
 def test_missing_corner_fails(table_cases):
-    with pytest.raises(TableError, match=r"rppd table of corner ss_hot_rlow not found"):
+    with pytest.raises(TableError, match=r"table ss_hot_rlow/rppd not found"):
         ResistorTable.load(table_cases, "ss_hot_rlow")
 
 

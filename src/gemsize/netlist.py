@@ -3,6 +3,7 @@ import math
 import re
 from pathlib import Path
 
+from .spec import SPICE_SCALE
 from .unit import CELL_WEIGHTS, UNIT_CELL, UNIT_DEVICES, UNIT_PORTS, SizesError, number, read_sizes
 
 VGA_CELL = "vga"
@@ -15,7 +16,6 @@ BIAS_NET = "IREF"
 BENCH_PARAMETERS = ("mt_w", "mt_l", "mt_ng", "iunit", "vincm")
 BENCH_TOLERANCE = 1e-4  # relative, so a bench value written to five digits still matches
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .tables import Table, TableError
+from .tables import Table
+from .unit import MosSize
 
 UNITS = 31
 BOLTZMANN = 1.380649e-23
@@ -21,31 +22,14 @@ class PredictError(ValueError):
 
 
 @dataclass(frozen=True)
-class Mos:
-    model: str
-    w_um: float
-    l_um: float
-    ng: int
-    m: int = 1
-
-    @property
-    def width_um(self):
-        return self.w_um * self.m
-
-    @property
-    def area_um2(self):
-        return self.w_um * self.l_um * self.m
-
-
-@dataclass(frozen=True)
 class Block:
     """A sized VGA: the unit's devices, the mirror, the inverters, the load and the interface values."""
-    pair: Mos
-    switch: Mos
-    tail: Mos
-    ref: Mos
-    inverter_n: Mos
-    inverter_p: Mos
+    pair: MosSize
+    switch: MosSize
+    tail: MosSize
+    ref: MosSize
+    inverter_n: MosSize
+    inverter_p: MosSize
     load_w_um: float
     load_l_um: float
     vincm_v: float
@@ -107,7 +91,7 @@ def source_voltage(block, nmos, vout, vs_top, current, guess):
     return invert(pair_current(grid), grid, current, "pair current")
 
 
-def solve_bias(block, tables, iterations=40):
+def solve_bias(block, tables, iterations=100):
     """Return the DC operating point of the block at one corner, every unit at its own tail current."""
     nmos = tables.nmos
     vdd = tables.corner.vdd_v
@@ -118,7 +102,7 @@ def solve_bias(block, tables, iterations=40):
     i_ref = nmos.lookup("id", l_um=block.ref.l_um, vgs_v=vgs, vds_v=vgs) * block.ref.width_um
     vgs_ref = invert(i_ref, vgs, block.iref_a, "MREF current")
 
-    vt, vs = 0.3, None
+    vt, vs, last = 0.3, None, None
     for _ in range(iterations):
         i_tail = nmos.lookup("id", l_um=block.tail.l_um, vgs_v=vgs_ref, vds_v=vt) * block.tail.width_um
         vout = vdd - r_load * UNITS * i_tail / 2
@@ -141,7 +125,15 @@ def solve_bias(block, tables, iterations=40):
         if abs(vt_new - vt) < 1e-5:
             vt = vt_new
             break
-        vt = vt_new
+        # Secant steps on the residual after the first plain one, since a long load can make the
+        # plain iteration swing from side to side and settle slowly.
+        residual = vt_new - vt
+        if last is not None and residual != last[1]:
+            step = -residual * (vt - last[0]) / (residual - last[1])
+        else:
+            step = residual
+        last = (vt, residual)
+        vt = min(max(vt + step, 0.0), vs)
     else:
         raise PredictError(f"the bias at {tables.corner.name} did not settle in {iterations} steps")
 

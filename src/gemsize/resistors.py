@@ -1,9 +1,6 @@
-import json
 import math
-import os
 import time
 import zipfile
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,8 +8,8 @@ import numpy as np
 from spicelib import RawRead
 
 from .kit import KitError
-from .spice import SpiceError, ngspice_version, run_deck
-from .tables import TableError, save_lines
+from .spice import SpiceError, run_deck
+from .tables import TableError, read_metadata, save_lines, write_files
 
 RESISTOR_FORMAT = "gemsize-resistor-1"
 RESISTOR_DEVICE = "rppd"
@@ -237,15 +234,7 @@ def write_resistor_table(folder, corner_name, grid, stored, meta):
     arrays = {"w_um": np.asarray(grid.w_um, dtype=float), "l_um": np.asarray(grid.l_um, dtype=float)}
     arrays.update({name: np.asarray(stored[name], dtype=float) for name in RESISTOR_QUANTITIES})
 
-    # Written under other names and renamed, so that an interrupted build leaves no table.
-    partial_npz = npz_path.with_name(npz_path.stem + ".partial.npz")
-    partial_json = json_path.with_name(json_path.stem + ".partial.json")
-    with open(partial_npz, "wb") as handle:
-        np.savez_compressed(handle, **arrays)
-    partial_json.write_text(json.dumps(meta, indent=1, sort_keys=True) + "\n")
-    os.replace(partial_npz, npz_path)
-    os.replace(partial_json, json_path)
-    return npz_path
+    return write_files(npz_path, json_path, arrays, meta)
 
 
 def resistor_meta(kit, corner, grid, left_out, versions, command):
@@ -305,41 +294,6 @@ def build_resistor_one(kit, corner, grid, out, runs, versions, command):
     return path, time.monotonic() - started
 
 
-def build_resistor_tables(kit, spec, out, corners=None, grid="full", runs="build/runs/tables", jobs=None,
-                          command="gemsize tables", report=print):
-    """Build the rppd table of every corner, each in its own ngspice run, and return their paths."""
-    corners = spec.corners if corners is None else tuple(spec.corner(name) for name in corners)
-    if not corners:
-        raise KitError(f"no corner was asked for, so there is no {RESISTOR_DEVICE} table to build")
-    grid = resistor_grid(grid) if isinstance(grid, str) else grid
-    kit.device(RESISTOR_DEVICE)
-    for corner in corners:
-        kit.res_library(corner.res)
-    lines = grid_lines(kit, grid)
-    versions = {"kit": kit.versions(), "kit_release": kit.release(), "ngspice": ngspice_version()}
-
-    jobs = jobs or min(len(corners), os.cpu_count() or 1)
-    report(f"gemsize tables: {len(corners)} {RESISTOR_DEVICE} runs on {jobs} workers")
-    for line in lines:
-        report(line)
-    paths, failures = [], []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner.name: pool.submit(build_resistor_one, kit, corner, grid, out, runs, versions, command)
-                   for corner in corners}
-        for corner_name, future in futures.items():
-            try:
-                path, seconds = future.result()
-            except (SpiceError, KitError, OSError) as error:
-                failures.append(f"{corner_name} {RESISTOR_DEVICE}: {error}")
-                report(f"gemsize tables: {corner_name} {RESISTOR_DEVICE}: failed: {error}")
-                continue
-            report(f"gemsize tables: {corner_name} {RESISTOR_DEVICE}: {path} ({seconds:.1f} s)")
-            paths.append(path)
-    if failures:
-        raise SpiceError(f"{len(failures)} of {len(corners)} {RESISTOR_DEVICE} runs failed, first {failures[0]}")
-    return paths
-
-
 # LOOKUP
 
 def is_number(value):
@@ -359,20 +313,7 @@ class ResistorTable:
     @classmethod
     def load(cls, folder, corner):
         npz_path, json_path = resistor_paths(folder, corner)
-        if not npz_path.is_file():
-            raise TableError(f"{RESISTOR_DEVICE} table of corner {corner} not found at {npz_path} (run gemsize tables)")
-        if not json_path.is_file():
-            raise TableError(f"table {npz_path} has no metadata file {json_path}")
-        try:
-            meta = json.loads(json_path.read_text())
-        except (ValueError, UnicodeDecodeError) as error:
-            raise TableError(f"table metadata {json_path} is garbled: {error}") from None
-        if not isinstance(meta, dict) or meta.get("format") != RESISTOR_FORMAT:
-            raise TableError(f"table metadata {json_path} is not a {RESISTOR_FORMAT} file")
-        if meta.get("corner") != corner:
-            raise TableError(f"table {npz_path} is for corner {meta.get('corner')}, not {corner}")
-        if meta.get("device") != RESISTOR_DEVICE:
-            raise TableError(f"table {npz_path} is for device {meta.get('device')}, not {RESISTOR_DEVICE}")
+        meta = read_metadata(npz_path, json_path, RESISTOR_FORMAT, corner, RESISTOR_DEVICE)
 
         try:
             with np.load(npz_path, allow_pickle=False) as archive:

@@ -2,6 +2,7 @@ import csv
 import json
 import math
 import os
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -9,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from .kit import load_kit
-from .predict import UNITS, Block, CornerTables, Mos, PredictError, predict_corner, solve_bias
+from .predict import UNITS, Block, CornerTables, PredictError, predict_corner, solve_bias
 from .spec import SpecError
 from .tables import TableError
-from .unit import CELL_WEIGHTS, SIZING_FORMAT, UNIT_DEVICES
+from .unit import CELL_WEIGHTS, SIZING_FORMAT, UNIT_DEVICES, MosSize
 PAIR_FINGERS = (2, 4, 6, 8)
 SWITCH_FINGERS = tuple(range(2, 33, 2))
 TAIL_FINGERS = tuple(range(2, 257, 2))
@@ -105,7 +106,7 @@ def smallest_margin(margins):
 
 def rank(candidate):
     """Sort key of a candidate: the gain row ahead of the rest, then the smallest margin of all rows."""
-    gain_margin = min(rows["gain_max"] for rows in candidate["margins"].values())
+    gain_margin = min(rows["gain_max"] for rows in candidate["margins"].values() if "gain_max" in rows)
     return (gain_margin >= 0, smallest_margin(candidate["margins"])[2])
 
 
@@ -123,7 +124,7 @@ def best_candidate(candidates):
 # SIZES
 
 def nmos(w_fingers, l_um, finger_um):
-    return Mos("sg13_lv_nmos", round(w_fingers * finger_um, 6), l_um, w_fingers)
+    return MosSize("sg13_lv_nmos", round(w_fingers * finger_um, 6), l_um, w_fingers)
 
 
 def gain_db_at(block, tables):
@@ -224,6 +225,13 @@ def first_fingers(options, holds):
     return options[high]
 
 
+def first_length(rppd, w_um, r_ohm):
+    """Return the length that gives r_ohm at a width, held inside the table's lengths."""
+    lengths = rppd.axes["l_um"]
+    shortest, longest = (rppd.r_ohm(w_um, float(lengths[index])) for index in (0, -1))
+    return rppd.length_for(w_um, min(max(r_ohm, shortest), longest))
+
+
 def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers, load_w_um, tail_l_um):
     """Size one candidate and return its block, or raise NoDesign."""
     finger_um = spec.finger_um
@@ -231,20 +239,18 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
     if unit_current <= 0:
         raise NoDesign(f"the current limit of {targets.supply_a * 1e3:g} mA leaves no current for the units "
                        f"beside IREF of {design.iref_a * 1e6:g} uA")
-    typical = corner_tables[0]
     tail, ref = nmos(16, tail_l_um, finger_um), nmos(8, tail_l_um, finger_um)
-    # The first load drops half the supply at the unit current.
-    lengths = typical.rppd.axes["l_um"]
-    shortest, longest = (typical.rppd.r_ohm(load_w_um, float(lengths[index])) for index in (0, -1))
-    first_r = min(max(0.5 * typical.corner.vdd_v / (UNITS * unit_current / 2), shortest), longest)
-    first_load = typical.rppd.length_for(load_w_um, first_r)
+    # The first load drops half the supply at the unit current at the corner of highest sheet
+    # resistance, which is the shortest such load and does not hang on the order of the corners.
+    first_load = min(first_length(tables.rppd, load_w_um, 0.5 * tables.corner.vdd_v / (UNITS * unit_current / 2))
+                     for tables in corner_tables)
     block = Block(
         pair=nmos(pair_fingers, pair_l_um, finger_um),
         switch=nmos(8, min(design.switch_l_um), finger_um),
         tail=tail,
         ref=ref,
         inverter_n=nmos(INVERTER_FINGERS, min(design.inverter_l_um), finger_um),
-        inverter_p=Mos("sg13_lv_pmos", finger_um, min(design.inverter_l_um), INVERTER_FINGERS),
+        inverter_p=MosSize("sg13_lv_pmos", finger_um, min(design.inverter_l_um), INVERTER_FINGERS),
         load_w_um=load_w_um,
         load_l_um=first_load,
         vincm_v=design.vincm_v,
@@ -268,7 +274,7 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
             highest = max(bias.i_tail_a for bias in found)
             if abs(highest / unit_current - 1) < 1e-4:
                 break
-            trial = replace(trial, ref=Mos("sg13_lv_nmos", trial.ref.width_um * highest / unit_current, tail_l_um, 1))
+            trial = replace(trial, ref=MosSize("sg13_lv_nmos", trial.ref.width_um * highest / unit_current, tail_l_um, 1))
         return trial, found
 
     def tail_width(found):
@@ -332,7 +338,7 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
 
     # The tail, the switch and the load each move the others' bias a little, so they are sized in
     # turn until the finger counts stop changing.
-    block = replace(block, ref=Mos("sg13_lv_nmos", block.tail.width_um * design.iref_a / unit_current, tail_l_um, 1))
+    block = replace(block, ref=MosSize("sg13_lv_nmos", block.tail.width_um * design.iref_a / unit_current, tail_l_um, 1))
     for _ in range(4):
         block, found = exact_ref(block)
         tail_count = even_fingers(tail_width(found), TAIL_FINGERS)
@@ -341,7 +347,7 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
         ratio = block.ref.width_um / block.tail.width_um
         block = replace(block, tail=nmos(tail_count, tail_l_um, finger_um),
                         switch=nmos(switch_count, block.switch.l_um, finger_um),
-                        ref=Mos("sg13_lv_nmos", ratio * tail_count * finger_um, tail_l_um, 1))
+                        ref=MosSize("sg13_lv_nmos", ratio * tail_count * finger_um, tail_l_um, 1))
         block, _ = exact_ref(block)
         length = load_length(block, corner_tables, targets, design.gain_margin_db)
         changed = changed or abs(length - block.load_l_um) > 0.005
@@ -433,9 +439,9 @@ def size(spec, folder, jobs=None, report=print):
             for pair_l in design.pair_l_um for fingers in PAIR_FINGERS for width in widths]
     jobs = jobs or min(len(work), os.cpu_count() or 1)
     report(f"gemsize size: {len(work)} pair candidates on {jobs} workers at {', '.join(targets.corners)}")
-    candidates = run_all(work, jobs, report)
+    candidates, reasons = run_all(work, jobs, report)
     if not candidates:
-        raise NoDesign("no design: no candidate holds the gain row within the current, headroom and bandwidth bounds")
+        raise NoDesign(f"no design: none of the {len(work)} candidates is admissible; {reason_summary(reasons)}")
     best = best_candidate(candidates)
     if targets.gain_spread_db is None:
         return best, targets
@@ -444,7 +450,7 @@ def size(spec, folder, jobs=None, report=print):
     work = [(spec, design, targets, folder, pair.l_um, pair.ng, width, tail_l)
             for tail_l in design.tail_l_um for width in widths]
     report(f"gemsize size: {len(work)} mirror and load candidates for pair {pair.w_um:g}/{pair.l_um:g} um")
-    candidates = run_all(work, jobs, report)
+    candidates, _ = run_all(work, jobs, report)
     # The shortest tail that holds the spread wins, since each micron of it is repeated in 31 units
     # at a constant W/L, and the load width is then chosen by rank.
     holding = [candidate for candidate in candidates if spread_margin(candidate, targets) >= 0]
@@ -455,8 +461,19 @@ def size(spec, folder, jobs=None, report=print):
     return max(candidates, key=lambda candidate: spread_margin(candidate, targets)), targets
 
 
+def reason_summary(reasons):
+    """Return the kinds of rejection, most frequent first, with their counts."""
+    kinds = {}
+    for reason in reasons:
+        kind = re.sub(r"-?\d+(\.\d+)?", "N", reason)
+        kinds.setdefault(kind, [0, reason])[0] += 1
+    ordered = sorted(kinds.values(), key=lambda item: -item[0])
+    return "; ".join(f"{count} like '{example}'" for count, example in ordered[:3])
+
+
 def run_all(work, jobs, report):
-    candidates = []
+    """Size every candidate of work and return the admissible ones and the reasons of the rest."""
+    candidates, reasons = [], []
     if jobs > 1:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             results = list(pool.map(sized_candidate, work))
@@ -465,11 +482,12 @@ def run_all(work, jobs, report):
     for label, candidate, reason in results:
         if candidate is None or reason:
             report(f"gemsize size: {label}: rejected, {reason}")
+            reasons.append(reason)
             continue
         row, corner, margin = smallest_margin(candidate["margins"])
         report(f"gemsize size: {label}: smallest margin {margin:+.1%} ({row} at {corner})")
         candidates.append(candidate)
-    return candidates
+    return candidates, reasons
 
 
 # OUTPUT

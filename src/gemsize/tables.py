@@ -232,7 +232,12 @@ def write_table(folder, corner_name, device, grid, stored, meta):
     arrays = {name: np.asarray(values, dtype=float) for name, values in zip(AXES, (grid.l_um, grid.vsb_v, grid.vds_v, grid.vgs_v))}
     arrays.update(stored)
 
-    # Written under other names and renamed, so that an interrupted build leaves no table.
+    return write_files(npz_path, json_path, arrays, meta)
+
+
+def write_files(npz_path, json_path, arrays, meta):
+    """Write a table's arrays and metadata under other names and rename them, so that an
+    interrupted build leaves no table."""
     partial_npz = npz_path.with_name(npz_path.stem + ".partial.npz")
     partial_json = json_path.with_name(json_path.stem + ".partial.json")
     with open(partial_npz, "wb") as handle:
@@ -330,6 +335,25 @@ def build_tables(kit, spec, out, corners=None, devices=BUILD_DEVICES, grid=GRIDS
 
 # LOOKUP
 
+def read_metadata(npz_path, json_path, table_format, corner, device):
+    """Return a table's metadata, refusing a missing or garbled file and another format, corner or device."""
+    if not npz_path.is_file():
+        raise TableError(f"table {corner}/{device} not found at {npz_path} (run gemsize tables)")
+    if not json_path.is_file():
+        raise TableError(f"table {npz_path} has no metadata file {json_path}")
+    try:
+        meta = json.loads(json_path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise TableError(f"table metadata {json_path} is garbled: {error}") from None
+    if not isinstance(meta, dict) or meta.get("format") != table_format:
+        raise TableError(f"table metadata {json_path} is not a {table_format} file")
+    if meta.get("corner") != corner:
+        raise TableError(f"table {npz_path} is for corner {meta.get('corner')}, not {corner}")
+    if meta.get("device") != device:
+        raise TableError(f"table {npz_path} is for device {meta.get('device')}, not {device}")
+    return meta
+
+
 class Table:
     """A gm/ID table of one device at one corner. Lookups are per um of width."""
 
@@ -344,20 +368,7 @@ class Table:
     @classmethod
     def load(cls, folder, corner, device):
         npz_path, json_path = table_paths(folder, corner, device)
-        if not npz_path.is_file():
-            raise TableError(f"table {corner}/{device} not found at {npz_path} (run gemsize tables)")
-        if not json_path.is_file():
-            raise TableError(f"table {npz_path} has no metadata file {json_path}")
-        try:
-            meta = json.loads(json_path.read_text())
-        except (ValueError, UnicodeDecodeError) as error:
-            raise TableError(f"table metadata {json_path} is garbled: {error}") from None
-        if not isinstance(meta, dict) or meta.get("format") != TABLE_FORMAT:
-            raise TableError(f"table metadata {json_path} is not a {TABLE_FORMAT} file")
-        if meta.get("corner") != corner:
-            raise TableError(f"table {npz_path} is for corner {meta.get('corner')}, not {corner}")
-        if meta.get("device") != device:
-            raise TableError(f"table {npz_path} is for device {meta.get('device')}, not {device}")
+        meta = read_metadata(npz_path, json_path, TABLE_FORMAT, corner, device)
         width_um = meta.get("width_um")
         if not (isinstance(width_um, (int, float)) and not isinstance(width_um, bool)
                 and math.isfinite(width_um) and width_um > 0):

@@ -46,6 +46,15 @@ class MosSize:
     def finger_um(self):
         return self.w_um / self.ng
 
+    @property
+    def width_um(self):
+        """Return the width of all multiples together."""
+        return self.w_um * self.m
+
+    @property
+    def area_um2(self):
+        return self.w_um * self.l_um * self.m
+
 
 @dataclass(frozen=True)
 class ResSize:

@@ -1,0 +1,30 @@
+# The small spec with a supply-current limit of 2.977 mA, the lowest at which the sizer still
+# finds a design on the small tables. The limit was found by bisection in steps of 0.001 mA
+# between 2.000 mA (no design) and 4.000 mA (a design), running
+#   gemsize size SPEC --tables tests/cases/tables --out OUT
+# on a copy of this spec and of its limits file at every step. It must be found again whenever
+# the sizer or the small tables change. At this limit the bandwidth binds rather than the current
+# itself: at 2.976 mA every pair candidate falls more than the allowed 30 % under the bandwidth row.
+limits = "current_just_enough.limits.toml"
+finger_um = 3.25
+table_fingers = 2
+
+[interface]
+vincm_v = 0.85
+iref_ua = 65
+
+[lengths]
+pair_um = [0.13]
+tail_um = [0.5, 2.0]
+switch_um = [0.13]
+inverter_um = [0.13]
+
+[margins]
+current_reserve = 0.03
+gain_db = 0.2
+pair_vds_v = 0.0
+tail_vds_v = 0.05
+switch_drop_v = 0.03
+bandwidth_shortfall = 0.30
+wiring_ff = 50
+coupling_ff = 0

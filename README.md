@@ -8,9 +8,9 @@ The tool builds gm/ID tables from ngspice for each corner, sizes the block from 
 
 ## What is built now
 
-The gm/ID tables and the unit cell `vga_unit`.
+The gm/ID tables, the sizer with its predictions and the block's netlist, and the unit cell `vga_unit`.
 
-`make all` builds the tables and the unit. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos and sg13_lv_pmos, ten runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep.
+`make all` builds the tables, sizes the VGA and draws the unit. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos, sg13_lv_pmos and rppd, fifteen runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each MOS run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep. The rppd run holds one resistor for every width and length of its grid and records R and the capacitance at its driven end.
 
 | Axis | Values |
 |---|---|
@@ -23,7 +23,9 @@ The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 
 
 `gemsize check-lookup` holds the lookups against direct ngspice operating points at the points of `tests/cases/offgrid.csv`, which lie between the grid lines, and one drain capacitance against an AC run. `make test` runs pytest and then check-lookup, whose misses are rows of `signoff/pending`. Plots of the tables are in [doc/tables](doc/tables/README.md).
 
-The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, come from the first-cut sizes in `specs/unit_first_cut.json`, and `make signoff` runs signoff on it. The sizer, the full block and its views are not built yet.
+`gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, IREF, the finger width, the lengths the search may use and the design margins. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row. The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
+
+The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, take the unit's devices from `build/vga/sizing.json`, and `make signoff` runs signoff on it. The block's layout and views other than its netlist are not built yet.
 
 | Port | Use |
 |---|---|
@@ -33,18 +35,18 @@ The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vg
 | VBN | tail bias, from the reference mirror |
 | VSS | ground and substrate |
 
-| Device | Role | Drain | Gate | Source | First cut W/L (µm), ng |
-|---|---|---|---|---|---|
-| MA1, MA2 | pair A | OUTN, OUTP | INP, INN | SA | 6.5/0.13, 2 |
-| MB1, MB2 | pair B | OUTP, OUTN | INP, INN | SB | 6.5/0.13, 2 |
-| MSA, MSB | steering switches | SA, SB | B, BN | T | 8/0.13, 4 |
-| MT | tail | T | VBN | VSS | 16/0.5, 8 |
+| Device | Role | Drain | Gate | Source |
+|---|---|---|---|---|
+| MA1, MA2 | pair A | OUTN, OUTP | INP, INN | SA |
+| MB1, MB2 | pair B | OUTP, OUTN | INP, INN | SB |
+| MSA, MSB | steering switches | SA, SB | B, BN | T |
+| MT | tail | T | VBN | VSS |
 
 All are sg13_lv_nmos with their bulk on VSS.
 
 ## Set-up
 
-On a fresh machine, from the repository's root, install and run the main job (build the tables and the unit cell's netlist and layout, then sign the unit off):
+On a fresh machine, from the repository's root, install and run the main job (build the tables, size the VGA, draw the unit cell, then run signoff):
 
     python3 -m pip install -e '.[test]' && make all signoff
 
@@ -52,14 +54,15 @@ Run the tests:
 
     make test
 
-`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables, and builds the tables first if they are missing. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
+`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables, and first builds whatever of `make all` is missing, because two tests hold the committed benches to `build/vga/sizing.json`. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
 
 | Target | Runs |
 |---|---|
-| `make tables` | `gemsize tables specs/vga.toml`, the ten tables in `build/tables` |
-| `make unit` | `gemsize unit specs/unit_first_cut.json`, the unit's netlist and layout |
+| `make tables` | `gemsize tables specs/vga.toml`, the fifteen tables in `build/tables` |
+| `make vga` | `gemsize size specs/vga.toml`, the sizing, predictions and netlist in `build/vga` |
+| `make unit` | `gemsize unit build/vga/sizing.json`, the unit's netlist and layout |
 | `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
-| `make small-tables` | the small table committed in `tests/cases/tables` for the fast tests |
+| `make small-tables` | the small tables at tt, ss_hot and ff_cold committed in `tests/cases/tables` for the fast tests |
 | `make table-plots` | `python3 -m gemsize.plots`, which redraws `doc/tables` (matplotlib, from the `test` extra) |
 | `make signoff` | `signoff run signoff/vga.toml` |
 
