@@ -16,7 +16,6 @@ from gemsize.unit import MosSize
 UNITS = 31
 FINGER_UM = 3.25
 VINCM_V = 0.85
-OFF_PAIR_VGS_V = 0.27
 SWING_V = 0.3
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -57,7 +56,7 @@ def kit():
 def hand_output(block, tables, bias):
     """Return gm of one pair device and the output resistance, looked up point by point."""
     on_source = bias.vs_v
-    off_source = min(VINCM_V - OFF_PAIR_VGS_V, bias.vout_v)
+    off_source = bias.vout_v
     values = {}
     for name, source in (("on", on_source), ("off", off_source)):
         point = dict(l_um=block.pair.l_um, vgs_v=VINCM_V - source, vds_v=bias.vout_v - source, vsb_v=source)
@@ -123,15 +122,27 @@ def test_gain_is_gm_into_the_load_beside_every_drain(corner_tables, corner):
     assert prediction["r_out_ohm"] == pytest.approx(r_out, rel=1e-9)
 
 
-def test_off_pair_source_follows_low_outputs(corner_tables):
-    # Outputs below VINCM - 0.27 V put the off pair's source at the outputs, with no drain-source voltage.
+@pytest.mark.parametrize("vout_v", [0.5, 0.75])
+def test_off_pair_source_sits_at_the_outputs(corner_tables, vout_v):
+    # The floating source rises to the outputs, so the off devices have no drain-source voltage.
     tables = corner_tables["tt"]
-    bias = replace(solve_bias(BLOCK, tables), vout_v=0.5)
+    bias = replace(solve_bias(BLOCK, tables), vout_v=vout_v)
 
     gds_off = predict.pair_lookup(BLOCK, tables, bias, "gds", off=True)
 
-    assert gds_off == pytest.approx(tables.nmos.lookup("gds", l_um=0.13, vgs_v=0.35, vds_v=0.0, vsb_v=0.5) * 6.5,
-                                    rel=1e-12)
+    expected = tables.nmos.lookup("gds", l_um=0.13, vgs_v=VINCM_V - vout_v, vds_v=0.0, vsb_v=vout_v) * 6.5
+    assert gds_off == pytest.approx(expected, rel=1e-12)
+
+
+def test_off_pair_source_stays_at_vincm_under_high_outputs(corner_tables):
+    tables = corner_tables["tt"]
+    block = replace(BLOCK, vincm_v=0.7)
+    bias = replace(solve_bias(BLOCK, tables), vout_v=0.75)
+
+    cdd_off = predict.pair_lookup(block, tables, bias, "cdd", off=True)
+
+    expected = tables.nmos.lookup("cdd", l_um=0.13, vgs_v=0.0, vds_v=0.05, vsb_v=0.7) * 6.5
+    assert cdd_off == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

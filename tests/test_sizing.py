@@ -21,7 +21,7 @@ from gemsize.unit import UNIT_DEVICES, read_sizing
 SIGNOFF_LIMITS = 'limits = "../../../signoff/vga.limits.toml"'
 CANDIDATE = dict(pair_l_um=0.13, pair_fingers=2, load_w_um=4.0, tail_l_um=0.5)
 BINDING = ("tt", "ss_hot", "ff_cold")
-CURRENT_CASES = {"current_just_enough": 2.977, "current_short": 2.947}
+CURRENT_CASES = {"current_just_enough": 2.978, "current_short": 2.948}
 
 
 @pytest.fixture(scope="module")

@@ -11,12 +11,6 @@ BOLTZMANN = 1.380649e-23
 NOISE_HZ = 10e6
 COMPRESSION_DB = 1.0
 
-# The off pair's common source floats until its two devices carry no more than the off switch leaks.
-# The switch's gate sits about 0.3 V below its source, outside the tables, so the off pair is taken at
-# the gate-source voltage that a schematic operating point of the unit gives (doc/vga_sizing.md).
-OFF_PAIR_VGS_V = 0.27
-
-
 class PredictError(ValueError):
     pass
 
@@ -144,8 +138,10 @@ def solve_bias(block, tables, iterations=100):
 def pair_lookup(block, tables, bias, quantity, off=False):
     """Return a quantity of one pair device, scaled to its width, on or off."""
     if off:
-        # With the outputs low, the off pair's source follows them down and its drain-source voltage is near zero.
-        vs = min(block.vincm_v - OFF_PAIR_VGS_V, bias.vout_v)
+        # The off pair's common source floats, and its two devices carry only what the off switch
+        # leaks, so it rises to the outputs and leaves them no drain-source voltage. Outputs above
+        # VINCM would turn the pair off from both ends, so the source is then held at VINCM.
+        vs = min(bias.vout_v, block.vincm_v)
         point = dict(vgs_v=block.vincm_v - vs, vds_v=bias.vout_v - vs, vsb_v=vs)
     else:
         point = dict(vgs_v=block.vincm_v - bias.vs_v, vds_v=bias.vout_v - bias.vs_v, vsb_v=bias.vs_v)

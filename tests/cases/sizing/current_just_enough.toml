@@ -1,10 +1,10 @@
-# The small spec with a supply-current limit of 2.977 mA, the lowest at which the sizer still
-# finds a design on the small tables. The limit was found by bisection in steps of 0.001 mA
-# between 2.000 mA (no design) and 4.000 mA (a design), running
+# The small spec with a supply-current limit of 2.978 mA, the lowest at which the sizer still
+# finds a design on the small tables. The limit was found by bisection in steps of 0.001 mA,
+# running
 #   gemsize size SPEC --tables tests/cases/tables --out OUT
 # on a copy of this spec and of its limits file at every step. It must be found again whenever
-# the sizer or the small tables change. At this limit the bandwidth binds rather than the current
-# itself: at 2.976 mA every pair candidate falls more than the allowed 30 % under the bandwidth row.
+# the sizer or the small tables change. At 2.977 mA no candidate is admissible: nine reach no load
+# that holds 12.2 dB at every corner, and three fall more than the allowed 30 % under the bandwidth row.
 limits = "current_just_enough.limits.toml"
 finger_um = 3.25
 table_fingers = 2

@@ -1,4 +1,4 @@
-# The small spec with a supply-current limit of 2.947 mA, 1 % under the 2.977 mA of
+# The small spec with a supply-current limit of 2.948 mA, 1 % under the 2.978 mA of
 # current_just_enough.toml (found there by bisection), so the sizer must find no design.
 # It must be found again with that limit whenever the sizer or the small tables change.
 limits = "current_short.limits.toml"
