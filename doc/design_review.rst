@@ -7,8 +7,9 @@ run that covers it.
 
 Most tests and runs named below do not exist yet. What exists is the unit
 cell ``vga_unit`` with its layout tests and sign-off, the gm/ID tables with
-their lookup check (DR1), the first timing of CI (DR5) and the output tracks
-of the unit layout (part of DR2). Until a
+their lookup check (DR1), the first timing of CI (DR5), the output tracks
+of the unit layout and the sizer's wiring term and load choice (part of DR2),
+and the sizer's lengthened mirror (part of DR4). Until a
 finding's test or run is built and passes, its part keeps a row in
 ``signoff/pending``, and the Status column names the rows.
 
@@ -60,9 +61,16 @@ finding's test or run is built and passes, its part keeps a row in
        carries the out_of_reach record if they fail.
      - The unit layout runs OUTP and OUTN on Metal3 tracks with a VSS track
        between them (``tests/test_layout.py::test_vss_track_between_outputs``).
-       The rest is not built yet, and its part keeps the rows
-       ``vga:spec:bandwidth`` (with this analysis, from the start) and
-       ``gemsize:sizer`` in ``signoff/pending``.
+       The sizer adds the spec file's 50 fF wiring term, with coupling
+       counted twice
+       (``tests/test_predict.py::test_cout_terms_add_up_and_set_the_bandwidth``),
+       and sets RL so that the gain row holds with 0.2 dB of margin at every
+       binding corner. ``gemsize size specs/vga.toml`` at commit e184e87
+       predicts 12.20 dB and 0.915 GHz at ss_hot, so the bandwidth row carries
+       the whole shortfall (8.5 %). The arithmetic is in the VGA sizing
+       report and in the reason of ``vga:spec:bandwidth`` in
+       ``signoff/pending``. The three recorded attempts wait for the first
+       full layout.
    * - Design review of the plan, DR3: three planted faults cannot be caught as first planned
      - Swapped axis vectors make RegularGridInterpolator reject the grid, so
        ``gemsize agree`` crashes (no catch), and a Python patch with no build
@@ -90,8 +98,13 @@ finding's test or run is built and passes, its part keeps a row in
        codes 0 and 31, read by the gain_spread row over 40 mismatch samples;
        a sizing check that MT and MREF share one length long enough for
        gain_spread.
-     - Not built yet; its part keeps the rows ``gemsize:bench:ac`` and
-       ``gemsize:spec:gain_spread`` in ``signoff/pending``.
+     - The sizer lengthens MT and MREF together, with the current ratio from
+       their finger counts, until the predicted gain spread meets the row
+       (``tests/test_predict.py::test_longer_mirror_at_the_same_ratio_narrows_the_gain_spread``).
+       At commit 13da61a it chooses 2 µm (MT 110.5/2 µm, MREF 58.5/2 µm) and
+       predicts a spread of 0.041 dB at tt. The ac bench is not built, so
+       the rows ``gemsize:bench:ac`` and ``gemsize:spec:gain_spread`` stay in
+       ``signoff/pending``.
    * - Design review of the plan, DR5: the CI time budget counted one block and eight cores
      - Two blocks need 172 bench runs and ten fault entries: 39 to 73 minutes
        on 8 cores and 80 to 160 minutes of benches alone on 2 cores.

@@ -143,7 +143,9 @@ def load_length(block, corner_tables, targets, margin_db):
 
     The gain rises with the load only until the pair nears triode at the slow corner, and then falls,
     so the search walks from the block's present length towards more gain until the row holds, walks
-    back down until it fails, and refines between the two.
+    back down until it fails, and refines between the two. Where a walk cannot go on, a scan of the
+    whole range of lengths finds the first that holds. A shorter load whose bias leaves the tables
+    (the off pair's source, which sits at the outputs, above the VSB axis) counts as one that fails.
     """
     lengths = corner_tables[0].rppd.axes["l_um"]
     shortest, longest = float(lengths[0]), float(lengths[-1])
@@ -159,53 +161,69 @@ def load_length(block, corner_tables, targets, margin_db):
         except (PredictError, TableError):
             return None
 
-    def score(value):
-        return -math.inf if value is None else value
+    def holds(value):
+        return value is not None and value >= 0
 
-    def no_load(best):
-        return NoDesign(f"no load of width {block.load_w_um:g} um reaches {goal:.2f} dB at every corner"
-                        + (f" (the best is {best + goal:.2f} dB)" if best is not None else ""))
-
-    length = min(max(block.load_l_um, shortest), longest)
-    value = excess(length)
-    if score(value) < 0:
-        factor = step if score(excess(length * step)) >= score(excess(length / step)) else 1 / step
-        best = value
+    def walk_up():
+        length = min(max(block.load_l_um, shortest), longest)
+        value = excess(length)
+        if holds(value):
+            return length, value
+        if value is None:
+            return None
         for _ in range(80):
-            following = excess(length * factor)
-            if following is None or (best is not None and following < best):
-                raise no_load(best)
-            length, value, best = length * factor, following, following
+            following = excess(length * step)
+            if following is None or following < value:
+                return None
+            length, value = length * step, following
             if value >= 0:
-                break
-        else:
-            raise no_load(best)
+                return length, value
+        return None
 
-    # down from a length that holds to one that fails, then regula falsi between them
-    high, high_value = length, value
-    while True:
-        low = max(high / step, shortest)
-        low_value = excess(low)
-        if low_value is None:
-            raise no_load(None)
-        if low_value < 0:
-            break
-        if low == shortest:
-            return shortest
-        high, high_value = low, low_value
-    for _ in range(20):
-        if high - low < 0.005:
-            break
-        fraction = min(max(-low_value / (high_value - low_value), 0.1), 0.9)
-        middle = low + fraction * (high - low)
-        value = excess(middle)
-        if value is not None and value >= 0:
-            high, high_value = middle, value
-        else:
-            low, low_value = middle, (value if value is not None else low_value)
+    def scan():
+        series = [float(length) for length in np.geomspace(shortest, longest, 25)]
+        values = [excess(length) for length in series]
+        for index, value in enumerate(values):
+            if holds(value):
+                if index == 0:
+                    return None, None, series[0], value
+                return series[index - 1], values[index - 1], series[index], value
+        best = max((value for value in values if value is not None), default=None)
+        raise NoDesign(f"no load of width {block.load_w_um:g} um reaches {goal:.2f} dB at every corner"
+                       + (f" (the best is {best + goal:.2f} dB)" if best is not None else ""))
+
+    found = walk_up()
+    if found is None:
+        low, low_value, high, high_value = scan()
+    else:
+        # down from a length that holds to one that fails
+        high, high_value = found
+        while True:
+            low = max(high / step, shortest)
+            low_value = excess(low)
+            if not holds(low_value) or low == high:
+                break
+            high, high_value = low, low_value
+        if holds(low_value):
+            low = None
+
+    # regula falsi between a length that fails and one that holds
+    if low is not None and low_value is not None:
+        for _ in range(20):
+            if high - low < 0.005:
+                break
+            fraction = min(max(-low_value / (high_value - low_value), 0.1), 0.9)
+            middle = low + fraction * (high - low)
+            value = excess(middle)
+            if holds(value):
+                high, high_value = middle, value
+            elif value is not None:
+                low, low_value = middle, value
+            else:
+                low = middle
     # Rounded up to 10 nm, which keeps the gain on the rising side of its peak.
     rounded = math.ceil(high * 100 - 1e-6) / 100
-    return rounded if score(excess(rounded)) >= 0 else high
+    return rounded if holds(excess(rounded)) else high
 
 
 def first_fingers(options, holds):

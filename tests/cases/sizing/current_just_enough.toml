@@ -3,8 +3,8 @@
 # running
 #   gemsize size SPEC --tables tests/cases/tables --out OUT
 # on a copy of this spec and of its limits file at every step. It must be found again whenever
-# the sizer or the small tables change. At 2.977 mA no candidate is admissible: nine reach no load
-# that holds 12.2 dB at every corner, and three fall more than the allowed 30 % under the bandwidth row.
+# the sizer or the small tables change. At 2.977 mA no candidate is admissible: eleven fall more than
+# the allowed 30 % under the bandwidth row, and one reaches no load that holds 12.2 dB at every corner.
 limits = "current_just_enough.limits.toml"
 finger_um = 3.25
 table_fingers = 2
