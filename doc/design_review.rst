@@ -65,7 +65,7 @@ finding's test or run is built and passes, its part keeps a row in
        counted twice
        (``tests/test_predict.py::test_cout_terms_add_up_and_set_the_bandwidth``),
        and sets RL so that the gain row holds with 0.2 dB of margin at every
-       binding corner. ``gemsize size specs/vga.toml`` at commit e184e87
+       binding corner. ``gemsize size specs/vga.toml`` at commit 9f10580
        predicts 12.20 dB and 0.915 GHz at ss_hot, so the bandwidth row carries
        the whole shortfall (8.5 %). The arithmetic is in the VGA sizing
        report and in the reason of ``vga:spec:bandwidth`` in
@@ -101,7 +101,7 @@ finding's test or run is built and passes, its part keeps a row in
      - The sizer lengthens MT and MREF together, with the current ratio from
        their finger counts, until the predicted gain spread meets the row
        (``tests/test_predict.py::test_longer_mirror_at_the_same_ratio_narrows_the_gain_spread``).
-       At commit 13da61a it chooses 2 µm (MT 110.5/2 µm, MREF 58.5/2 µm) and
+       At commit 9f10580 it chooses 2 µm (MT 110.5/2 µm, MREF 58.5/2 µm) and
        predicts a spread of 0.041 dB at tt. The ac bench is not built, so
        the rows ``gemsize:bench:ac`` and ``gemsize:spec:gain_spread`` stay in
        ``signoff/pending``.

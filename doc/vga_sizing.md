@@ -1,6 +1,6 @@
 # VGA sizing
 
-The VGA is sized by `gemsize size specs/vga.toml` against the rows of `signoff/vga.limits.toml` at the three binding corners tt, ss_hot and ff_cold at once. Every figure in this note comes from that command at commit e184e87, on the full tables that `make tables` builds at the same commit, and is read from `build/vga/sizing.json` and the table the command prints. Where a figure comes from another run, the run is named beside it.
+The VGA is sized by `gemsize size specs/vga.toml` against the rows of `signoff/vga.limits.toml` at the three binding corners tt, ss_hot and ff_cold at once. Every figure in this note comes from that command at commit 9f10580, on the full tables that `make tables` builds at the same commit, and is read from `build/vga/sizing.json` and the table the command prints. Where a figure comes from another run, the run is named beside it.
 
 ## Design point
 
@@ -33,7 +33,7 @@ VINCM was lowered from the 0.9 V of the architecture's first sizing to 0.85 V. T
 
 The output's DC level is 0.628 V. At the low end of the 300 mVppd output swing (75 mV a side), the pair still has 91 mV above VDSAT. The tail has 58 mV above VDSAT against the 50 mV margin of the spec file. The off pair's common source floats, and its devices carry only what the off switch leaks, so it rises to the outputs. The off devices therefore sit at a VGS of 0.22 V with no VDS.
 
-The op bench (`benches/op.sp`) prints the block's operating point at code 31. It was run on the schematic at commit e184e87 with `signoff sim signoff/vga.toml op --schematic --corner CORNER`.
+The op bench (`benches/op.sp`) prints the block's operating point at code 31. It was run on the schematic at commit 9f10580 with `signoff sim signoff/vga.toml op --schematic --corner CORNER`.
 
 | Corner | | VOUT (V) | SA (V) | SB (V) | T (V) | VBN (V) | IDD + IREF (mA) |
 |---|---|---|---|---|---|---|---|
