@@ -4,6 +4,7 @@ import stat
 import pytest
 
 from gemsize.kit import load_kit
+from gemsize import spice
 from gemsize.spice import SpiceError, log_errors, ngspice_version, run_deck
 from gemsize.tables import read_traces
 
@@ -180,3 +181,10 @@ Total analysis time (seconds) = 0.0350582
 """
 
     assert log_errors(log) == []
+
+
+def test_cores_follow_the_affinity_mask(monkeypatch):
+    # taskset and CI containers hold a process to fewer cores than os.cpu_count() reports.
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    assert spice.cores() == 2

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ import numpy as np
 from spicelib import RawRead
 
 from .kit import KitError, load_kit
-from .spice import SpiceError, run_deck
+from .spice import SpiceError, cores, run_deck
 from .tables import (OP_VARIABLES, TABLE_DEVICES, Table, TableError, node_quantities, op_vector, read_traces,
                      save_lines)
 
@@ -354,7 +353,7 @@ def run_direct(kit, tables, point_list, runs, jobs=None, report=print):
     ac_point = point_list.ac_point
     if jobs is not None and jobs < 1:
         raise CheckError(f"--jobs {jobs}: must be 1 or more")
-    jobs = jobs or min(len(groups) + 1, os.cpu_count() or 1)
+    jobs = jobs or min(len(groups) + 1, cores())
     report(f"check-lookup: {len(point_list.points)} points, {len(groups) + 1} ngspice runs on {jobs} workers")
 
     direct = {}

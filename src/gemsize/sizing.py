@@ -1,7 +1,6 @@
 import csv
 import json
 import math
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
@@ -12,6 +11,7 @@ import numpy as np
 from .kit import load_kit
 from .predict import UNITS, Block, CornerTables, PredictError, predict_corner, solve_bias
 from .spec import SpecError
+from .spice import cores
 from .tables import TableError
 from .unit import CELL_WEIGHTS, SIZING_FORMAT, UNIT_DEVICES, MosSize
 PAIR_FINGERS = (2, 4, 6, 8)
@@ -455,7 +455,7 @@ def size(spec, folder, jobs=None, report=print):
     # chosen together for it afterwards.
     work = [(spec, design, targets, folder, pair_l, fingers, width, design.tail_l_um[0])
             for pair_l in design.pair_l_um for fingers in PAIR_FINGERS for width in widths]
-    jobs = jobs or min(len(work), os.cpu_count() or 1)
+    jobs = jobs or min(len(work), cores())
     report(f"gemsize size: {len(work)} pair candidates on {jobs} workers at {', '.join(targets.corners)}")
     candidates, reasons = run_all(work, jobs, report)
     if not candidates:

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -16,6 +17,12 @@ class SpiceError(RuntimeError):
 class KitNgspice(NGspiceSimulator):
     # The kit's decks are plain ngspice, so no compatibility mode is set.
     _compatibility_mode = ""
+
+
+def cores():
+    """Return the number of cores this process may run on, which taskset or a CI container can hold
+    below os.cpu_count()."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
 
 
 def ngspice_path():

@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 from spicelib import RawRead
 
 from .kit import KitError
-from .spice import SpiceError, ngspice_version, run_deck
+from .spice import SpiceError, cores, ngspice_version, run_deck
 
 TABLE_FORMAT = "gemsize-table-1"
 TABLE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -305,7 +305,7 @@ def build_tables(kit, spec, out, corners=None, devices=BUILD_DEVICES, grid=GRIDS
     runs_asked = [(corner, device) for corner in corners for device in devices]
     if not runs_asked:
         raise KitError("no corner or no device was asked for, so there is no table to build")
-    jobs = jobs or min(len(runs_asked), os.cpu_count() or 1)
+    jobs = jobs or min(len(runs_asked), cores())
     report(f"gemsize tables: {len(runs_asked)} runs on {jobs} workers, grid {grid.name} "
            f"{'x'.join(str(n) for n in grid.shape)} (L, VSB, VDS, VGS)")
     if rppd_grid:
