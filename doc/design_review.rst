@@ -114,8 +114,9 @@ finding's test or run is built and passes, its part keeps a row in
        ``taskset -c 0,1``; the budget is kept per block and per core count.
      - ``doc/ci_time.md`` with one block's ``signoff run`` time on 8 cores and
        under ``taskset -c 0,1``, renewed by each change that adds a bench.
-     - Timed for the gm/ID tables and the unit cell (commit 8421114): the
-       ten tables take 24.5 s on 8 cores and 60.8 s on two. The benches that
+     - Timed for the tables, the sizer and the unit cell (commit 516e6ce):
+       ``make all`` takes 47.2 s on 8 cores and 143.6 s on two, and the
+       whole ``.ci/run`` 129 s and 260 s. The benches that
        dominate the budget are not built yet and keep their
        ``gemsize:bench:*`` rows in ``signoff/pending``.
    * - Design review of the plan, DR6: the Verilog-A check cannot see the output sign

@@ -1,18 +1,21 @@
 # CI time
 
-The times below are wall-clock seconds for one run of each step at commit 8421114, in the working tree after `make clean`, with the package already installed. They were measured on this machine's 8 cores and again under `taskset -c 0,1`, which holds the same steps to two cores as on a two-core CI machine.
+The times below are wall-clock seconds for one run of each step at commit 516e6ce, in a fresh clone after `make clean`, with the package already installed. They were measured on this machine's 8 cores and again under `taskset -c 0,1`, which holds the same steps to two cores as on a two-core CI machine.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| `make all` (ten gm/ID tables, unit netlist, PCells in KLayout, unit layout) | 31.0 | 71.9 |
-| `make test` (267 tests, then check-lookup at 54 points) | 26.6 | 32.9 |
-| `signoff run signoff/vga.toml` | 14.2 | 24.3 |
+| `make all` (fifteen tables, sizing, block netlist, unit netlist, PCells in KLayout, unit layout) | 47.2 | 143.6 |
+| `make test` (609 tests, then check-lookup at 54 points) | 49.4 | 89.8 |
+| `signoff run signoff/vga.toml` | 13.0 | 17.9 |
+| `gemsize size specs/vga.toml` alone, tables present | 24.9 | 84.6 |
 
-Within `make all`, `gemsize tables specs/vga.toml` alone took 24.5 s on 8 cores and 60.8 s under `taskset -c 0,1` (each into an empty folder). Every ngspice run is held to one thread. The kit's `.spiceinit` leaves ngspice's default of two OpenMP threads for device evaluation, and OMP_NUM_THREADS does not override it, so ten runs on eight cores spun 20 threads. Before the runs were held to one thread (commit 9125ba1), the same build took 63 to 65 s on 8 cores.
+The sizer runs its 60 pair candidates and then 20 mirror and load candidates in a process pool, one worker per core that the process may use. Worker counts of the tables, check-lookup and the sizer follow the affinity mask since commit 516e6ce. Before that they followed `os.cpu_count()`, so under `taskset -c 0,1` eight workers shared two cores, and `make all` took 209.0 s and the sizer alone 106.4 s (commit 41c9083).
+
+Every ngspice run is held to one thread. The kit's `.spiceinit` leaves ngspice's default of two OpenMP threads for device evaluation, and OMP_NUM_THREADS does not override it. At commit 8421114 the ten MOS tables took 24.5 s on 8 cores and 60.8 s under `taskset -c 0,1`. Before the runs were held to one thread (commit 9125ba1), the same build took 63 to 65 s on 8 cores.
 
 The sign-off run covers DRC, LVS and extraction of `vga_unit` and the unit row at three corners. It ends in SIGNOFF OPEN, because every row of the block stands in `signoff/pending`.
 
-The whole `.ci/run` from a fresh clone of commit d1c9231, with an empty HOME and the pip install included, took 90 s on 8 cores and 128 s under `taskset -c 0,1`. The same run of commit 9125ba1, which still ran ngspice on two threads, took 127 s on 8 cores.
+The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`.
 
 ## Table build against one operating point per run
 
