@@ -140,3 +140,4 @@ def test_unit_device_with_multiplier_refused(first_cut, tmp_path, capsys):
     assert main(["unit", str(sizes), "--out", str(tmp_path / "out")]) == 1
     assert "device MT has m = 2" in capsys.readouterr().err
     assert list(tmp_path.rglob("*.gds")) == []
+    assert list(tmp_path.rglob("*.spice")) == []

@@ -15,12 +15,13 @@ def command_unit(args):
     from .layout.unit import draw_unit
     from .netlist import write_unit_netlist
 
+    # The layout goes first, so that a unit the layout refuses leaves no new netlist beside an old layout.
     out = Path(args.out)
+    gds = draw_unit(sizes, out)
+    print(f"gemsize unit: layout {gds}")
     netlist = out / "vga_unit.spice"
     write_unit_netlist(sizes, netlist, source=args.sizing)
     print(f"gemsize unit: netlist {netlist}")
-    gds = draw_unit(sizes, out)
-    print(f"gemsize unit: layout {gds}")
     return 0
 
 
