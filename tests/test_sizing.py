@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from gemsize.kit import load_kit
-from gemsize.sizing import (PREDICTION_COLUMNS, admissible, best_candidate, evaluate, first_fingers,
+from gemsize.sizing import (PREDICTION_COLUMNS, admissible, best_candidate, evaluate,
                             load_corner_tables, rank, read_targets, size, size_candidate, smallest_margin,
                             spread_margin)
 from gemsize.spec import SpecError, read_spec
@@ -98,9 +98,8 @@ def test_doubled_cload_raises_the_needed_gm_and_lowers_the_bandwidth(repo, cases
     assert doubled.cload_f == pytest.approx(600e-15)
     pelgrom, resistor = kit.mismatch("sg13_lv_nmos"), kit.resistor_mismatch("rppd")
 
-    light = evaluate(spec, spec.sizing(), read_targets(spec), corner_tables, sized_block, pelgrom, resistor)
-    heavy = evaluate(doubled, doubled.sizing(), read_targets(doubled), corner_tables,
-                     replace(sized_block, cload_f=doubled.cload_f), pelgrom, resistor)
+    light = evaluate(read_targets(spec), corner_tables, sized_block, pelgrom, resistor)
+    heavy = evaluate(read_targets(doubled), corner_tables, replace(sized_block, cload_f=doubled.cload_f), pelgrom, resistor)
 
     assert list(light["predictions"]) == list(heavy["predictions"]) == list(BINDING)
     for corner in BINDING:
@@ -245,19 +244,6 @@ def test_best_candidate_tie_goes_to_the_first():
     assert best_candidate([candidate("first", 0.1, -0.1), candidate("second", 0.1, -0.1)])["name"] == "first"
     with pytest.raises(ValueError, match=r"^no candidates to compare$"):
         best_candidate([])
-
-
-FINGERS = (2, 4, 6, 8, 10, 12, 14, 16)
-
-
-@pytest.mark.parametrize("least", FINGERS)
-def test_first_fingers_finds_the_least_count_that_holds(least):
-    assert first_fingers(FINGERS, lambda count: count >= least) == least
-
-
-@pytest.mark.parametrize("least, found", [(1, 2), (7, 8), (15, 16), (17, None)])
-def test_first_fingers_between_options(least, found):
-    assert first_fingers(FINGERS, lambda count: count >= least) == found
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -42,7 +42,7 @@ def command_size(args):
         return 1
     paths = write_outputs(spec, best, targets, Path(args.out), command)
     print(block_summary(best))
-    print(margin_table(spec, best, targets))
+    print(margin_table(best, targets))
     for path in paths:
         print(f"gemsize size: wrote {path}")
     return 0

@@ -226,23 +226,6 @@ def load_length(block, corner_tables, targets, margin_db):
     return rounded if holds(excess(rounded)) else high
 
 
-def first_fingers(options, holds):
-    """Return the first finger count of options for which holds(count) is true.
-
-    holds must be false up to some count and true from there on, as headroom is with width.
-    """
-    if not holds(options[-1]):
-        return None
-    low, high = -1, len(options) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if holds(options[middle]):
-            high = middle
-        else:
-            low = middle
-    return options[high]
-
-
 def first_length(rppd, w_um, r_ohm):
     """Return the length that gives r_ohm at a width, held inside the table's lengths."""
     lengths = rppd.axes["l_um"]
@@ -385,7 +368,7 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
     return replace(block, load_l_um=load_length(block, corner_tables, targets, design.gain_margin_db))
 
 
-def evaluate(spec, design, targets, corner_tables, block, pelgrom, resistor):
+def evaluate(targets, corner_tables, block, pelgrom, resistor):
     """Return a candidate: the block, its predictions per corner and its row margins."""
     predictions, margins = {}, {}
     for tables in corner_tables:
@@ -425,7 +408,7 @@ def sized_candidate(arguments):
     label = f"pair {pair_fingers * spec.finger_um:g}/{pair_l_um:g} um, load width {load_w_um:g} um, tail length {tail_l_um:g} um"
     try:
         block = size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers, load_w_um, tail_l_um)
-        candidate = evaluate(spec, design, targets, corner_tables, block, kit.mismatch("sg13_lv_nmos"),
+        candidate = evaluate(targets, corner_tables, block, kit.mismatch("sg13_lv_nmos"),
                              kit.resistor_mismatch("rppd"))
     except (NoDesign, PredictError, TableError) as error:
         return label, None, str(error)
@@ -583,7 +566,7 @@ def prediction_rows(candidate):
     return rows
 
 
-def margin_table(spec, candidate, targets):
+def margin_table(candidate, targets):
     """Return the printed table: each row's limit, its prediction at every corner and its smallest margin."""
     corners = list(candidate["predictions"])
     limits = {"gain_max": f">= {targets.gain_db:g}", "bandwidth": f">= {targets.bw_hz * 1e-9:g}",
