@@ -2,6 +2,9 @@ from pathlib import Path
 
 import pytest
 
+from gemsize.kit import load_kit
+from gemsize.spec import read_spec
+
 
 @pytest.fixture(scope="session")
 def repo():
@@ -26,3 +29,13 @@ def table_cases(repo):
 @pytest.fixture(scope="session")
 def spec_cases(repo):
     return repo / "tests" / "cases" / "specs"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return load_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="session")
+def vga_spec(repo):
+    return read_spec(repo / "specs" / "vga.toml")

@@ -2,19 +2,12 @@ import math
 
 import numpy as np
 import pytest
-from spicelib import RawRead
 
-from gemsize.kit import load_kit
 from gemsize.spice import run_deck
-from gemsize.tables import OP_VARIABLES, node_quantities, op_vector, read_traces
+from gemsize.tables import OP_VARIABLES, node_quantities, op_vector, open_raw, read_traces
 
 FREQUENCY_HZ = 100e6
 VGS_V, VDS_V, VSB_V = 0.6, 0.6, 0.2
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 def device_lines(device, sign, name, ac_on):
@@ -44,7 +37,7 @@ def small_signal(kit, device, sign, folder):
     lines += device_lines(device, sign, "dr", "drain")
     lines += device_lines(device, sign, "ga", "gate")
     lines += [".save i(vddr) i(vdga) i(vgga)", f".ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}", ".end"]
-    raw = RawRead(str(run_deck(kit, "\n".join(lines) + "\n", folder, "ac")), traces_to_read="*", verbose=False)
+    raw = open_raw(run_deck(kit, "\n".join(lines) + "\n", folder, "ac"))
 
     def current(source):
         # ngspice's source current flows out of the + node, so the current into the device is its negative
@@ -98,7 +91,7 @@ def drain_noise(kit, folder, frequencies_hz):
              f"vgnz gnz 0 dc {VGS_V:g} ac 1", f"vsup sup 0 dc {VDS_V:g}", f"vbnz bnz 0 dc {-VSB_V:g}",
              "rsense sup dnz 1 noisy=0", "xnz dnz gnz 0 bnz sg13_lv_nmos w=6.5u l=0.13u ng=2",
              f".noise v(dnz) vgnz dec 1 {min(frequencies_hz):g} {max(frequencies_hz):g}", ".end"]
-    raw = RawRead(str(run_deck(kit, "\n".join(lines) + "\n", folder, "noise")), traces_to_read="*", verbose=False)
+    raw = open_raw(run_deck(kit, "\n".join(lines) + "\n", folder, "noise"))
     frequency = np.real(np.asarray(raw.get_trace("frequency").get_wave(), dtype=complex))
     density = np.real(np.asarray(raw.get_trace("onoise_spectrum").get_wave(), dtype=complex))
     return {float(f): float(d) ** 2 for f, d in zip(frequency, density)}

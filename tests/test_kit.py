@@ -3,11 +3,6 @@ import pytest
 from gemsize.kit import KitError, load_kit
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
 def test_unknown_kit_is_named():
     with pytest.raises(KitError, match=r"^unknown kit 'nokit'") as caught:
         load_kit("nokit")

@@ -7,7 +7,6 @@ import pytest
 from scipy.optimize import brentq
 
 from gemsize import predict
-from gemsize.kit import load_kit
 from gemsize.predict import Block, PredictError, compression, invert, mismatch, predict_corner, solve_bias
 from gemsize.sizing import load_corner_tables
 from gemsize.spec import read_spec
@@ -46,11 +45,6 @@ BLOCK = Block(
 def corner_tables(repo, table_cases):
     spec = read_spec(repo / "tests" / "cases" / "sizing" / "small.toml")
     return {tables.corner.name: tables for tables in load_corner_tables(spec, table_cases)}
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("ihp-sg13g2")
 
 
 def hand_output(block, tables, bias):

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from gemsize import resistors
-from gemsize.kit import KitError, load_kit
-from gemsize.spec import Corner, read_spec
+from gemsize.kit import KitError
+from gemsize.spec import Corner
 from gemsize.spice import SpiceError
 from gemsize.resistors import (AC_PLOT, OP_PLOT, RESISTOR_FORMAT, RESISTOR_GRIDS, ResistorGrid, ResistorTable,
                                kit_grid, kit_widths, read_plots, resistor_arrays,
@@ -27,16 +27,6 @@ TWO_PI_F = 2 * math.pi * 100e6
 # The hand formula leaves out r3_cmc's field and depletion terms, which move R of a 2/4 um rppd
 # by about 2e-5 at 0.55 V, so 1e-4 still catches a lost 6 nm width offset (0.3 %) or a wrong TC.
 HAND_TOLERANCE = 1e-4
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def vga_spec(repo):
-    return read_spec(repo / "specs" / "vga.toml")
 
 
 # DECK

@@ -10,7 +10,6 @@ from types import SimpleNamespace
 
 import pytest
 
-from gemsize.kit import load_kit
 from gemsize.sizing import (PREDICTION_COLUMNS, admissible, best_candidate, evaluate,
                             load_corner_tables, rank, read_targets, size, size_candidate, smallest_margin,
                             spread_margin)
@@ -37,11 +36,6 @@ def spec(cases):
 @pytest.fixture(scope="module")
 def corner_tables(spec, table_cases):
     return load_corner_tables(spec, table_cases)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")

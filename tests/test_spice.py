@@ -3,7 +3,6 @@ import stat
 
 import pytest
 
-from gemsize.kit import load_kit
 from gemsize import spice
 from gemsize.spice import SpiceError, log_errors, ngspice_version, run_deck
 from gemsize.tables import read_traces
@@ -18,11 +17,6 @@ xm1 b a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .op
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 @pytest.fixture

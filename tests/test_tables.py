@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from gemsize.cli import main
-from gemsize.kit import KitError, load_kit
-from gemsize.spec import Corner, read_spec
+from gemsize.kit import KitError
+from gemsize.spec import Corner
 from gemsize.spice import SpiceError, run_deck
 from gemsize.tables import (AXES, GRIDS, OP_VARIABLES, QUANTITIES, Grid, Table, TableError, build_tables,
                             node_quantities, op_vector, read_traces, sweep_arrays, sweep_deck)
@@ -29,16 +29,6 @@ SYNTHETIC_AXES = {
     "vgs_v": np.round(np.linspace(0.0, 1.2, 25), 6),
 }
 SYNTHETIC_WIDTH_UM = 6.5
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def vga_spec(repo):
-    return read_spec(repo / "specs" / "vga.toml")
 
 
 def synthetic_table(gm_id_curve):

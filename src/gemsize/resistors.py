@@ -5,11 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from .kit import KitError
 from .spice import SpiceError, run_deck
-from .tables import TableError, read_metadata, save_lines, write_files
+from .tables import TableError, open_raw, read_metadata, save_lines, write_files
 
 RESISTOR_FORMAT = "gemsize-resistor-1"
 RESISTOR_DEVICE = "rppd"
@@ -157,10 +156,7 @@ def resistor_deck(kit, corner, widths_um, lengths_um):
 def read_plots(raw_path):
     """Return {plot name: {vector name: array}} of every plot of a raw file, complex in an AC plot."""
     # tables.read_traces reads the first plot only and keeps real parts, and this run writes two plots.
-    try:
-        raw = RawRead(str(raw_path), traces_to_read="*", verbose=False)
-    except Exception as error:  # spicelib raises bare exceptions on a damaged raw file
-        raise SpiceError(f"cannot read raw file {raw_path}: {error}") from None
+    raw = open_raw(raw_path)
     plots = {}
     for plot in raw.plots:
         name = plot.get_plot_name().strip()

@@ -171,13 +171,18 @@ def save_lines(saves):
 
 # RAW FILE
 
-def read_traces(raw_path):
-    """Return {vector name: array} of a raw file, with ngspice's v() and i() wrappers dropped."""
+def open_raw(raw_path):
+    """Return spicelib's reader of a raw file, every trace read in one pass."""
     try:
-        # Every trace is read in one pass; traces read one by one each keep a copy of the whole file.
-        raw = RawRead(str(raw_path), traces_to_read="*", verbose=False)
+        # Traces read one by one each keep a copy of the whole file.
+        return RawRead(str(raw_path), traces_to_read="*", verbose=False)
     except Exception as error:  # spicelib raises bare exceptions on a damaged raw file
         raise SpiceError(f"cannot read raw file {raw_path}: {error}") from None
+
+
+def read_traces(raw_path):
+    """Return {vector name: array} of a raw file, with ngspice's v() and i() wrappers dropped."""
+    raw = open_raw(raw_path)
     traces = {}
     for name in raw.get_trace_names():
         key = name[2:-1] if name.startswith(("i(@", "v(@")) else name

@@ -134,6 +134,17 @@ def read_multiplier(path, label, entry):
     return m
 
 
+def width_and_length(path, label, entry):
+    """Return an entry's w_um and l_um, each a positive number."""
+    values = []
+    for key in ("w_um", "l_um"):
+        value = number(entry[key])
+        if value is None or value <= 0:
+            raise SizesError(f"sizing file {path}: {label} {key} {entry[key]!r} must be a positive number")
+        values.append(value)
+    return tuple(values)
+
+
 def read_mos(path, label, entry, model, owner, kit):
     """Check one MOS entry against the kit and return its MosSize."""
     if not isinstance(entry, dict) or any(key not in entry for key in ("model", "w_um", "l_um", "ng")):
@@ -142,10 +153,8 @@ def read_mos(path, label, entry, model, owner, kit):
         raise SizesError(f"sizing file {path}: {label} needs model, w_um, l_um and ng ({absent})")
     if entry["model"] != model:
         raise SizesError(f"sizing file {path}: {label} is {entry['model']}, {owner} uses {model}")
-    w_um, l_um, ng = number(entry["w_um"]), number(entry["l_um"]), whole(entry["ng"])
-    for key, value in (("w_um", w_um), ("l_um", l_um)):
-        if value is None or value <= 0:
-            raise SizesError(f"sizing file {path}: {label} {key} {entry[key]!r} must be a positive number")
+    w_um, l_um = width_and_length(path, label, entry)
+    ng = whole(entry["ng"])
     if ng is None:
         raise SizesError(f"sizing file {path}: {label} ng {entry['ng']!r} must be a whole number")
     size = MosSize(model, w_um, l_um, ng, read_multiplier(path, label, entry))
@@ -174,10 +183,8 @@ def read_load(path, data):
         raise SizesError(f"sizing file {path}: load needs model, w_um, l_um and b (no {', '.join(absent)})")
     if entry["model"] != LOAD_MODEL:
         raise SizesError(f"sizing file {path}: load is {entry['model']}, the load uses {LOAD_MODEL}")
-    w_um, l_um, b = number(entry["w_um"]), number(entry["l_um"]), whole(entry["b"])
-    for key, value in (("w_um", w_um), ("l_um", l_um)):
-        if value is None or value <= 0:
-            raise SizesError(f"sizing file {path}: load {key} {entry[key]!r} must be a positive number")
+    w_um, l_um = width_and_length(path, "load", entry)
+    b = whole(entry["b"])
     if b is None or b < 0:
         raise SizesError(f"sizing file {path}: load b {entry['b']!r} must be a whole number of 0 or more")
     if b >= 2:
