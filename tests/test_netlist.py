@@ -416,12 +416,13 @@ def test_unit_bench_sizing_without_unit_current(unit_bench, first_cut, tmp_path,
         bench_mismatch(unit_bench, changed_sizing(first_cut, tmp_path, change))
 
 
-def test_op_bench_follows_the_sizing(repo):
+@pytest.mark.parametrize("bench", ["op", "ac", "codes", "noise"])
+def test_block_bench_follows_the_sizing(repo, bench):
     sizing = repo / "build" / "vga" / "sizing.json"
     assert sizing.is_file(), f"{sizing} is missing: run make vga first"
     data = json.loads(sizing.read_text())
     values = {}
-    for line in (repo / "benches" / "op.sp").read_text().splitlines():
+    for line in (repo / "benches" / f"{bench}.sp").read_text().splitlines():
         if line.startswith(".param "):
             name, _, text = line[len(".param "):].partition("=")
             values[name.strip()] = text.strip()

@@ -90,6 +90,22 @@ def test_deck_without_analysis_fails_even_with_an_old_raw_file(kit, tmp_path, fo
         run_deck(kit, deck, tmp_path / "run", "deck")
 
 
+def test_deck_writing_its_own_files_returns_the_folder(kit, tmp_path, foreign_pdk):
+    deck = GOOD_DECK.replace(".end\n", ".control\nop\necho \"done\" > done.txt\n.endc\n.end\n")
+
+    folder = run_deck(kit, deck, tmp_path / "run", "deck", outputs=["done.txt"])
+
+    assert folder == tmp_path / "run"
+    assert (folder / "done.txt").read_text() == "done\n"
+
+
+def test_deck_missing_one_of_its_own_files_fails(kit, tmp_path, foreign_pdk):
+    deck = GOOD_DECK.replace(".end\n", ".control\nop\necho \"done\" > done.txt\n.endc\n.end\n")
+
+    with pytest.raises(SpiceError, match=r"^ngspice wrote no other\.txt for .*deck\.sp$"):
+        run_deck(kit, deck, tmp_path / "run", "deck", outputs=["done.txt", "other.txt"])
+
+
 def test_missing_ngspice_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
 

@@ -58,8 +58,12 @@ def log_errors(log_text):
     return [line.strip() for line in log_text.splitlines() if LOG_ERRORS.match(line)]
 
 
-def run_deck(kit, deck_text, folder, name):
-    """Run one deck in its own folder with the kit's .spiceinit and return the raw file's path."""
+def run_deck(kit, deck_text, folder, name, outputs=None):
+    """Run one deck in its own folder with the kit's .spiceinit and return the raw file's path.
+
+    A deck that writes its own files from its control section names them in outputs, and the
+    folder is returned instead once every one of them is written.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -86,6 +90,12 @@ def run_deck(kit, deck_text, folder, name):
         raise SpiceError(f"ngspice exited with {status} on {deck}: {detail}")
     if errors:
         raise SpiceError(f"ngspice error on {deck}: {errors[0]}")
+    if outputs is not None:
+        for output in outputs:
+            path = folder / output
+            if not path.is_file() or path.stat().st_size == 0:
+                raise SpiceError(f"ngspice wrote no {output} for {deck}")
+        return folder
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SpiceError(f"ngspice wrote no raw file for {deck}")
     return raw

@@ -1,0 +1,198 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from gemsize.post import ac_codes, ac_figures, code_response, figures
+from gemsize.spice import run_deck
+
+FIGURE_LINE = re.compile(r"([a-z_]+) = (\S+)")
+
+
+def bench_folder(repo, bench):
+    return repo / "tests" / "cases" / "benches" / bench
+
+
+def post(repo, *arguments, signoff_dir=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", "gemsize.post", *arguments], cwd=repo, env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def printed(result):
+    """Return the (name, value) pairs of a run that printed only figure lines."""
+    pairs = []
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        assert match, f"not a figure line: {line!r}"
+        pairs.append((match.group(1), float(match.group(2))))
+    return pairs
+
+
+# TT OUTPUTS
+
+def test_tt_ac_figures(repo):
+    # 20 log10(4.4067) = 12.883 dB at 10 MHz, and both codes lose 3 dB near 0.994 GHz.
+    assert figures("ac", bench_folder(repo, "ac")) == [
+        ("gain_max_db", pytest.approx(12.8828, abs=1e-3)),
+        ("bw_ghz", pytest.approx(0.9945, rel=1e-3)),
+    ]
+    per_code = ac_codes(bench_folder(repo, "ac"))
+    assert sorted(per_code) == [0, 31]
+    for code, response in per_code.items():
+        assert response.code == code
+        assert response.gain_db == pytest.approx(12.8828, abs=1e-3)
+        assert response.bw_ghz == pytest.approx(0.9945, rel=1e-3)
+
+
+def test_tt_codes_figures(repo):
+    pairs = figures("codes", bench_folder(repo, "codes"))
+    assert [name for name, _ in pairs] == ["dnl_lsb"] * 31 + ["idd_ma"] * 32
+    assert all(abs(value) < 1e-3 for _, value in pairs[:31])
+    assert [value for _, value in pairs[31:]] == [3.76374] * 32
+
+
+def test_tt_noise_figures(repo):
+    assert figures("noise", bench_folder(repo, "noise")) == [
+        ("vn_in_nv", pytest.approx(1.4764, rel=1e-3)),
+        ("idd_ma", 3.76374),
+    ]
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("bench, count", [("ac", 2), ("codes", 63), ("noise", 2)])
+def test_cli_with_dir_prints_only_figures(repo, bench, count):
+    result = post(repo, bench, "--dir", str(bench_folder(repo, bench)))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    pairs = printed(result)
+    assert len(pairs) == count
+    assert [name for name, _ in pairs] == [name for name, _ in figures(bench, bench_folder(repo, bench))]
+
+
+def test_cli_prints_one_gain_and_one_bandwidth(repo):
+    names = [name for name, _ in printed(post(repo, "ac", "--dir", str(bench_folder(repo, "ac"))))]
+    assert names.count("gain_max_db") == 1
+    assert names.count("bw_ghz") == 1
+
+
+def test_cli_reads_signoff_dir(repo):
+    result = post(repo, "noise", signoff_dir=bench_folder(repo, "noise"))
+    assert result.returncode == 0, result.stderr
+    assert printed(result) == [("vn_in_nv", pytest.approx(1.47639, rel=1e-6)), ("idd_ma", 3.76374)]
+
+
+def test_cli_dir_wins_over_signoff_dir(repo, tmp_path):
+    result = post(repo, "noise", "--dir", str(bench_folder(repo, "noise")), signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [name for name, _ in printed(result)] == ["vn_in_nv", "idd_ma"]
+
+
+def assert_one_error_line(result):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("post: error"), result.stderr
+
+
+def test_cli_without_folder_fails(repo):
+    result = post(repo, "ac")
+    assert_one_error_line(result)
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [["pulse", "--dir", "."], [], ["ac", "--dir"]],
+                         ids=["unknown bench", "no bench", "dir without folder"])
+def test_cli_refuses_bad_arguments(repo, arguments):
+    assert_one_error_line(post(repo, *arguments))
+
+
+def break_ac(repo, folder):
+    data = (folder / "ac_code0.raw").read_bytes()
+    (folder / "ac_code0.raw").write_bytes(data[: len(data) // 2])
+
+
+def break_codes(repo, folder):
+    shutil.copy(bench_folder(repo, "broken") / "codes_nan.txt", folder / "codes.txt")
+
+
+def break_noise(repo, folder):
+    shutil.copy(bench_folder(repo, "broken") / "noise_op_unit.txt", folder / "noise_op.txt")
+
+
+@pytest.mark.parametrize("bench, damage", [("ac", break_ac), ("codes", break_codes), ("noise", break_noise)])
+def test_cli_on_a_broken_folder_prints_no_figure(repo, tmp_path, bench, damage):
+    # Code 31 of the ac folder, and the noise spectrum of the noise folder, are still whole.
+    folder = shutil.copytree(bench_folder(repo, bench), tmp_path / bench)
+    damage(repo, folder)
+    assert_one_error_line(post(repo, bench, "--dir", str(folder)))
+    assert_one_error_line(post(repo, bench, signoff_dir=folder))
+
+
+def test_cli_on_a_missing_folder_fails(repo, tmp_path):
+    assert_one_error_line(post(repo, "codes", "--dir", str(tmp_path / "absent")))
+
+
+# LOWER OF THE TWO FULL-SCALE CODES
+
+def one_pole(gain, fc_hz):
+    freq_hz = np.geomspace(1e6, 20e9, 216)
+    return freq_hz, gain / (1 + 1j * freq_hz / fc_hz)
+
+
+def test_ac_figures_take_the_lower_code_in_both_orders():
+    # Gain 4 (12.041 dB) with a 1.0 GHz pole against gain 3.5 (10.881 dB) with a 1.2 GHz pole, so the
+    # gain comes from one code and the bandwidth from the other.
+    narrow = code_response(31, *one_pole(4.0, 1.0e9))
+    low = code_response(0, *one_pole(3.5, 1.2e9))
+    for responses in ([narrow, low], [low, narrow]):
+        gain_db, bw_ghz = (value for _, value in ac_figures(responses))
+        assert gain_db == pytest.approx(20 * math.log10(3.5), abs=1e-3)
+        assert bw_ghz == pytest.approx(1.0, rel=1e-3)
+
+
+TWO_CODES_DECK = """two full-scale codes, each a gain stage and one pole, written like the ac bench
+.param gain={gain31:.9g} cpole={c31:.9g}
+Vinp inp 0 dc 0 ac 0.5
+Vinn inn 0 dc 0 ac 0.5 180
+Egain mid 0 inp inn {{gain}}
+Rpole mid outp 1k
+Cpole outp 0 {{cpole}}
+Vref outn 0 0
+.control
+ac dec 50 1meg 20g
+write ac_code31.raw v(outp) v(outn) v(inp) v(inn)
+alterparam gain={gain0:.9g}
+alterparam cpole={c0:.9g}
+reset
+ac dec 50 1meg 20g
+write ac_code0.raw v(outp) v(outn) v(inp) v(inn)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("low_gain_code", [0, 31])
+def test_ac_figures_of_two_written_codes(kit, tmp_path, low_gain_code):
+    # One code has gain 3.5 (10.881 dB) with 1.2 GHz, the other gain 4 (12.041 dB) with 1.0 GHz, so the
+    # gain comes from one code and the bandwidth from the other. C = 1 / (2 pi x 1 kOhm x fc).
+    low_gain, high_gain = (3.5, 1 / (2 * math.pi * 1e3 * 1.2e9)), (4.0, 1 / (2 * math.pi * 1e3 * 1.0e9))
+    code31, code0 = (low_gain, high_gain) if low_gain_code == 31 else (high_gain, low_gain)
+    deck = TWO_CODES_DECK.format(gain31=code31[0], c31=code31[1], gain0=code0[0], c0=code0[1])
+    folder = run_deck(kit, deck, tmp_path / "two_codes", "two_codes", outputs=["ac_code31.raw", "ac_code0.raw"])
+
+    per_code = ac_codes(folder)
+    assert per_code[low_gain_code].gain_db == pytest.approx(20 * math.log10(3.5), abs=1e-3)
+    assert per_code[31 - low_gain_code].bw_ghz == pytest.approx(1.0, rel=1e-3)
+    assert figures("ac", folder) == [
+        ("gain_max_db", pytest.approx(20 * math.log10(3.5), abs=1e-3)),
+        ("bw_ghz", pytest.approx(1.0, rel=1e-3)),
+    ]
