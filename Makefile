@@ -5,7 +5,7 @@ TABLES := build/tables
 TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py spice.py spec.py kit.py)
 SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py netlist.py unit.py) $(TABLE_SOURCES)
 
-.PHONY: all tables vga unit test check-lookup small-tables table-plots signoff clean
+.PHONY: all tables vga unit test check-lookup agree small-tables table-plots signoff clean
 
 all: tables vga unit
 
@@ -40,9 +40,13 @@ $(BUILD)/vga_unit.gds $(BUILD)/vga_unit.spice: $(BUILD)/sizing.json $(wildcard s
 test: all
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-lookup
+	$(MAKE) --no-print-directory agree
 
 check-lookup: tables
 	gemsize check-lookup --tables $(TABLES) --pending signoff/pending
+
+agree: vga
+	gemsize agree $(SPEC) --tables $(TABLES) --sizing $(BUILD)/sizing.json
 
 signoff: all
 	signoff run signoff/vga.toml

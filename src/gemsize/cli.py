@@ -75,6 +75,26 @@ def command_check_lookup(args):
         return 2
 
 
+def command_agree(args):
+    from .agree import agree
+
+    # A miss exits 1 and names its row and corner. Any failure to run exits 2 with another line,
+    # so that a crash is never taken for a caught fault.
+    try:
+        spec = read_spec(args.spec)
+        misses = agree(spec, Path(args.sizing), Path(args.tables), Path(args.benches), Path(args.runs), jobs=args.jobs)
+    except Exception as error:
+        kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
+        print(f"agree: error: {kind}{error}", file=sys.stderr)
+        return 2
+    if misses:
+        for row, corner in misses:
+            print(f"agree: miss {row} {corner}")
+        return 1
+    print("agree: pass")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gemsize", description="gm/ID sizing of the SG13G2 baseband VGA")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +128,15 @@ def main(argv=None):
     check.add_argument("--pending", default=None, help="pending file whose gemsize:check_lookup:POINT:QUANTITY rows list misses")
     check.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     check.set_defaults(run=command_check_lookup)
+
+    agreement = commands.add_parser("agree", help="predictions of the sized block against ngspice at the binding corners")
+    agreement.add_argument("spec", help="spec file (TOML) that the block was sized from")
+    agreement.add_argument("--sizing", default="build/vga/sizing.json", help="sizing file (default build/vga/sizing.json)")
+    agreement.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
+    agreement.add_argument("--benches", default="benches", help="folder of ac.sp and noise.sp (default benches)")
+    agreement.add_argument("--runs", default="build/runs/agree", help="folder of the netlist and the ngspice runs")
+    agreement.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
+    agreement.set_defaults(run=command_agree)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)

@@ -1,0 +1,170 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .kit import load_kit
+from .netlist import write_vga_netlist
+from .predict import Block, predict_corner
+from .sizing import load_corner_tables, read_targets
+from .spice import cores, run_deck
+from .unit import read_sizing
+
+BENCHES = {"ac": ("ac_code31.raw", "ac_code0.raw"), "noise": ("noise.raw", "noise_op.txt")}
+
+# (row, figure, unit, scale of the prediction, tolerance on the linear ratio or None where only printed)
+FIGURES = (
+    ("gain_max", "gain", "V/V", 1.0, 0.15),
+    ("bandwidth", "bandwidth", "GHz", 1e-9, 0.20),
+    ("supply_current", "current", "mA", 1e3, None),
+    ("noise", "noise", "nV/rtHz", 1e9, None),
+)
+
+
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", re.IGNORECASE)
+
+
+class AgreeError(RuntimeError):
+    pass
+
+
+# BLOCK OF THE SIZING
+
+def block_of(design, spec):
+    """Return the Block of a sizing, with no wiring or coupling, because the written netlist has none."""
+    pair = {design.unit[name] for name in ("MA1", "MA2", "MB1", "MB2")}
+    switch = {design.unit[name] for name in ("MSA", "MSB")}
+    if len(pair) != 1 or len(switch) != 1:
+        raise AgreeError("the sizing's four pair devices or two switches differ, and the predictions take one size each")
+    return Block(
+        pair=pair.pop(),
+        switch=switch.pop(),
+        tail=design.unit["MT"],
+        ref=design.mref,
+        inverter_n=design.inverter["MN"],
+        inverter_p=design.inverter["MP"],
+        load_w_um=design.load.w_um,
+        load_l_um=design.load.l_um,
+        vincm_v=design.vincm_v,
+        iref_a=design.iref_a,
+        cload_f=spec.cload_f,
+        wiring_f=0.0,
+        coupling_f=0.0,
+    )
+
+
+# DECKS
+
+def bench_deck(kit, corner, bench_text, netlist, cload_f, interface):
+    """Return a bench deck with the corner's models, supply, temperature and load, the written netlist,
+    and the sizing's VINCM and IREF in place of the bench's own."""
+    lines = bench_text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise AgreeError("a bench deck must begin with its title line")
+    for name, value in interface.items():
+        found = [index for index, line in enumerate(lines) if PARAMETER.match(line) and PARAMETER.match(line)[1].lower() == name]
+        if len(found) != 1:
+            raise AgreeError(f"the bench sets .param {name} {len(found)} times, and agree replaces exactly one")
+        lines[found[0]] = f".param {name}={value:.6g}"
+    mos_file, mos_section = kit.mos_library(corner.process)
+    res_file, res_section = kit.res_library(corner.res)
+    header = [
+        lines[0],
+        f".lib {kit.model_folder / mos_file} {mos_section}",
+        f".lib {kit.model_folder / res_file} {res_section}",
+        f".temp {corner.temp_c:g}",
+        f".param vdd={corner.vdd_v:g}",
+        f".param cload={cload_f:.6g}",
+        f".include {Path(netlist).resolve()}",
+    ]
+    return "\n".join(header + lines[1:]) + "\n"
+
+
+def simulate(kit, corner, bench, bench_path, netlist, cload_f, interface, runs):
+    from .post import figures
+
+    folder = Path(runs) / corner.name / bench
+    deck = bench_deck(kit, corner, Path(bench_path).read_text(), netlist, cload_f, interface)
+    run_deck(kit, deck, folder, "run", outputs=BENCHES[bench])
+    return dict(figures(bench, folder))
+
+
+# COMPARISON
+
+def compare(predicted, simulated):
+    """Return one line per figure: predicted and simulated in the printed unit, the error and its verdict."""
+    lines = []
+    for row, figure, unit, _, tolerance in FIGURES:
+        if not (math.isfinite(predicted[figure]) and math.isfinite(simulated[figure]) and simulated[figure] > 0):
+            raise AgreeError(f"{figure}: predicted {predicted[figure]!r} against simulated {simulated[figure]!r}")
+        error = predicted[figure] / simulated[figure] - 1
+        if tolerance is None:
+            verdict = "printed"
+        else:
+            verdict = "ok" if abs(error) <= tolerance else "miss"
+        lines.append({"row": row, "figure": figure, "unit": unit, "predicted": predicted[figure],
+                      "simulated": simulated[figure], "error": error, "tolerance": tolerance, "verdict": verdict})
+    return lines
+
+
+def predicted_figures(prediction):
+    scales = {figure: scale for _, figure, _, scale, _ in FIGURES}
+    values = {"gain": prediction["gain"], "bandwidth": prediction["bw_hz"], "current": prediction["supply_a"],
+              "noise": prediction["noise_v"]}
+    return {figure: value * scales[figure] for figure, value in values.items()}
+
+
+def simulated_figures(ac, noise):
+    for name, found in (("gain_max_db", ac), ("bw_ghz", ac), ("vn_in_nv", noise), ("idd_ma", noise)):
+        if name not in found:
+            raise AgreeError(f"the post script gave no {name}")
+    return {"gain": 10 ** (ac["gain_max_db"] / 20), "bandwidth": ac["bw_ghz"], "current": noise["idd_ma"],
+            "noise": noise["vn_in_nv"]}
+
+
+def table(results):
+    lines = [f"{'corner':<9}{'figure':<11}{'unit':<9}{'predicted':>11}{'simulated':>11}{'error':>9}{'limit':>8}  verdict"]
+    for corner, rows in results.items():
+        for row in rows:
+            limit = f"{row['tolerance']:.0%}" if row["tolerance"] is not None else "-"
+            lines.append(f"{corner:<9}{row['figure']:<11}{row['unit']:<9}{row['predicted']:>11.4g}"
+                         f"{row['simulated']:>11.4g}{row['error']:>+9.1%}{limit:>8}  {row['verdict']}")
+    return "\n".join(lines)
+
+
+# RUN
+
+def agree(spec, sizing, tables, benches, runs, jobs=None, report=print):
+    """Predict and simulate the sized block at every binding corner, and return the misses as (row, corner)."""
+    design = read_sizing(sizing)
+    if Path(design.spec).resolve() != Path(spec.path).resolve():
+        raise AgreeError(f"sizing file {sizing} was made from {design.spec}, not from {spec.path}")
+    kit = load_kit(spec.kit)
+    targets = read_targets(spec)
+    block = block_of(design, spec)
+
+    predictions = {}
+    for corner_tables in load_corner_tables(spec, tables):
+        predictions[corner_tables.corner.name] = predict_corner(block, corner_tables, targets.op1db_v)
+
+    runs = Path(runs)
+    netlist = runs / "vga.spice"
+    write_vga_netlist(design, netlist, design.spec)
+
+    interface = {"vincm": design.vincm_v, "iref": design.iref_a}
+    work = [(corner, bench) for corner in spec.binding_corners for bench in BENCHES]
+    workers = max(1, min(len(work), jobs or cores()))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {(corner.name, bench): pool.submit(simulate, kit, corner, bench, Path(benches) / f"{bench}.sp",
+                                                     netlist, spec.cload_f, interface, runs)
+                   for corner, bench in work}
+        simulated = {key: future.result() for key, future in futures.items()}
+
+    results = {}
+    for corner in spec.binding_corners:
+        figures = simulated_figures(simulated[(corner.name, "ac")], simulated[(corner.name, "noise")])
+        results[corner.name] = compare(predicted_figures(predictions[corner.name]), figures)
+    report(f"predictions of {sizing} from {tables} against ngspice on {netlist}, with no wiring or coupling "
+           "capacitance in either")
+    report(table(results))
+    return [(row["row"], corner) for corner, rows in results.items() for row in rows if row["verdict"] == "miss"]

@@ -1,0 +1,194 @@
+import dataclasses
+import json
+
+import pytest
+
+from gemsize import agree as agree_module
+from gemsize.agree import AgreeError, bench_deck, block_of, compare
+from gemsize.cli import main
+from gemsize.unit import read_sizing
+
+SIMULATED = {"gain": 4.0, "bandwidth": 1.0, "current": 3.8, "noise": 1.5}
+INTERFACE = {"vincm": 0.9, "iref": 65e-6}
+
+
+def verdicts(predicted):
+    return {row["figure"]: row["verdict"] for row in compare(predicted, SIMULATED)}
+
+
+# TOLERANCES
+
+@pytest.mark.parametrize("ratio, verdict", [
+    (1.1499, "ok"), (1.1501, "miss"), (0.8501, "ok"), (0.8499, "miss"),
+])
+def test_gain_is_held_within_15_percent_either_way(ratio, verdict):
+    predicted = dict(SIMULATED, gain=SIMULATED["gain"] * ratio)
+
+    assert verdicts(predicted) == {"gain": verdict, "bandwidth": "ok", "current": "printed", "noise": "printed"}
+
+
+@pytest.mark.parametrize("ratio, verdict", [
+    (1.1999, "ok"), (1.2001, "miss"), (0.8001, "ok"), (0.7999, "miss"),
+])
+def test_bandwidth_is_held_within_20_percent_either_way(ratio, verdict):
+    predicted = dict(SIMULATED, bandwidth=SIMULATED["bandwidth"] * ratio)
+
+    assert verdicts(predicted)["bandwidth"] == verdict
+    assert verdicts(predicted)["gain"] == "ok"
+
+
+def test_error_is_taken_against_the_simulation():
+    rows = {row["figure"]: row for row in compare(dict(SIMULATED, gain=5.0), SIMULATED)}
+
+    assert rows["gain"]["error"] == pytest.approx(0.25)
+    assert rows["gain"]["row"] == "gain_max"
+
+
+def test_current_and_noise_are_printed_however_far_off():
+    predicted = dict(SIMULATED, current=2 * SIMULATED["current"], noise=SIMULATED["noise"] / 3)
+
+    assert verdicts(predicted) == {"gain": "ok", "bandwidth": "ok", "current": "printed", "noise": "printed"}
+
+
+@pytest.mark.parametrize("figure, value", [("gain", float("nan")), ("bandwidth", float("inf"))])
+def test_non_finite_prediction_fails(figure, value):
+    with pytest.raises(AgreeError, match=figure):
+        compare(dict(SIMULATED, **{figure: value}), SIMULATED)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_simulated_gain_that_is_not_positive_fails(value):
+    with pytest.raises(AgreeError, match="gain"):
+        compare(SIMULATED, dict(SIMULATED, gain=value))
+
+
+def test_missing_simulated_figure_fails():
+    with pytest.raises(AgreeError, match="no bw_ghz"):
+        agree_module.simulated_figures({"gain_max_db": 12.0}, {"vn_in_nv": 1.5, "idd_ma": 3.8})
+
+
+def test_simulated_gain_is_linear():
+    figures = agree_module.simulated_figures({"gain_max_db": 20.0, "bw_ghz": 1.0}, {"vn_in_nv": 1.5, "idd_ma": 3.8})
+
+    assert figures["gain"] == pytest.approx(10.0)
+
+
+# DECK AND BLOCK
+
+def test_bench_deck_keeps_the_title_first_and_adds_the_corner(kit, vga_spec, repo, tmp_path):
+    corner = next(corner for corner in vga_spec.binding_corners if corner.name == "ss_hot")
+    deck = bench_deck(kit, corner, (repo / "benches" / "ac.sp").read_text(), tmp_path / "vga.spice", 300e-15,
+                      INTERFACE)
+
+    lines = deck.splitlines()
+    assert lines[0] == (repo / "benches" / "ac.sp").read_text().splitlines()[0]
+    assert f".lib {kit.model_folder / 'cornerMOSlv.lib'} mos_ss" in lines
+    assert f".lib {kit.model_folder / 'cornerRES.lib'} res_wcs" in lines
+    assert ".temp 125" in lines
+    assert ".param vdd=1.2" in lines
+    assert ".param cload=3e-13" in lines
+    assert f".include {(tmp_path / 'vga.spice').resolve()}" in lines
+    assert [line for line in lines if line.startswith((".param vincm", ".param iref"))] == [
+        ".param vincm=0.9", ".param iref=6.5e-05"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param vincm=0.85\n", "", r"sets \.param vincm 0 times"),
+    (".param iref=65u\n", ".param iref=65u\n.param iref=70u\n", r"sets \.param iref 2 times"),
+])
+def test_bench_without_exactly_one_interface_parameter_fails(kit, vga_spec, repo, tmp_path, old, new, message):
+    text = (repo / "benches" / "noise.sp").read_text()
+    assert old in text
+
+    with pytest.raises(AgreeError, match=message):
+        bench_deck(kit, vga_spec.binding_corners[0], text.replace(old, new), tmp_path / "vga.spice", 300e-15, INTERFACE)
+
+
+@pytest.mark.parametrize("text", ["", ".param vincm=0.85\nVdd vdd 0 1.2\n"])
+def test_bench_without_title_line_fails(kit, vga_spec, text, tmp_path):
+    with pytest.raises(AgreeError, match="title line"):
+        bench_deck(kit, vga_spec.binding_corners[0], text, tmp_path / "vga.spice", 300e-15, INTERFACE)
+
+
+def test_block_has_no_wiring_and_the_spec_load(first_cut, vga_spec):
+    block = block_of(read_sizing(first_cut), vga_spec)
+
+    assert (block.wiring_f, block.coupling_f) == (0.0, 0.0)
+    assert block.cload_f == pytest.approx(300e-15)
+    assert block.pair.w_um == 6.5 and block.tail.model == "sg13_lv_nmos"
+
+
+def test_unequal_pair_devices_fail(first_cut, vga_spec):
+    design = read_sizing(first_cut)
+    unit = dict(design.unit, MB2=dataclasses.replace(design.unit["MB2"], w_um=9.75, ng=3))
+
+    with pytest.raises(AgreeError, match="pair devices"):
+        block_of(dataclasses.replace(design, unit=unit), vga_spec)
+
+
+def test_sizing_of_another_spec_fails(first_cut, vga_spec, repo, tmp_path):
+    data = json.loads(first_cut.read_text())
+    data["spec"] = "specs/other.toml"
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps(data))
+
+    with pytest.raises(AgreeError, match="specs/other.toml"):
+        agree_module.agree(vga_spec, sizing, repo / "tests" / "cases" / "tables", repo / "benches", tmp_path / "runs")
+
+
+# REAL RUN
+
+def test_first_cut_agrees_with_ngspice_on_the_full_tables(vga_spec, first_cut, repo, tmp_path):
+    # The first cut has VINCM 0.9 V and a mirror of 2 um fingers, unlike the sized block.
+    tables = repo / "build" / "tables"
+    assert (tables / "built").is_file(), f"{tables} is not built: run make tables first"
+    report = []
+
+    misses = agree_module.agree(vga_spec, first_cut, tables, repo / "benches", tmp_path / "runs", report=report.append)
+
+    assert misses == []
+    assert ".param vincm=0.9" in (tmp_path / "runs" / "tt" / "ac" / "run.sp").read_text().splitlines()
+    rows = [line.split() for line in report[1].splitlines()[1:]]
+    assert [(row[0], row[1]) for row in rows if row[-1] == "ok"] == [
+        (corner, figure) for corner in ("tt", "ss_hot", "ff_cold") for figure in ("gain", "bandwidth")]
+
+
+# COMMAND
+
+def test_command_prints_each_miss_and_exits_1(monkeypatch, capsys, repo):
+    monkeypatch.setattr(agree_module, "agree", lambda *args, **kwargs: [("gain_max", "tt"), ("bandwidth", "ff_cold")])
+
+    status = main(["agree", str(repo / "specs" / "vga.toml")])
+
+    out = capsys.readouterr().out.splitlines()
+    assert status == 1
+    assert out == ["agree: miss gain_max tt", "agree: miss bandwidth ff_cold"]
+
+
+def test_command_passes_with_no_miss(monkeypatch, capsys, repo):
+    monkeypatch.setattr(agree_module, "agree", lambda *args, **kwargs: [])
+
+    assert main(["agree", str(repo / "specs" / "vga.toml")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "agree: pass"
+
+
+@pytest.mark.parametrize("failure", [AgreeError("no run"), KeyError("gain"), ZeroDivisionError("division by zero")])
+def test_command_that_cannot_run_exits_2_and_never_says_miss(monkeypatch, capsys, repo, failure):
+    def crash(*args, **kwargs):
+        raise failure
+
+    monkeypatch.setattr(agree_module, "agree", crash)
+
+    status = main(["agree", str(repo / "specs" / "vga.toml")])
+
+    captured = capsys.readouterr()
+    assert status == 2
+    assert captured.err.startswith("agree: error: ")
+    assert "agree: miss" not in captured.out + captured.err
+
+
+def test_missing_sizing_exits_2(capsys, repo, tmp_path):
+    status = main(["agree", str(repo / "specs" / "vga.toml"), "--sizing", str(tmp_path / "none.json")])
+
+    assert status == 2
+    assert "not found" in capsys.readouterr().err
