@@ -5,13 +5,14 @@ This table repeats each finding of the Design review of the plan (DR1 to DR7):
 the case that fails, its severity, the fix taken into the plan, and the test or
 run that covers it.
 
-Most tests and runs named below do not exist yet. What exists is the unit
+Some tests and runs named below do not exist yet. What exists is the unit
 cell ``vga_unit`` with its layout tests and sign-off, the gm/ID tables with
-their lookup check (DR1), the first timing of CI (DR5), the output tracks
-of the unit layout and the sizer's wiring term and load choice (part of DR2),
-and the sizer's lengthened mirror (part of DR4). Until a
-finding's test or run is built and passes, its part keeps a row in
-``signoff/pending``, and the Status column names the rows.
+their lookup check (DR1), the output tracks of the unit layout and the
+sizer's wiring term and load choice (part of DR2), the two table faults
+caught by ``gemsize agree`` (DR3), the ac bench and the sizer's lengthened
+mirror (DR4), and the timing of one block's sign-off with its benches
+(DR5). Until a finding's test or run is built and passes, its part keeps a
+row in ``signoff/pending``, and the Status column names the rows.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,19 @@ finding's test or run is built and passes, its part keeps a row in
      - The ``[[fault]]`` entries ``pmos_table`` and ``swapped_axes``, each
        caught by ``gemsize agree`` with ``agree: miss``, and ``load_halved``
        (build ``make vga``), caught by the gain_max row.
-     - Not built yet; its part keeps the rows ``gemsize:agree``,
-       ``gemsize:fault:pmos_table``, ``gemsize:fault:swapped_axes`` and
+     - Built for the two table faults. The patches in ``tests/faults`` are
+       planted in predict.py only: ``pmos_table`` loads the PMOS table in
+       place of the NMOS one, and ``swapped_axes`` exchanges VGS and VDS in
+       the pair's lookups at its solved bias. Swapping them in every lookup
+       was tried first, and the bias search then ends in an error, which is
+       no catch. In the ``signoff run`` at commit aa63170 the faults check
+       passes both. ``swapped_axes`` misses gain and bandwidth at all three
+       corners (gain 71 to 91 % low), while ``pmos_table`` misses only the
+       gain at ff_cold (16.5 % low against 15 %, with 14.5 % at tt), so its
+       catch is narrow. ``tests/test_agree.py`` holds the limits of the
+       gate and the exit codes (a miss exits 1 with ``agree: miss ROW
+       CORNER``, a failure to run exits 2 with ``agree: error``).
+       ``load_halved`` is not written and keeps
        ``gemsize:fault:load_halved`` in ``signoff/pending``.
    * - Design review of the plan, DR4: the gain spread cannot be measured, and MREF alone exceeds it
      - gain_max_db printed at codes 0 and 31 gives two values per run, so
@@ -102,9 +114,16 @@ finding's test or run is built and passes, its part keeps a row in
        their finger counts, until the predicted gain spread meets the row
        (``tests/test_predict.py::test_longer_mirror_at_the_same_ratio_narrows_the_gain_spread``).
        At commit 9f10580 it chooses 2 µm (MT 110.5/2 µm, MREF 58.5/2 µm) and
-       predicts a spread of 0.041 dB at tt. The ac bench is not built, so
-       the rows ``gemsize:bench:ac`` and ``gemsize:spec:gain_spread`` stay in
-       ``signoff/pending``.
+       predicts a spread of 0.041 dB at tt. ``benches/ac.sp`` runs codes 31
+       and 0 in one ngspice run, and its post script prints gain_max_db and
+       bw_ghz once each, the lower of the two codes
+       (``tests/test_post.py`` checks both orders). In the ``signoff run``
+       at commit aa63170 the 40 samples give a sigma of 0.021 dB at tt on
+       the schematic, half the prediction, and a ``[[goal]]`` in
+       ``signoff/vga.toml`` holds that figure to the row's 0.05 dB, because
+       a stretch row gates nothing. The row is judged after
+       extraction only once the block is laid out, so
+       ``gemsize:spec:gain_spread`` stays in ``signoff/pending``.
    * - Design review of the plan, DR5: the CI time budget counted one block and eight cores
      - Two blocks need 172 bench runs and ten fault entries: 39 to 73 minutes
        on 8 cores and 80 to 160 minutes of benches alone on 2 cores.
@@ -114,11 +133,14 @@ finding's test or run is built and passes, its part keeps a row in
        ``taskset -c 0,1``; the budget is kept per block and per core count.
      - ``doc/ci_time.md`` with one block's ``signoff run`` time on 8 cores and
        under ``taskset -c 0,1``, renewed by each change that adds a bench.
-     - Timed for the tables, the sizer and the unit cell (commit 516e6ce):
-       ``make all`` takes 47.2 s on 8 cores and 143.6 s on two, and the
-       whole ``.ci/run`` 129 s and 260 s. The benches that
-       dominate the budget are not built yet and keep their
-       ``gemsize:bench:*`` rows in ``signoff/pending``.
+     - The ac bench runs codes 0 and 31 only, and the codes bench steps the
+       bits with ``alter`` in one ngspice run (9 s a run, against 32 s with
+       ``alterparam`` and ``reset`` at each code). One block's
+       ``signoff run`` with the ac, codes and noise benches (80 runs on the
+       schematic) takes 134.8 s on 8 cores and 345.9 s under
+       ``taskset -c 0,1`` at commit aa63170, as recorded in
+       ``doc/ci_time.md``. The p1db, iip3 and pulse benches are not built
+       yet and keep their ``gemsize:bench:*`` rows in ``signoff/pending``.
    * - Design review of the plan, DR6: the Verilog-A check cannot see the output sign
      - Since A(31 − k) = −A(k), a Verilog-A model with every bit inverted (or
        OUTP and OUTN exchanged) matches every gain magnitude and the bandwidth.

@@ -8,7 +8,7 @@ The tool builds gm/ID tables from ngspice for each corner, sizes the block from 
 
 ## What is built now
 
-The gm/ID tables, the sizer with its predictions and the block's netlist, and the unit cell `vga_unit`.
+The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes and noise benches with `gemsize agree`, and the unit cell `vga_unit`.
 
 `make all` builds the tables, sizes the VGA and draws the unit. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos, sg13_lv_pmos and rppd, fifteen runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each MOS run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep. The rppd run holds one resistor for every width and length of its grid and records R and the capacitance at its driven end.
 
@@ -24,6 +24,19 @@ The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 
 `gemsize check-lookup` holds the lookups against direct ngspice operating points at the points of `tests/cases/offgrid.csv`, which lie between the grid lines, and one drain capacitance against an AC run. `make test` runs pytest and then check-lookup, whose misses are rows of `signoff/pending`. Plots of the tables are in [doc/tables](doc/tables/README.md).
 
 `gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, IREF, the finger width, the lengths the search may use and the design margins. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row. The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
+
+`gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp` and `benches/noise.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current and noise at each corner with their errors. Gain must agree within 15 % (linear) and bandwidth within 20 %, and current and noise are only printed. A miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants the two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
+
+The benches are plain ngspice decks that signoff runs on the block, each followed by `python3 -m gemsize.post BENCH`, which reads the files the deck wrote in the run folder and prints the figures.
+
+| Bench | Runs | Prints |
+|---|---|---|
+| `benches/ac.sp` | AC from 1 MHz to 20 GHz at codes 31 and 0 | `gain_max_db` at 10 MHz and `bw_ghz`, each the lower of the two codes, once |
+| `benches/codes.sp` | operating point and a 10 MHz AC point at every code | `dnl_lsb` for each of the 31 steps (from the real part of the gain) and `idd_ma` (VDD plus IREF) for each code |
+| `benches/noise.sp` | `.noise` at code 31 | `vn_in_nv`, input-referred at 10 MHz, and `idd_ma` |
+| `benches/op.sp` | operating point at code 31 | node voltages of one unit, for `signoff sim --schematic`; no row reads it |
+
+Until the block has a layout, signoff holds these rows to the schematic only. The figures and the misses are in `signoff/pending` and [doc/vga_sizing.md](doc/vga_sizing.md).
 
 The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, take the unit's devices from `build/vga/sizing.json`, and `make signoff` runs signoff on it. The block's layout and views other than its netlist are not built yet.
 
@@ -54,7 +67,7 @@ Run the tests:
 
     make test
 
-`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables, and first builds whatever of `make all` is missing, because two tests hold the committed benches to `build/vga/sizing.json`. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
+`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables and `gemsize agree specs/vga.toml`, and first builds whatever of `make all` is missing, because some tests hold the committed benches to `build/vga/sizing.json` and one runs agree on the full tables. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
 
 | Target | Runs |
 |---|---|
@@ -62,6 +75,7 @@ Run the tests:
 | `make vga` | `gemsize size specs/vga.toml`, the sizing, predictions and netlist in `build/vga` |
 | `make unit` | `gemsize unit build/vga/sizing.json`, the unit's netlist and layout |
 | `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
+| `make agree` | `gemsize agree specs/vga.toml`, the predictions against ngspice at three corners |
 | `make small-tables` | the small tables at tt, ss_hot and ff_cold committed in `tests/cases/tables` for the fast tests |
 | `make table-plots` | `python3 -m gemsize.plots`, which redraws `doc/tables` (matplotlib, from the `test` extra) |
 | `make signoff` | `signoff run signoff/vga.toml` |

@@ -15,6 +15,20 @@ Every ngspice run is held to one thread. The kit's `.spiceinit` leaves ngspice's
 
 The sign-off run covers DRC, LVS and extraction of `vga_unit` and the unit row at three corners. It ends in SIGNOFF OPEN, because every row of the block stands in `signoff/pending`.
 
+## Sign-off with the block's benches
+
+At commit aa63170 the sign-off also runs the ac, codes and noise benches on the schematic of the block and the two table faults. One `signoff run signoff/vga.toml` after `make all`, with nothing else running:
+
+| Step | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| whole `signoff run` | 134.8 | 345.9 |
+| of which the spec check (80 bench runs) | 115 | 322 |
+| of which the faults check (`gemsize agree` on a clean copy and two planted ones) | 18 | 22 |
+
+The 80 runs are ac 51 (three corners, two crossed corners, six supply points and 40 mismatch samples), codes 23 (three corners and 20 samples), noise 3 and the unit bench 3. A codes run takes about 9 s on one core, because it steps the five bits with `alter` through all 32 codes in one ngspice run. With `alterparam` and `reset` at each code it took 32 s. `gemsize agree` alone takes about 4 s (six runs in parallel).
+
+The p1db, iip3 and pulse benches (12 runs by the architecture's count) and the extracted netlist are still to come. Under two cores the spec check already takes 5.4 minutes for one block.
+
 The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`.
 
 ## Table build against one operating point per run
@@ -29,4 +43,4 @@ The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and
 
 The two ways agree to a relative 7e-15 in ID and 5e-15 in gm.
 
-The architecture's budget of about 86 bench runs for each block is still ahead. Each change that adds a bench records one block's `signoff run` here on both core counts.
+Each change that adds a bench records one block's `signoff run` here on both core counts.

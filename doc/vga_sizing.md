@@ -83,6 +83,29 @@ How each figure is predicted:
 
 The gain spread at tt is made of MREF's 0.52 % (times 0.70), the loads' 0.41 % each (over √2), and the units' 0.44 % over √31, which gives 0.47 % or 0.041 dB. MT and MREF are lengthened because a short MREF alone would exceed the row, as the architecture's first sizing (MT 16/0.5 µm) showed with 0.13 to 0.19 dB for MREF's share ("gemsize architecture", section Budgets).
 
+## Agreement with ngspice
+
+`gemsize agree specs/vga.toml` predicts the sized block again from the tables, writes its netlist, and runs the ac and noise benches on it in ngspice at the three binding corners. The written netlist has no wiring, so the predictions here leave out the 50 fF wiring term too. The table below is the output of `make agree` at commit aa63170.
+
+| Corner | Gain, predicted / simulated (V/V) | Bandwidth (GHz) | Supply current (mA) | Noise (nV/√Hz) |
+|---|---|---|---|---|
+| tt | 4.405 / 4.407 | 0.9958 / 0.9945 | 3.762 / 3.764 | 1.470 / 1.476 |
+| ss_hot | 4.076 / 4.078 | 0.9665 / 0.9653 | 3.760 / 3.762 | 1.791 / 1.798 |
+| ff_cold | 4.594 / 4.598 | 1.028 / 1.026 | 3.817 / 3.818 | 1.240 / 1.247 |
+
+Gain and bandwidth agree within 0.2 %, against the 15 % and 20 % that the command holds them to. Every device of this design has the table's finger width of 3.25 µm. The first cut of the architecture (`tests/cases/sizing/first_cut.json`, VINCM 0.9 V and a mirror of 2 µm fingers) agrees within 1.3 % on the same tables (`tests/test_agree.py`). On the small test tables it misses by 27 to 51 %, so those tables serve the tests of the sizer's logic and not its figures.
+
+The signoff run at commit aa63170 measures the rows on the schematic with the same benches:
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| gain_max (dB) | 12.88 | 12.21 | 13.25 | ≥ 12 |
+| bandwidth (GHz) | 0.994 | 0.965 | 1.026 | ≥ 1.0 |
+| supply_current, worst code (mA) | 3.764 | 3.762 | 3.818 | ≤ 4.0 |
+| noise (nV/√Hz) | 1.48 | 1.80 | 1.25 | ≤ 8 |
+
+The bandwidth is short at tt and ss_hot before any wiring, as the next sections predict. DNL without mismatch stays within 2.4e-5 LSB. Over 20 mismatch samples at tt the worst step is −0.034 LSB, and the MSB step's sigma is 0.017 LSB against the predicted 0.024. The gain spread over 40 samples is 0.021 dB, half the predicted 0.041 dB. The mismatch model therefore overstates both, the gain spread by about a factor of 2, and since it set the 2 µm length of MT and MREF, the tails may be longer than the row needs. The cause is not found yet.
+
 ## What limits the design
 
 The binding constraint is the gain × bandwidth of each half circuit at ss_hot, 31·gm/(2π·Cout). The current budget fixes gm, and the 600 fF of load fixes most of Cout. At ss_hot each pair device gives 0.705 mS, so 31 × 0.705 mS / (2π × 933 fF) = 3.73 GHz. The gain row with its 0.2 dB margin asks for 10^(12.2/20) × 1 GHz = 4.07 GHz, so the bandwidth comes out at 0.915 GHz. More pair width raises gm/ID but adds drain capacitance faster. The 13/0.13 µm pair reaches 0.885 GHz at tt in the same search.
@@ -101,7 +124,7 @@ The row therefore stays in `signoff/pending` with this arithmetic. The three rec
 ## Open points
 
 - The rppd current density at 1.9 mA in a 4 µm wide load is not checked against a kit rule, since the kit's documentation of rppd current limits was not read.
-- Gain and bandwidth are not yet held to an ngspice AC run by a committed bench or by `gemsize agree`. Only the operating point above is.
+- The predicted gain spread is twice the simulated one (see Agreement with ngspice), and the tail length that it chose has not been revisited.
 - The tails' gate area is 31 × 221 µm², about 6,900 µm² with MREF, which is a third of the 20,000 µm² area row before any spacing. The drawn unit cell is 2,438 µm² (the figure vga_unit.area_um2 of `signoff run signoff/vga.toml` at commit 13da61a). The block's own floorplan is not drawn yet.
 - The tables' VSB axis ends at 0.8 V, and the off pair's source sits at the outputs. A load short enough to leave the outputs above 0.8 V at any corner cannot be evaluated, and the search counts it as failing the gain row. The chosen design's outputs sit at 0.63 to 0.73 V.
 - Only the binding corners are sized and predicted. The crossed resistor corners (ss_hot_rlow, ff_cold_rhigh) carry stretch rows and are not predicted yet.
