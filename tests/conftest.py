@@ -39,3 +39,27 @@ def kit():
 @pytest.fixture(scope="session")
 def vga_spec(repo):
     return read_spec(repo / "specs" / "vga.toml")
+
+
+@pytest.fixture(scope="session")
+def bench_cases(repo, kit, vga_spec, first_cut, tmp_path_factory):
+    """Bench outputs for the post script's tests: the committed text files of tests/cases/benches, and
+    the ac and noise raw files of the first cut at tt, run here because waveforms are not committed."""
+    import shutil
+
+    from gemsize.agree import simulate
+    from gemsize.netlist import write_vga_netlist
+    from gemsize.unit import read_sizing
+
+    folder = tmp_path_factory.mktemp("bench_cases")
+    for name in ("codes", "broken"):
+        shutil.copytree(repo / "tests" / "cases" / "benches" / name, folder / name)
+    design = read_sizing(first_cut)
+    netlist = folder / "vga.spice"
+    write_vga_netlist(design, netlist, design.spec)
+    tt = next(corner for corner in vga_spec.binding_corners if corner.name == "tt")
+    for bench in ("ac", "noise"):
+        simulate(kit, tt, bench, repo / "benches" / f"{bench}.sp", netlist, vga_spec.cload_f,
+                 {"vincm": design.vincm_v, "iref": design.iref_a}, folder / "runs")
+        shutil.copytree(folder / "runs" / "tt" / bench, folder / bench)
+    return folder

@@ -24,8 +24,8 @@ def gain_line():
     return np.array([(2 * code - 31) * UNIT_GAIN for code in range(32)])
 
 
-def bench_copy(repo, tmp_path, bench):
-    return shutil.copytree(repo / "tests" / "cases" / "benches" / bench, tmp_path / bench)
+def bench_copy(bench_cases, tmp_path, bench):
+    return shutil.copytree(bench_cases / bench, tmp_path / bench)
 
 
 # BANDWIDTH AND GAIN
@@ -276,9 +276,9 @@ AC_BREAKS = {
 
 
 @pytest.mark.parametrize("case", sorted(AC_BREAKS))
-def test_broken_ac_files_fail(repo, tmp_path, case):
-    folder = bench_copy(repo, tmp_path, "ac")
-    shutil.copy(repo / "tests" / "cases" / "benches" / "noise" / "noise.raw", tmp_path)
+def test_broken_ac_files_fail(bench_cases, tmp_path, case):
+    folder = bench_copy(bench_cases, tmp_path, "ac")
+    shutil.copy(bench_cases / "noise" / "noise.raw", tmp_path)
     AC_BREAKS[case](folder)
     with pytest.raises(MeasureError):
         figures("ac", folder)
@@ -314,9 +314,9 @@ NOISE_BREAKS = {
 
 
 @pytest.mark.parametrize("case", sorted(NOISE_BREAKS))
-def test_broken_noise_files_fail(repo, tmp_path, case):
-    folder = bench_copy(repo, tmp_path, "noise")
-    shutil.copy(repo / "tests" / "cases" / "benches" / "ac" / "ac_code31.raw", tmp_path)
+def test_broken_noise_files_fail(bench_cases, tmp_path, case):
+    folder = bench_copy(bench_cases, tmp_path, "noise")
+    shutil.copy(bench_cases / "ac" / "ac_code31.raw", tmp_path)
     NOISE_BREAKS[case](folder)
     with pytest.raises(MeasureError):
         figures("noise", folder)

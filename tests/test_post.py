@@ -14,8 +14,8 @@ from gemsize.spice import run_deck
 FIGURE_LINE = re.compile(r"([a-z_]+) = (\S+)")
 
 
-def bench_folder(repo, bench):
-    return repo / "tests" / "cases" / "benches" / bench
+def bench_folder(bench_cases, bench):
+    return bench_cases / bench
 
 
 def post(repo, *arguments, signoff_dir=None):
@@ -38,60 +38,61 @@ def printed(result):
 
 # TT OUTPUTS
 
-def test_tt_ac_figures(repo):
-    # 20 log10(4.4067) = 12.883 dB at 10 MHz, and both codes lose 3 dB near 0.994 GHz.
-    assert figures("ac", bench_folder(repo, "ac")) == [
-        ("gain_max_db", pytest.approx(12.8828, abs=1e-3)),
-        ("bw_ghz", pytest.approx(0.9945, rel=1e-3)),
+def test_tt_ac_figures(repo, bench_cases):
+    # The first cut at tt: 20 log10(4.559) = 13.177 dB at 10 MHz, and both codes lose 3 dB near
+    # 0.976 GHz, as gemsize agree reports it.
+    assert figures("ac", bench_folder(bench_cases, "ac")) == [
+        ("gain_max_db", pytest.approx(13.177, abs=1e-3)),
+        ("bw_ghz", pytest.approx(0.9756, rel=1e-3)),
     ]
-    per_code = ac_codes(bench_folder(repo, "ac"))
+    per_code = ac_codes(bench_folder(bench_cases, "ac"))
     assert sorted(per_code) == [0, 31]
     for code, response in per_code.items():
         assert response.code == code
-        assert response.gain_db == pytest.approx(12.8828, abs=1e-3)
-        assert response.bw_ghz == pytest.approx(0.9945, rel=1e-3)
+        assert response.gain_db == pytest.approx(13.177, abs=1e-3)
+        assert response.bw_ghz == pytest.approx(0.9756, rel=1e-3)
 
 
-def test_tt_codes_figures(repo):
-    pairs = figures("codes", bench_folder(repo, "codes"))
+def test_tt_codes_figures(repo, bench_cases):
+    pairs = figures("codes", bench_folder(bench_cases, "codes"))
     assert [name for name, _ in pairs] == ["dnl_lsb"] * 31 + ["idd_ma"] * 32
     assert all(abs(value) < 1e-3 for _, value in pairs[:31])
     assert [value for _, value in pairs[31:]] == [3.76374] * 32
 
 
-def test_tt_noise_figures(repo):
-    assert figures("noise", bench_folder(repo, "noise")) == [
-        ("vn_in_nv", pytest.approx(1.4764, rel=1e-3)),
-        ("idd_ma", 3.76374),
+def test_tt_noise_figures(repo, bench_cases):
+    assert figures("noise", bench_folder(bench_cases, "noise")) == [
+        ("vn_in_nv", pytest.approx(1.4507, rel=1e-3)),
+        ("idd_ma", pytest.approx(3.8128, rel=1e-4)),
     ]
 
 
 # COMMAND LINE
 
 @pytest.mark.parametrize("bench, count", [("ac", 2), ("codes", 63), ("noise", 2)])
-def test_cli_with_dir_prints_only_figures(repo, bench, count):
-    result = post(repo, bench, "--dir", str(bench_folder(repo, bench)))
+def test_cli_with_dir_prints_only_figures(repo, bench, count, bench_cases):
+    result = post(repo, bench, "--dir", str(bench_folder(bench_cases, bench)))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     pairs = printed(result)
     assert len(pairs) == count
-    assert [name for name, _ in pairs] == [name for name, _ in figures(bench, bench_folder(repo, bench))]
+    assert [name for name, _ in pairs] == [name for name, _ in figures(bench, bench_folder(bench_cases, bench))]
 
 
-def test_cli_prints_one_gain_and_one_bandwidth(repo):
-    names = [name for name, _ in printed(post(repo, "ac", "--dir", str(bench_folder(repo, "ac"))))]
+def test_cli_prints_one_gain_and_one_bandwidth(repo, bench_cases):
+    names = [name for name, _ in printed(post(repo, "ac", "--dir", str(bench_folder(bench_cases, "ac"))))]
     assert names.count("gain_max_db") == 1
     assert names.count("bw_ghz") == 1
 
 
-def test_cli_reads_signoff_dir(repo):
-    result = post(repo, "noise", signoff_dir=bench_folder(repo, "noise"))
+def test_cli_reads_signoff_dir(repo, bench_cases):
+    result = post(repo, "noise", signoff_dir=bench_folder(bench_cases, "noise"))
     assert result.returncode == 0, result.stderr
-    assert printed(result) == [("vn_in_nv", pytest.approx(1.47639, rel=1e-6)), ("idd_ma", 3.76374)]
+    assert printed(result) == [("vn_in_nv", pytest.approx(1.45067, rel=1e-5)), ("idd_ma", pytest.approx(3.8128, rel=1e-4))]
 
 
-def test_cli_dir_wins_over_signoff_dir(repo, tmp_path):
-    result = post(repo, "noise", "--dir", str(bench_folder(repo, "noise")), signoff_dir=tmp_path)
+def test_cli_dir_wins_over_signoff_dir(repo, tmp_path, bench_cases):
+    result = post(repo, "noise", "--dir", str(bench_folder(bench_cases, "noise")), signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     assert [name for name, _ in printed(result)] == ["vn_in_nv", "idd_ma"]
 
@@ -115,24 +116,24 @@ def test_cli_refuses_bad_arguments(repo, arguments):
     assert_one_error_line(post(repo, *arguments))
 
 
-def break_ac(repo, folder):
+def break_ac(cases, folder):
     data = (folder / "ac_code0.raw").read_bytes()
     (folder / "ac_code0.raw").write_bytes(data[: len(data) // 2])
 
 
-def break_codes(repo, folder):
-    shutil.copy(bench_folder(repo, "broken") / "codes_nan.txt", folder / "codes.txt")
+def break_codes(cases, folder):
+    shutil.copy(bench_folder(cases, "broken") / "codes_nan.txt", folder / "codes.txt")
 
 
-def break_noise(repo, folder):
-    shutil.copy(bench_folder(repo, "broken") / "noise_op_unit.txt", folder / "noise_op.txt")
+def break_noise(cases, folder):
+    shutil.copy(bench_folder(cases, "broken") / "noise_op_unit.txt", folder / "noise_op.txt")
 
 
 @pytest.mark.parametrize("bench, damage", [("ac", break_ac), ("codes", break_codes), ("noise", break_noise)])
-def test_cli_on_a_broken_folder_prints_no_figure(repo, tmp_path, bench, damage):
+def test_cli_on_a_broken_folder_prints_no_figure(repo, tmp_path, bench, damage, bench_cases):
     # Code 31 of the ac folder, and the noise spectrum of the noise folder, are still whole.
-    folder = shutil.copytree(bench_folder(repo, bench), tmp_path / bench)
-    damage(repo, folder)
+    folder = shutil.copytree(bench_folder(bench_cases, bench), tmp_path / bench)
+    damage(bench_cases, folder)
     assert_one_error_line(post(repo, bench, "--dir", str(folder)))
     assert_one_error_line(post(repo, bench, signoff_dir=folder))
 
