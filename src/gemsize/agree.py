@@ -20,7 +20,6 @@ FIGURES = (
     ("noise", "noise", "nV/rtHz", 1e9, None),
 )
 
-
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", re.IGNORECASE)
 
 
@@ -62,7 +61,8 @@ def bench_deck(kit, corner, bench_text, netlist, cload_f, interface):
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise AgreeError("a bench deck must begin with its title line")
     for name, value in interface.items():
-        found = [index for index, line in enumerate(lines) if PARAMETER.match(line) and PARAMETER.match(line)[1].lower() == name]
+        found = [index for index, line in enumerate(lines)
+                 if PARAMETER.match(line) and PARAMETER.match(line)[1].lower() == name]
         if len(found) != 1:
             raise AgreeError(f"the bench sets .param {name} {len(found)} times, and agree replaces exactly one")
         lines[found[0]] = f".param {name}={value:.6g}"
