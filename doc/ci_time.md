@@ -29,7 +29,7 @@ The 80 runs are ac 51 (three corners, two crossed corners, six supply points and
 
 The p1db, iip3 and pulse benches (12 runs by the architecture's count) and the extracted netlist are still to come. Under two cores the spec check already takes 5.4 minutes for one block.
 
-The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`.
+The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`. With the block's benches, `gemsize agree` and the two faults, a fresh clone of commit 9e733f8 took 316.6 s on 8 cores and 680.3 s under `taskset -c 0,1`.
 
 ## Table build against one operating point per run
 
