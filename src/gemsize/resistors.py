@@ -1,6 +1,5 @@
 import math
 import time
-import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from .kit import KitError
 from .spice import SpiceError, run_deck
-from .tables import TableError, open_raw, read_metadata, save_lines, write_files
+from .tables import TableError, check_shapes, open_raw, read_arrays, read_metadata, save_lines, write_files
 
 RESISTOR_FORMAT = "gemsize-resistor-1"
 RESISTOR_DEVICE = "rppd"
@@ -311,12 +310,7 @@ class ResistorTable:
         npz_path, json_path = resistor_paths(folder, corner)
         meta = read_metadata(npz_path, json_path, RESISTOR_FORMAT, corner, RESISTOR_DEVICE)
 
-        try:
-            with np.load(npz_path, allow_pickle=False) as archive:
-                axes = {name: np.array(archive[name], dtype=float) for name in RESISTOR_AXES}
-                data = {name: np.array(archive[name], dtype=float) for name in RESISTOR_QUANTITIES}
-        except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
-            raise TableError(f"table {npz_path} is garbled or truncated: {error}") from None
+        axes, data = read_arrays(npz_path, RESISTOR_AXES, RESISTOR_QUANTITIES)
 
         for name, least in (("w_um", 1), ("l_um", 2)):
             values = axes[name]
@@ -324,12 +318,8 @@ class ResistorTable:
                 raise TableError(f"table {npz_path}: axis {name} needs {least} or more strictly increasing values")
             if not np.all(np.isfinite(values)) or values[0] <= 0:
                 raise TableError(f"table {npz_path}: axis {name} holds a size that is not positive")
-        shape = (len(axes["w_um"]), len(axes["l_um"]))
-        if list(shape) != list(meta.get("shape", [])):
-            raise TableError(f"table {npz_path}: axes of shape {shape} against {meta.get('shape')} in its metadata")
+        check_shapes(npz_path, (len(axes["w_um"]), len(axes["l_um"])), meta, data)
         for name, values in data.items():
-            if values.shape != shape:
-                raise TableError(f"table {npz_path}: {name} has shape {values.shape}, the axes {shape}")
             if not np.all(np.isfinite(values)) or not np.all(values > 0):
                 raise TableError(f"table {npz_path}: {name} holds values that are not positive and finite")
         # length_for inverts R in l, so R must rise with l at every width.

@@ -359,6 +359,26 @@ def read_metadata(npz_path, json_path, table_format, corner, device):
     return meta
 
 
+def read_arrays(npz_path, axis_names, quantity_names):
+    """Return the axes and the quantities of a table archive as float arrays."""
+    try:
+        with np.load(npz_path, allow_pickle=False) as archive:
+            axes = {name: np.array(archive[name], dtype=float) for name in axis_names}
+            data = {name: np.array(archive[name], dtype=float) for name in quantity_names}
+    except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
+        raise TableError(f"table {npz_path} is garbled or truncated: {error}") from None
+    return axes, data
+
+
+def check_shapes(npz_path, shape, meta, data):
+    """Refuse a table whose axes disagree with its metadata or with any of its quantities."""
+    if list(shape) != list(meta.get("shape", [])):
+        raise TableError(f"table {npz_path}: axes of shape {shape} against {meta.get('shape')} in its metadata")
+    for name, values in data.items():
+        if values.shape != shape:
+            raise TableError(f"table {npz_path}: {name} has shape {values.shape}, the axes {shape}")
+
+
 class Table:
     """A gm/ID table of one device at one corner. Lookups are per um of width."""
 
@@ -379,25 +399,15 @@ class Table:
                 and math.isfinite(width_um) and width_um > 0):
             raise TableError(f"table metadata {json_path}: width_um {width_um!r} is not a positive width")
 
-        try:
-            with np.load(npz_path, allow_pickle=False) as archive:
-                axes = {name: np.array(archive[name], dtype=float) for name in AXES}
-                data = {name: np.array(archive[name], dtype=float) for name in QUANTITIES}
-        except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
-            raise TableError(f"table {npz_path} is garbled or truncated: {error}") from None
-
-        shape = tuple(len(axes[name]) for name in AXES)
+        axes, data = read_arrays(npz_path, AXES, QUANTITIES)
         for name in AXES:
             values = axes[name]
             if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
                 raise TableError(f"table {npz_path}: axis {name} does not strictly increase")
         if axes["l_um"][0] <= 0:
             raise TableError(f"table {npz_path}: axis l_um starts at {axes['l_um'][0]:g}, and lengths must be positive")
-        if list(shape) != list(meta.get("shape", [])):
-            raise TableError(f"table {npz_path}: axes of shape {shape} against {meta.get('shape')} in its metadata")
+        check_shapes(npz_path, tuple(len(axes[name]) for name in AXES), meta, data)
         for name, values in data.items():
-            if values.shape != shape:
-                raise TableError(f"table {npz_path}: {name} has shape {values.shape}, the axes {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"table {npz_path}: {name} holds non-finite values")
         return cls(axes, data, meta, npz_path)
