@@ -8,7 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-from gemsize.post import ac_codes, ac_figures, code_response, figures
+from gemsize.agree import bench_deck
+from gemsize.measure import pulse_arrivals
+from gemsize.post import PostError, ac_codes, ac_figures, code_response, figures, port_voltages
 from gemsize.spice import run_deck
 
 FIGURE_LINE = re.compile(r"([a-z_]+) = (\S+)")
@@ -110,7 +112,7 @@ def test_cli_without_folder_fails(repo):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("arguments", [["pulse", "--dir", "."], [], ["ac", "--dir"]],
+@pytest.mark.parametrize("arguments", [["step", "--dir", "."], [], ["ac", "--dir"]],
                          ids=["unknown bench", "no bench", "dir without folder"])
 def test_cli_refuses_bad_arguments(repo, arguments):
     assert_one_error_line(post(repo, *arguments))
@@ -197,3 +199,92 @@ def test_ac_figures_of_two_written_codes(kit, tmp_path, low_gain_code):
         ("gain_max_db", pytest.approx(20 * math.log10(3.5), abs=1e-3)),
         ("bw_ghz", pytest.approx(1.0, rel=1e-3)),
     ]
+
+
+# BROKEN RUNS OF THE TRANSIENT BENCHES
+
+STANDINS = {"p1db": ("cubic", ["p1db_0.raw"]), "iip3": ("cubic", ["iip3_0.raw", "iip3_1.raw"]),
+            "pulse": ("one_pole", ["pulse.raw"])}
+
+
+@pytest.fixture(scope="module")
+def standin_runs(repo, kit, vga_spec, tmp_path_factory):
+    """Run folders of the p1db, iip3 and pulse benches at tt with a stand-in of tests/cases/benches/standins
+    in place of the VGA, to be copied and damaged."""
+    tt = next(corner for corner in vga_spec.binding_corners if corner.name == "tt")
+    folder = tmp_path_factory.mktemp("standin_runs")
+    for bench, (standin, outputs) in STANDINS.items():
+        netlist = repo / "tests" / "cases" / "benches" / "standins" / f"{standin}.spice"
+        deck = bench_deck(kit, tt, (repo / "benches" / f"{bench}.sp").read_text(), netlist, vga_spec.cload_f,
+                          {"vincm": 0.85, "iref": 65e-6})
+        run_deck(kit, deck, folder / bench, "run", outputs=outputs)
+    return folder
+
+
+def keep_levels(folder, *kept):
+    for path in folder.glob("p1db_*.raw"):
+        if path.name not in kept:
+            path.unlink()
+
+
+def garble(path):
+    path.write_text("this is not a raw file\n")
+
+
+BROKEN_RUNS = [
+    pytest.param("p1db", keep_levels, "0 p1db levels, at least 3 needed", False,
+                 id="p1db no level"),
+    pytest.param("p1db", lambda folder: (folder / "p1db_0.raw").unlink(),
+                 r"p1db levels \[1, 2, .*\] are not numbered 0 to", False, id="p1db no reference level"),
+    pytest.param("p1db", lambda folder: garble(folder / "p1db_3.raw"), r"cannot read raw file \S*p1db_3\.raw",
+                 False, id="p1db garbled level"),
+    pytest.param("p1db", lambda folder: (folder / "p1db_1.raw").unlink(),
+                 r"p1db levels \[0, 2, 3, .*\] are not numbered 0 to", True, id="p1db gap"),
+    pytest.param("p1db", lambda folder: keep_levels(folder, "p1db_0.raw", "p1db_2.raw"),
+                 r"p1db levels \[0, 2\] are not numbered 0 to 1", False, id="p1db two levels with a gap"),
+    pytest.param("p1db", lambda folder: keep_levels(folder, "p1db_0.raw", "p1db_1.raw"),
+                 "2 p1db levels, at least 3 needed", False, id="p1db two levels"),
+    pytest.param("iip3", lambda folder: (folder / "iip3_0.raw").unlink(), r"iip3_0\.raw: no such file", False,
+                 id="iip3 without iip3_0"),
+    pytest.param("iip3", lambda folder: (folder / "iip3_1.raw").unlink(), r"iip3_1\.raw: no such file", True,
+                 id="iip3 without iip3_1"),
+    pytest.param("iip3", lambda folder: garble(folder / "iip3_1.raw"), r"cannot read raw file \S*iip3_1\.raw",
+                 False, id="iip3 garbled level"),
+    pytest.param("pulse", lambda folder: (folder / "pulse.raw").unlink(), r"pulse\.raw: no such file", False,
+                 id="pulse no record"),
+    pytest.param("pulse", lambda folder: garble(folder / "pulse.raw"), r"cannot read raw file \S*pulse\.raw",
+                 False, id="pulse garbled record"),
+]
+
+
+@pytest.mark.parametrize("bench, damage, message, through_cli", BROKEN_RUNS)
+def test_broken_transient_run_fails(repo, tmp_path, standin_runs, bench, damage, message, through_cli):
+    folder = shutil.copytree(standin_runs / bench, tmp_path / bench)
+    damage(folder)
+    with pytest.raises(PostError, match=message):
+        figures(bench, folder)
+    if through_cli:
+        assert_one_error_line(post(repo, bench, "--dir", str(folder)))
+
+
+def cut_raw(path, end_s):
+    """Keep the points of a binary raw file up to end_s, as a run stopped there would have written them."""
+    data = path.read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    header = data[:start].decode()
+    variables = int(re.search(r"No\. Variables: (\d+)", header).group(1))
+    points = np.frombuffer(data[start:], dtype=float).reshape(-1, variables)
+    kept = points[points[:, 0] <= end_s]
+    path.write_bytes(re.sub(r"No\. Points: \d+", f"No. Points: {len(kept)}", header).encode() + kept.tobytes())
+
+
+def test_pulse_record_with_two_arrivals_fails(repo, tmp_path, standin_runs):
+    # The record is cut 1 ns after the second pulse arrives, at 10 ns + 80 m / c.
+    folder = shutil.copytree(standin_runs / "pulse", tmp_path / "pulse")
+    cut_raw(folder / "pulse.raw", 10e-9 + 80 / 299792458 + 1e-9)
+    time_s, _, differential_input = port_voltages(folder / "pulse.raw")
+    assert len(pulse_arrivals(time_s, differential_input)) == 2
+
+    with pytest.raises(PostError, match="1 pulses followed by a next one, at least 2 needed"):
+        figures("pulse", folder)
+    assert_one_error_line(post(repo, "pulse", "--dir", str(folder)))

@@ -1,7 +1,9 @@
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from .kit import load_kit
 from .netlist import write_vga_netlist
@@ -10,17 +12,44 @@ from .sizing import load_corner_tables, read_targets
 from .spice import cores, run_deck
 from .unit import read_sizing
 
-BENCHES = {"ac": ("ac_code31.raw", "ac_code0.raw"), "noise": ("noise.raw", "noise_op.txt")}
+BENCHES = {"ac": ("ac_code31.raw", "ac_code0.raw"), "noise": ("noise.raw", "noise_op.txt"), "p1db": ("p1db_0.raw",)}
+PENDING_PREFIX = "gemsize:agree:"
 
-# (row, figure, unit, scale of the prediction, tolerance on the linear ratio or None where only printed)
+
+class Figure(NamedTuple):
+    row: str
+    name: str
+    unit: str
+    scale: float         # from the prediction's SI value to the printed unit
+    tolerance: float     # on the linear ratio; None where only printed
+    listable: bool       # a miss may stand in signoff/pending as gemsize:agree:ROW:CORNER
+
+
+# Compression is held within 10 %, which is 0.8 dB of output level against the 10 dB between the
+# op1db row and the 1 Vppd that the schematic reaches at ss_hot. Its misses may be listed because
+# the table faults are caught through gain and bandwidth, and a listed miss must not print their
+# `agree: miss`.
 FIGURES = (
-    ("gain_max", "gain", "V/V", 1.0, 0.15),
-    ("bandwidth", "bandwidth", "GHz", 1e-9, 0.20),
-    ("supply_current", "current", "mA", 1e3, None),
-    ("noise", "noise", "nV/rtHz", 1e9, None),
+    Figure("gain_max", "gain", "V/V", 1.0, 0.15, False),
+    Figure("bandwidth", "bandwidth", "GHz", 1e-9, 0.20, False),
+    Figure("supply_current", "current", "mA", 1e3, None, False),
+    Figure("noise", "noise", "nV/rtHz", 1e9, None, False),
+    Figure("op1db", "compression", "mVppd", 1e3, 0.10, True),
 )
 
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", re.IGNORECASE)
+
+
+@dataclass
+class Agreement:
+    misses: list = field(default_factory=list)      # (row, corner) of rows that fail the run
+    listed: list = field(default_factory=list)      # (row, corner) of misses listed in the pending file
+    unlisted: list = field(default_factory=list)    # (row, corner) of listable misses the pending file lacks
+    stale: list = field(default_factory=list)       # pending rows under which nothing misses
+
+    @property
+    def status(self):
+        return 1 if self.misses or self.unlisted or self.stale else 0
 
 
 class AgreeError(RuntimeError):
@@ -94,48 +123,91 @@ def simulate(kit, corner, bench, bench_path, netlist, cload_f, interface, runs):
 def compare(predicted, simulated):
     """Return one line per figure: predicted and simulated in the printed unit, the error and its verdict."""
     lines = []
-    for row, figure, unit, _, tolerance in FIGURES:
-        if not (math.isfinite(predicted[figure]) and math.isfinite(simulated[figure]) and simulated[figure] > 0):
-            raise AgreeError(f"{figure}: predicted {predicted[figure]!r} against simulated {simulated[figure]!r}")
-        error = predicted[figure] / simulated[figure] - 1
-        if tolerance is None:
+    for figure in FIGURES:
+        name = figure.name
+        if not (math.isfinite(predicted[name]) and math.isfinite(simulated[name]) and simulated[name] > 0):
+            raise AgreeError(f"{name}: predicted {predicted[name]!r} against simulated {simulated[name]!r}")
+        error = predicted[name] / simulated[name] - 1
+        if figure.tolerance is None:
             verdict = "printed"
         else:
-            verdict = "ok" if abs(error) <= tolerance else "miss"
-        lines.append({"row": row, "figure": figure, "unit": unit, "predicted": predicted[figure],
-                      "simulated": simulated[figure], "error": error, "tolerance": tolerance, "verdict": verdict})
+            verdict = "ok" if abs(error) <= figure.tolerance else "miss"
+        lines.append({"row": figure.row, "figure": name, "unit": figure.unit, "predicted": predicted[name],
+                      "simulated": simulated[name], "error": error, "tolerance": figure.tolerance,
+                      "listable": figure.listable, "verdict": verdict})
     return lines
 
 
 def predicted_figures(prediction):
-    scales = {figure: scale for _, figure, _, scale, _ in FIGURES}
+    scales = {figure.name: figure.scale for figure in FIGURES}
     values = {"gain": prediction["gain"], "bandwidth": prediction["bw_hz"], "current": prediction["supply_a"],
-              "noise": prediction["noise_v"]}
-    return {figure: value * scales[figure] for figure, value in values.items()}
+              "noise": prediction["noise_v"], "compression": prediction["op1db_v"]}
+    return {name: value * scales[name] for name, value in values.items()}
 
 
-def simulated_figures(ac, noise):
-    for name, found in (("gain_max_db", ac), ("bw_ghz", ac), ("vn_in_nv", noise), ("idd_ma", noise)):
+def simulated_figures(ac, noise, p1db):
+    for name, found in (("gain_max_db", ac), ("bw_ghz", ac), ("vn_in_nv", noise), ("idd_ma", noise),
+                        ("op1db_mvppd", p1db)):
         if name not in found:
             raise AgreeError(f"the post script gave no {name}")
     return {"gain": 10 ** (ac["gain_max_db"] / 20), "bandwidth": ac["bw_ghz"], "current": noise["idd_ma"],
-            "noise": noise["vn_in_nv"]}
+            "noise": noise["vn_in_nv"], "compression": p1db["op1db_mvppd"]}
+
+
+def read_pending(path):
+    """Return the ROW:CORNER items that the pending file lists under gemsize:agree:."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreeError(f"pending file {path} not found")
+    listable = {figure.row for figure in FIGURES if figure.listable}
+    listed = set()
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        words = text.split()
+        if not words or not words[0].startswith(PENDING_PREFIX):
+            continue
+        row, _, corner = words[0][len(PENDING_PREFIX):].partition(":")
+        if row not in listable or not corner:
+            raise AgreeError(f"{path} line {number}: row {words[0]} names no ROW:CORNER with ROW one of "
+                             f"{', '.join(sorted(listable))}")
+        listed.add((row, corner))
+    return listed
+
+
+def judge(results, listed):
+    """Sort the misses of every corner into those that fail the run, listed ones, unlisted ones and stale rows."""
+    agreement = Agreement()
+    missed = set()
+    for corner, rows in results.items():
+        for row in rows:
+            if row["verdict"] != "miss":
+                continue
+            key = (row["row"], corner)
+            missed.add(key)
+            if not row["listable"]:
+                agreement.misses.append(key)
+            elif key in listed:
+                agreement.listed.append(key)
+            else:
+                agreement.unlisted.append(key)
+    agreement.stale = sorted(f"{PENDING_PREFIX}{row}:{corner}" for row, corner in listed - missed)
+    return agreement
 
 
 def table(results):
-    lines = [f"{'corner':<9}{'figure':<11}{'unit':<9}{'predicted':>11}{'simulated':>11}{'error':>9}{'limit':>8}  verdict"]
+    lines = [f"{'corner':<9}{'figure':<12}{'unit':<9}{'predicted':>11}{'simulated':>11}{'error':>9}{'limit':>8}  verdict"]
     for corner, rows in results.items():
         for row in rows:
             limit = f"{row['tolerance']:.0%}" if row["tolerance"] is not None else "-"
-            lines.append(f"{corner:<9}{row['figure']:<11}{row['unit']:<9}{row['predicted']:>11.4g}"
+            lines.append(f"{corner:<9}{row['figure']:<12}{row['unit']:<9}{row['predicted']:>11.4g}"
                          f"{row['simulated']:>11.4g}{row['error']:>+9.1%}{limit:>8}  {row['verdict']}")
     return "\n".join(lines)
 
 
 # RUN
 
-def agree(spec, sizing, tables, benches, runs, jobs=None, report=print):
-    """Predict and simulate the sized block at every binding corner, and return the misses as (row, corner)."""
+def agree(spec, sizing, tables, benches, runs, pending, jobs=None, report=print):
+    """Predict and simulate the sized block at every binding corner, and return the Agreement."""
+    listed = read_pending(pending)
     design = read_sizing(sizing)
     if Path(design.spec).resolve() != Path(spec.path).resolve():
         raise AgreeError(f"sizing file {sizing} was made from {design.spec}, not from {spec.path}")
@@ -162,9 +234,9 @@ def agree(spec, sizing, tables, benches, runs, jobs=None, report=print):
 
     results = {}
     for corner in spec.binding_corners:
-        figures = simulated_figures(simulated[(corner.name, "ac")], simulated[(corner.name, "noise")])
+        figures = simulated_figures(*(simulated[(corner.name, bench)] for bench in ("ac", "noise", "p1db")))
         results[corner.name] = compare(predicted_figures(predictions[corner.name]), figures)
     report(f"predictions of {sizing} from {tables} against ngspice on {netlist}, with no wiring or coupling "
            "capacitance in either")
     report(table(results))
-    return [(row["row"], corner) for corner, rows in results.items() for row in rows if row["verdict"] == "miss"]
+    return judge(results, listed)

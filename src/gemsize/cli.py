@@ -82,17 +82,26 @@ def command_agree(args):
     # so that a crash is never taken for a caught fault.
     try:
         spec = read_spec(args.spec)
-        misses = agree(spec, Path(args.sizing), Path(args.tables), Path(args.benches), Path(args.runs), jobs=args.jobs)
+        agreement = agree(spec, Path(args.sizing), Path(args.tables), Path(args.benches), Path(args.runs),
+                          Path(args.pending), jobs=args.jobs)
     except Exception as error:
         kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
         print(f"agree: error: {kind}{error}", file=sys.stderr)
         return 2
-    if misses:
-        for row, corner in misses:
-            print(f"agree: miss {row} {corner}")
-        return 1
-    print("agree: pass")
-    return 0
+
+    # A listed miss is printed with other words than a miss, because the table faults are caught on
+    # `agree: miss` and the clean tree must never print it.
+    for row, corner in agreement.listed:
+        print(f"agree: listed {row} {corner}, open in {args.pending}")
+    for row, corner in agreement.unlisted:
+        print(f"agree: unlisted {row} {corner}: outside its tolerance and not in {args.pending}")
+    for name in agreement.stale:
+        print(f"agree: stale pending row {name}: nothing misses there, remove it")
+    for row, corner in agreement.misses:
+        print(f"agree: miss {row} {corner}")
+    if agreement.status == 0:
+        print("agree: open" if agreement.listed else "agree: pass")
+    return agreement.status
 
 
 def main(argv=None):
@@ -133,8 +142,10 @@ def main(argv=None):
     agreement.add_argument("spec", help="spec file (TOML) that the block was sized from")
     agreement.add_argument("--sizing", default="build/vga/sizing.json", help="sizing file (default build/vga/sizing.json)")
     agreement.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
-    agreement.add_argument("--benches", default="benches", help="folder of ac.sp and noise.sp (default benches)")
+    agreement.add_argument("--benches", default="benches", help="folder of ac.sp, noise.sp and p1db.sp (default benches)")
     agreement.add_argument("--runs", default="build/runs/agree", help="folder of the netlist and the ngspice runs")
+    agreement.add_argument("--pending", default="signoff/pending",
+                           help="pending file whose gemsize:agree:ROW:CORNER rows list misses (default signoff/pending)")
     agreement.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     agreement.set_defaults(run=command_agree)
 

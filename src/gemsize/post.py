@@ -8,19 +8,29 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, bandwidth_3db, density_at, dnl_lsb, lower, magnitude_at, real_values
+from .measure import (MeasureError, bandwidth_3db, compression_point, density_at, dnl_lsb, intercept_point, lower,
+                      magnitude_at, pulse_arrivals, real_values, settling_residues, tone)
 from .spice import SpiceError
 from .tables import open_raw
 
-BENCHES = ("ac", "codes", "noise")
+BENCHES = ("ac", "codes", "noise", "p1db", "iip3", "pulse")
 GAIN_AT_HZ = 10e6
 NOISE_AT_HZ = 10e6
 AC_FILES = {0: "ac_code0.raw", 31: "ac_code31.raw"}
-AC_TRACES = ("v(outp)", "v(outn)", "v(inp)", "v(inn)")
+PORT_TRACES = ("v(outp)", "v(outn)", "v(inp)", "v(inn)")
 CODES_FILE = "codes.txt"
 CODE_COUNT = 32
 NOISE_FILE = "noise.raw"
 NOISE_OP_FILE = "noise_op.txt"
+P1DB_FILE = re.compile(r"p1db_(\d+)\.raw")
+P1DB_TONE_HZ = 10e6
+P1DB_LEVELS = 3
+IIP3_FILES = ("iip3_0.raw", "iip3_1.raw")
+IIP3_TONES_HZ = (10e6, 11e6)
+IIP3_PRODUCTS_HZ = (9e6, 12e6)
+IIP3_WINDOW_S = 1e-6
+PULSE_FILE = "pulse.raw"
+PULSE_RESIDUES = 2
 
 CODE = re.compile(r"\d+")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -49,8 +59,8 @@ def read_text(path):
         raise PostError(f"{path}: not a text file") from None
 
 
-def read_sweep(path, names):
-    """Return the frequencies and the named vectors of a raw file whose scale is frequency."""
+def read_vectors(path, scale, names):
+    """Return the scale (frequency or time) and the named vectors of a raw file."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path}: no such file")
@@ -63,17 +73,28 @@ def read_sweep(path, names):
         raise PostError(f"cannot read raw file {path}: {error}") from None
     if not traces:
         raise PostError(f"{path}: no vectors")
-    if next(iter(traces)) != "frequency":
-        raise PostError(f"{path}: the scale is {next(iter(traces))}, not frequency")
+    if next(iter(traces)) != scale:
+        raise PostError(f"{path}: the scale is {next(iter(traces))}, not {scale}")
     missing = [name for name in names if name not in traces]
     if missing:
         raise PostError(f"{path}: no trace {', '.join(missing)} (has {', '.join(traces)})")
 
     try:
-        freq_hz = real_values(raw.get_trace(traces["frequency"]).get_wave(), "frequency")
+        axis = real_values(raw.get_trace(traces[scale]).get_wave(), scale)
     except MeasureError as error:
         raise PostError(f"{path}: {error}") from None
-    return freq_hz, {name: np.asarray(raw.get_trace(traces[name]).get_wave()) for name in names}
+    return axis, {name: np.asarray(raw.get_trace(traces[name]).get_wave()) for name in names}
+
+
+def port_voltages(path):
+    """Return the time and the differential output and input of a transient bench's raw file."""
+    time_s, vectors = read_vectors(path, "time", PORT_TRACES)
+    try:
+        output = real_values(vectors["v(outp)"] - vectors["v(outn)"], "differential output")
+        inputs = real_values(vectors["v(inp)"] - vectors["v(inn)"], "differential input")
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from None
+    return time_s, output, inputs
 
 
 def number(text):
@@ -84,7 +105,7 @@ def number(text):
 
 def ac_response(path):
     """Return the frequencies and the differential gain of one ac bench raw file."""
-    freq_hz, vectors = read_sweep(path, AC_TRACES)
+    freq_hz, vectors = read_vectors(path, "frequency", PORT_TRACES)
     with np.errstate(divide="ignore", invalid="ignore"):
         response = (vectors["v(outp)"] - vectors["v(outn)"]) / (vectors["v(inp)"] - vectors["v(inn)"])
     return freq_hz, response
@@ -162,7 +183,7 @@ def read_noise_op(path):
 
 def noise_figures(folder):
     path = Path(folder) / NOISE_FILE
-    freq_hz, vectors = read_sweep(path, ("inoise_spectrum",))
+    freq_hz, vectors = read_vectors(path, "frequency", ("inoise_spectrum",))
     try:
         vn_in_nv = 1e9 * density_at(freq_hz, vectors["inoise_spectrum"], NOISE_AT_HZ)
     except MeasureError as error:
@@ -170,20 +191,92 @@ def noise_figures(folder):
     return [("vn_in_nv", vn_in_nv), ("idd_ma", read_noise_op(Path(folder) / NOISE_OP_FILE))]
 
 
+# P1DB
+
+def p1db_levels(folder):
+    """Return the p1db_N.raw files of a run folder in the order the deck wrote them."""
+    found = {}
+    for path in Path(folder).iterdir():
+        match = P1DB_FILE.fullmatch(path.name)
+        if match:
+            found[int(match.group(1))] = path
+    if sorted(found) != list(range(len(found))):
+        raise PostError(f"{folder}: p1db levels {sorted(found)} are not numbered 0 to {len(found) - 1}")
+    if len(found) < P1DB_LEVELS:
+        raise PostError(f"{folder}: {len(found)} p1db levels, at least {P1DB_LEVELS} needed")
+    return [found[index] for index in range(len(found))]
+
+
+def p1db_figures(folder):
+    inputs, outputs = [], []
+    for path in p1db_levels(folder):
+        time_s, output, differential_input = port_voltages(path)
+        try:
+            inputs.append(abs(tone(time_s, differential_input, P1DB_TONE_HZ, 1 / P1DB_TONE_HZ)))
+            outputs.append(abs(tone(time_s, output, P1DB_TONE_HZ, 1 / P1DB_TONE_HZ)))
+        except MeasureError as error:
+            raise PostError(f"{path}: {error}") from None
+    try:
+        _, output_v = compression_point(inputs, outputs)
+    except MeasureError as error:
+        raise PostError(f"{folder}: {error}") from None
+    return [("op1db_mvppd", 2e3 * output_v)]
+
+
+# IIP3
+
+def iip3_figures(folder):
+    """Return iip3_mvpk, taking each level's input and fundamental as the mean of its two tones."""
+    amplitudes, fundamentals, products = [], [], []
+    for name in IIP3_FILES:
+        path = Path(folder) / name
+        time_s, output, differential_input = port_voltages(path)
+        try:
+            amplitudes.append(np.mean([abs(tone(time_s, differential_input, freq_hz, IIP3_WINDOW_S))
+                                       for freq_hz in IIP3_TONES_HZ]))
+            fundamentals.append(np.mean([abs(tone(time_s, output, freq_hz, IIP3_WINDOW_S))
+                                         for freq_hz in IIP3_TONES_HZ]))
+            products.append([abs(tone(time_s, output, freq_hz, IIP3_WINDOW_S)) for freq_hz in IIP3_PRODUCTS_HZ])
+        except MeasureError as error:
+            raise PostError(f"{path}: {error}") from None
+    try:
+        return [("iip3_mvpk", 1e3 * intercept_point(amplitudes, fundamentals, products))]
+    except MeasureError as error:
+        raise PostError(f"{folder}: {error}") from None
+
+
+# PULSE
+
+def pulse_figures(folder):
+    path = Path(folder) / PULSE_FILE
+    time_s, output, differential_input = port_voltages(path)
+    try:
+        residues = settling_residues(time_s, output, pulse_arrivals(time_s, differential_input))
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from None
+    if len(residues) < PULSE_RESIDUES:
+        raise PostError(f"{path}: {len(residues)} pulses followed by a next one, at least {PULSE_RESIDUES} needed")
+    return [("residue_pct", 100 * float(residue)) for residue in residues]
+
+
 # FIGURES
 
 def figures(bench, folder):
     """Return the (name, value) figures of one bench run folder, in the order they are printed."""
+    readers = {
+        "ac": lambda folder: ac_figures(ac_codes(folder).values()),
+        "codes": codes_figures,
+        "noise": noise_figures,
+        "p1db": p1db_figures,
+        "iip3": iip3_figures,
+        "pulse": pulse_figures,
+    }
     folder = Path(folder)
     if not folder.is_dir():
         raise PostError(f"{folder}: no such folder")
-    if bench == "ac":
-        return ac_figures(ac_codes(folder).values())
-    if bench == "codes":
-        return codes_figures(folder)
-    if bench == "noise":
-        return noise_figures(folder)
-    raise PostError(f"no bench {bench!r}, expected one of {', '.join(BENCHES)}")
+    if bench not in readers:
+        raise PostError(f"no bench {bench!r}, expected one of {', '.join(BENCHES)}")
+    return readers[bench](folder)
 
 
 # COMMAND LINE
