@@ -1,18 +1,21 @@
 Design review table
 ===================
 
-This table repeats each finding of the Design review of the plan (DR1 to DR7):
-the case that fails, its severity, the fix taken into the plan, and the test or
-run that covers it.
+This table repeats each finding of the Design review of the plan, DR1 to DR7
+from its first part and DR8 to DR12 from its part "Review before the block
+layout". For each we give the case that fails, its severity, the fix taken
+into the plan, and the test or run that covers it.
 
-Some tests and runs named below do not exist yet. What exists is the unit
-cell ``vga_unit`` with its layout tests and sign-off, the gm/ID tables with
-their lookup check (DR1), the output tracks of the unit layout and the
-sizer's wiring term and load choice (part of DR2), the two table faults
-caught by ``gemsize agree`` (DR3), the ac bench and the sizer's lengthened
-mirror (DR4), and the timing of one block's sign-off with its benches
-(DR5). Until a finding's test or run is built and passes, its part keeps a
-row in ``signoff/pending``, and the Status column names the rows.
+Some tests and runs named below do not exist yet, because they need the
+block's layout. What exists is the unit cell ``vga_unit`` with its layout
+tests and sign-off, the gm/ID tables with their lookup check (DR1), the output
+tracks of the unit layout and the sizer's wiring term and load choice (part of
+DR2), the two table faults caught by ``gemsize agree`` (DR3), the ac bench and
+the sizer's lengthened mirror (DR4), the timing of one block's sign-off with
+all six benches on the schematic (DR5, DR10), the pulse bench with its
+settling measurement (DR7), and compression in ``gemsize agree`` (DR9). Until
+a finding's test or run is built and passes, its part keeps a row in
+``signoff/pending``, and the Status column names the rows.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +34,8 @@ row in ``signoff/pending``, and the Status column names the rows.
        0.4 V VSB axis.
      - high
      - Tables store node capacitances (Cgd = cgd + cgdol,
-       Cdd = cdd + cgdol + cjd, Css = css + cgsol + cjs); the VSB axis runs to
-       0.8 V; check-lookup compares Cdd too.
+       Cdd = cdd + cgdol + cjd, Css = css + cgsol + cjs). The VSB axis runs to
+       0.8 V, and check-lookup compares Cdd too.
      - ``gemsize check-lookup`` on tests/cases/offgrid.csv, run by ``make test``:
        ID, gm, gds, Cgg and Cdd at 54 points between the grid lines, among
        them the off pair's bias (``n_*_offpair``, VSB 0.718 V), and the point
@@ -52,12 +55,12 @@ row in ``signoff/pending``, and the Status column names the rows.
        0.95 to 0.98 GHz at 12.0 dB.
      - high
      - The sizer adds a wiring term (50 fF per half circuit until the first
-       extraction, OUTP to OUTN coupling counted twice); a VSS track separates
-       OUTP and OUTN; RL holds the gain row with margin and the bandwidth row
-       carries the shortfall; the smaller-IREF and drain-sharing levers are
-       dropped.
+       extraction, OUTP to OUTN coupling counted twice), and a VSS track
+       separates OUTP and OUTN. RL holds the gain row with margin and the
+       bandwidth row carries the shortfall. The smaller-IREF and
+       drain-sharing levers are dropped.
      - A sizer test of the wiring term (coupling counted twice, gain row met,
-       shortfall on the bandwidth row); the bandwidth row at ss_hot, whose
+       shortfall on the bandwidth row), and the bandwidth row at ss_hot, whose
        three recorded attempts begin with the first full layout and which
        carries the out_of_reach record if they fail.
      - The unit layout runs OUTP and OUTN on Metal3 tracks with a VSS track
@@ -78,14 +81,14 @@ row in ``signoff/pending``, and the Status column names the rows.
        step is judged on the old build and an old predictions.csv.
      - high
      - Both table faults patch the forward lookups that predict.py makes after
-       sizing; agree recomputes the predictions on every run, ends a miss with
-       ``agree: miss`` and exits with another code on an exception; patches to
-       the sizer or the layout carry ``build = "make vga"``.
+       sizing. Agree recomputes the predictions on every run, ends a miss with
+       ``agree: miss`` and exits with another code on an exception. Patches
+       to the sizer or the layout carry ``build = "make vga"``.
      - The ``[[fault]]`` entries ``pmos_table`` and ``swapped_axes``, each
        caught by ``gemsize agree`` with ``agree: miss``, and ``load_halved``
        (build ``make vga``), caught by the gain_max row.
      - Built for the two table faults. The patches in ``tests/faults`` are
-       planted in predict.py only: ``pmos_table`` loads the PMOS table in
+       planted in predict.py only. ``pmos_table`` loads the PMOS table in
        place of the NMOS one, and ``swapped_axes`` exchanges VGS and VDS in
        the pair's lookups at its solved bias. Swapping them in every lookup
        was tried first, and the bias search then ends in an error, which is
@@ -100,15 +103,15 @@ row in ``signoff/pending``, and the Status column names the rows.
        ``gemsize:fault:load_halved`` in ``signoff/pending``.
    * - Design review of the plan, DR4: the gain spread cannot be measured, and MREF alone exceeds it
      - gain_max_db printed at codes 0 and 31 gives two values per run, so
-       the gain_spread row is never measured; MREF as a 0.53 copy of one MT
+       the gain_spread row is never measured. MREF as a 0.53 copy of one MT
        gives 0.13 to 0.19 dB against 0.05 dB.
      - medium
-     - The ac bench prints the lower of codes 0 and 31 once for each figure;
+     - The ac bench prints the lower of codes 0 and 31 once for each figure.
        MT and MREF are lengthened together at constant W/L (about 4.8 times)
        so that MREF's share is about 0.04 dB.
      - The ac bench printing gain_max_db and bw_ghz once each, the lower of
-       codes 0 and 31, read by the gain_spread row over 40 mismatch samples;
-       a sizing check that MT and MREF share one length long enough for
+       codes 0 and 31, read by the gain_spread row over 40 mismatch samples,
+       and a sizing check that MT and MREF share one length long enough for
        gain_spread.
      - The sizer lengthens MT and MREF together, with the current ratio from
        their finger counts, until the predicted gain spread meets the row
@@ -128,19 +131,16 @@ row in ``signoff/pending``, and the Status column names the rows.
      - Two blocks need 172 bench runs and ten fault entries: 39 to 73 minutes
        on 8 cores and 80 to 160 minutes of benches alone on 2 cores.
      - medium
-     - The ac bench runs codes 0 and 31 only; every issue that adds a bench
+     - The ac bench runs codes 0 and 31 only. Every change that adds a bench
        records one block's ``signoff run`` time on 8 cores and under
-       ``taskset -c 0,1``; the budget is kept per block and per core count.
+       ``taskset -c 0,1``, and the budget is kept per block and per core count.
      - ``doc/ci_time.md`` with one block's ``signoff run`` time on 8 cores and
        under ``taskset -c 0,1``, renewed by each change that adds a bench.
      - The ac bench runs codes 0 and 31 only, and the codes bench steps the
        bits with ``alter`` in one ngspice run (9 s a run, against 32 s with
-       ``alterparam`` and ``reset`` at each code). One block's
-       ``signoff run`` with the ac, codes and noise benches (80 runs on the
-       schematic) takes 134.8 s on 8 cores and 345.9 s under
-       ``taskset -c 0,1`` at commit aa63170, as recorded in
-       ``doc/ci_time.md``. The p1db, iip3 and pulse benches are not built
-       yet and keep their ``gemsize:bench:*`` rows in ``signoff/pending``.
+       ``alterparam`` and ``reset`` at each code). The times of one block's
+       ``signoff run`` with all six benches on the schematic, on 8 cores and
+       under ``taskset -c 0,1``, are in ``doc/ci_time.md``.
    * - Design review of the plan, DR6: the Verilog-A check cannot see the output sign
      - Since A(31 − k) = −A(k), a Verilog-A model with every bit inverted (or
        OUTP and OUTN exchanged) matches every gain magnitude and the bandwidth.
@@ -150,15 +150,84 @@ row in ``signoff/pending``, and the Status column names the rows.
      - The Verilog-A check (openvaf, ngspice beside the transistor netlist):
        signed gain per code within 0.2 dB and bandwidth within 10 %, with the
        inverted-bit model planted and required to fail.
-     - Not built yet; its part keeps the row ``gemsize:veriloga`` in
+     - Not built yet. Its part keeps the row ``gemsize:veriloga`` in
        ``signoff/pending``.
    * - Design review of the plan, DR7: the pulse row cannot catch a fault of this design
      - With a 1 GHz pole the residue 267 ns after a 1 ns pulse is many orders
        below 1 %, so no plausible fault of this design moves the pulse row.
      - low
-     - None to the row; it guards against a slow node a design could add (an
+     - None to the row. It guards against a slow node a design could add (an
        input coupling capacitor, a filtered bias line).
      - The settling measurement tests of measure.py against single-pole hand
        calculations, with a residue just above and just below 1 %.
-     - Not built yet; its part keeps the rows ``gemsize:bench:pulse`` and
-       ``vga:spec:pulse_settling`` in ``signoff/pending``.
+     - Built. ``tests/test_measure.py`` holds ``settling_residues`` to
+       e^(−(T−w)/τ) with τ set for 1.01 % and 0.99 %, and
+       ``tests/test_benches.py`` runs ``benches/pulse.sp`` on a one-pole
+       stand-in whose exact residue is 1.023 %. On the schematic the
+       ``signoff run --only spec`` at commit 36f4e12 leaves at most
+       1.3e-4 % (ff_cold), so the row stands in ``signoff/pending`` as
+       ``vga:spec:pulse_settling`` only until the block is extracted.
+   * - Design review of the plan, Review before the block layout, DR8: the extracted netlist drops gate overlap that the layout budget counts
+     - signoff's extracted netlist sets pre_layout = 0 on every MOS. The
+       ss_hot ac bench on the schematic then gives 1.0222 GHz against
+       0.9653 GHz, so a block could pass the bandwidth row after extraction
+       while the kit's schematic model misses it.
+     - high
+     - The bandwidth is also run on the extracted netlist with pre_layout = 1
+       at the three corners and printed beside signoff's figure. The layout
+       budget and attempt 3 are judged on that run.
+     - A run of the ac bench on signoff's extracted netlist with
+       pre_layout = 1, and a ``tool:`` row where signoff meets a row that this
+       run misses.
+     - Not built yet, because the block has no layout
+       (``gemsize:layout:vga``).
+   * - Design review of the plan, Review before the block layout, DR9: a compression miss in agree would break CI and both table faults
+     - The first sizing predicted 664 mVppd at ss_hot against about 1.1 Vppd
+       from a DC sweep. If agree gated compression and missed, it would print
+       ``agree: miss`` and exit 1, and signoff would refuse both table faults.
+     - high
+     - Compression is printed and held to a tolerance written once. A miss
+       that survives the model work is a listed miss under the project's name
+       that does not fail the run and never prints the faults' words.
+     - ``gemsize agree``, which runs ``benches/p1db.sp`` at the three corners
+       and holds compression within 10 % (``FIGURES`` in agree.py). Misses may
+       stand in ``signoff/pending`` as ``gemsize:agree:op1db:CORNER``, are
+       printed as ``agree: listed``, and exit 0. ``tests/test_agree.py``
+       holds the 10 % either way, the listed, unlisted and stale cases, and
+       checks that none of them prints ``agree: miss``.
+     - Built. The compression model now solves the block's large-signal
+       transfer from the tables (VGA sizing report, section Compression),
+       and the sized block agrees at all three corners, so no
+       ``gemsize:agree:op1db`` row is needed.
+   * - Design review of the plan, Review before the block layout, DR10: per-finger extraction multiplies the bench time
+     - Magic extracts one instance per finger, and one block's spec check on
+       a finger-split copy needs about 4,000 core-seconds, about 34 minutes on
+       two cores.
+     - medium
+     - The first extracted signoff run is timed on 8 cores and under
+       ``taskset -c 0,1``, and the transient benches are set as short as their
+       measurement allows. Where the time exceeds the budget, the block is
+       signed off on its own finger-merged netlist.
+     - ``doc/ci_time.md``, and the step and length of each transient bench.
+     - In part. The transient benches are short: p1db runs about nine levels
+       of 110 ns, iip3 two of 1.01 µs and pulse 545 ns, each with a 2 ns
+       largest step. The extracted run waits for the block's layout.
+   * - Design review of the plan, Review before the block layout, DR11: two layout faults could not fail
+     - ``make vga`` leaves the old GDS in place, so a patch to the layout
+       generator never reaches lvs, and a GDS edited in a copy is never read.
+     - high
+     - Both patch faults build the block's layout again through a make
+       target, and output_short edits build/vga/vga.gds in place.
+     - The ``[[fault]]`` entries ``load_halved``, ``output_short`` and
+       ``tail_half_width``.
+     - Not built yet. The rows ``gemsize:fault:load_halved``,
+       ``gemsize:fault:output_short`` and ``gemsize:fault:tail_half_width``
+       stay in ``signoff/pending``.
+   * - Design review of the plan, Review before the block layout, DR12: the gain-spread goal would stop the run once the block has a layout
+     - ``spec.gain_spread.schematic`` exists only while the cell has no
+       layout, so the goals check would find no figure.
+     - low
+     - The goal becomes ``spec.gain_spread`` in the change that gives cell
+       vga its layout.
+     - The ``[[goal]]`` of ``signoff/vga.toml``.
+     - Not built yet, because the block has no layout.

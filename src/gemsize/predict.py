@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .tables import Table
 from .unit import MosSize
@@ -10,6 +11,11 @@ UNITS = 31
 BOLTZMANN = 1.380649e-23
 NOISE_HZ = 10e6
 COMPRESSION_DB = 1.0
+TRANSFER_POINTS = 81
+TRANSFER_STEPS = 40
+TRANSFER_TOLERANCE_V = 1e-7
+SLOPE_STEP_V = 1e-4
+PHASES = 256
 
 class PredictError(ValueError):
     pass
@@ -163,57 +169,249 @@ def output_capacitance(block, tables, bias):
     }
 
 
-def compression(block, tables, bias, r_out):
-    """Return the output 1 dB compression point (V peak-to-peak differential) of the pair at full scale.
+def room(values, move, low, high):
+    """Return the fraction of each move that takes values to low or high, whichever it heads for."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(move > 0, (high - values) / move, np.where(move < 0, (low - values) / move, np.inf))
 
-    The pair steers a fixed tail current, and each device follows the table's ID(VGS) curve at the
-    DC drain and source voltages. The fundamental is taken over one period of a sine input.
+
+def transfer(block, tables, bias, vid, drains_held=False):
+    """Return the differential output (V) of the block at code 31 at each differential input in vid (V),
+    and which of the points were solved inside the table's grid. Every input must leave both gates
+    on the VGS axis at the bias.
+
+    The on pair shares the tail's bias current, and each of its devices is looked up at its own VGS,
+    VDS and VSB. MA1 (gate INP) drains into OUTN and MA2 (gate INN) into OUTP, and every output sits
+    a load times 31 unit currents below VDD. The leakage of the off switch MSB is left out, so SB
+    carries no current and settles where the currents of MB1 (gate INP, drain OUTP) and MB2 (gate
+    INN, drain OUTN) cancel. At large swings the two conduct in series from the high output to the
+    low one, and the device whose drain is below SB is looked up with drain and source exchanged,
+    as ID = -f(VG - VD, VS - VD, VD), and its current counted from SB into its output. With
+    drains_held, the outputs stay at their DC voltage and only the common source moves, which leaves
+    no voltage across the off pair, so it is left out.
+
+    The tail keeps its bias current. On build/tables, solving MT and MSA at every common source as
+    well moved op1db by 0.12 % at most for the sized block and by 1.8 % at most for the first cut.
     """
     nmos = tables.nmos
-    vgs_grid = np.linspace(0.0, float(nmos.axes["vgs_v"][-1]), 2401)
-    vds = bias.vout_v - bias.vs_v
-    curve = nmos.lookup("id", l_um=block.pair.l_um, vgs_v=vgs_grid, vds_v=vds, vsb_v=bias.vs_v) * block.pair.width_um
-    if not np.all(np.diff(curve) >= 0):
-        raise PredictError("the pair's ID(VGS) curve falls somewhere")
-    i_tail = bias.i_tail_a
+    load_ohm = UNITS * bias.r_load_ohm
+    names = ("vgs_v", "vds_v", "vsb_v")
+    low = {name: float(nmos.axes[name][0]) for name in names}
+    high = {name: float(nmos.axes[name][-1]) for name in names}
 
-    def current(vgs):
-        # Below the table's VGS of 0 the device is taken as off.
-        return np.interp(vgs, vgs_grid, curve, left=0.0)
+    # MA1, MA2, MB2 and MB1, in that order, so that the first and third drain into OUTN
+    gates = block.vincm_v + np.stack([vid / 2, -vid / 2], axis=-1)
+    devices = 2 if drains_held else 4
+    device_gates = np.concatenate([gates, gates[:, ::-1]], axis=-1)[:, :devices]
+    off_gates = gates[:, ::-1]
 
-    def steered(vid):
-        # VGS of the device on the negative input, found by bisection on the sum of both currents.
-        # At large inputs the common source rises until that VGS falls below zero.
-        low = np.full_like(vid, -1.0 - float(np.max(np.abs(vid))))
-        high = np.full_like(vid, vgs_grid[-1])
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            total = current(middle) + current(np.minimum(middle + vid, vgs_grid[-1]))
-            low = np.where(total < i_tail, middle, low)
-            high = np.where(total < i_tail, high, middle)
-        vgs_negative = 0.5 * (low + high)
-        return current(np.minimum(vgs_negative + vid, vgs_grid[-1])) - current(vgs_negative)
+    def table_points(vs, outputs, sb):
+        # MB1 and MB2 are looked up from whichever terminal is lower, MA1 and MA2 from SA always
+        drains = np.concatenate([outputs, outputs], axis=-1)[:, :devices]
+        sources = np.stack([vs, vs, sb, sb], axis=-1)[:, :devices]
+        forward = (drains >= sources) | (np.arange(devices) < 2)
+        lower = np.where(forward, sources, drains)
+        point = {"vgs_v": device_gates - lower, "vds_v": np.where(forward, drains - sources, sources - drains),
+                 "vsb_v": lower}
+        return forward, point
 
-    phase = (np.arange(256) + 0.5) * 2 * math.pi / 256
-    small = 1e-4
-    slope = float(steered(np.array([small]))[0] - steered(np.array([-small]))[0]) / (2 * small)
+    def inside(point):
+        return np.all([np.all((values >= low[name]) & (values <= high[name]), axis=-1)
+                       for name, values in point.items()], axis=0)
+
+    # SB starts at the outputs, or lower where that would leave MB1 or MB2 off the grid
+    vs = np.full(vid.shape, float(bias.vs_v))
+    outputs = np.full(gates.shape, float(bias.vout_v))
+    sb = np.minimum.reduce([outputs[:, 0], gates.min(axis=-1) - low["vgs_v"], np.full(vid.shape, high["vsb_v"])])
+    if not np.all(inside(table_points(vs, outputs, sb)[1])):
+        raise PredictError("the transfer starts outside the table's grid at the bias")
+    failed = np.zeros(vid.shape, dtype=bool)
+
+    for count in range(TRANSFER_STEPS + 1):
+        forward, point = table_points(vs, outputs, sb)
+
+        # load drops and their slopes on either terminal
+        steps = {name: np.where(values + SLOPE_STEP_V > high[name], -SLOPE_STEP_V, SLOPE_STEP_V)
+                 for name, values in point.items()}
+        stacked = {name: np.stack([values] + [values + steps[name] if other == name else values
+                                              for other in point], axis=-1)
+                   for name, values in point.items()}
+        drops = nmos.lookup("id", l_um=block.pair.l_um, **stacked) * block.pair.width_um * load_ohm
+        slope_gate, slope_upper, slope_bulk = ((drops[..., index + 1] - drops[..., 0]) / steps[name]
+                                               for index, name in enumerate(point))
+        slope_lower = slope_bulk - slope_gate - slope_upper
+        drop = np.where(forward, drops[..., 0], -drops[..., 0])
+        slope_drain = np.where(forward, slope_upper, -slope_lower)
+        slope_source = np.where(forward, slope_lower, -slope_upper)
+        output_drop = drop[:, :2] + drop[:, 2:] if not drains_held else drop
+
+        # residuals in volts of output
+        device = output_drop - (bias.vdd_v - outputs)
+        total = 2 * bias.vdd_v - outputs.sum(axis=-1) - load_ohm * bias.i_tail_a
+        if drains_held:
+            error = np.abs(device.sum(axis=-1) + total)
+        else:
+            floating = drop[:, 2:].sum(axis=-1)
+            error = np.maximum.reduce([np.abs(device).max(axis=-1), np.abs(total), np.abs(floating)])
+        solved = ~failed & (error < TRANSFER_TOLERANCE_V)
+        if np.all(solved | failed) or count == TRANSFER_STEPS:
+            break
+
+        # Newton step, outputs eliminated
+        if drains_held:
+            vs_step = -(total + device.sum(axis=-1)) / slope_source.sum(axis=-1)
+            sb_step = np.zeros(vid.shape)
+            output_step = np.zeros_like(device)
+        else:
+            output_slope = 1 + slope_drain[:, :2] + slope_drain[:, 2:]
+            source_slope, off_source, off_drain = slope_source[:, :2], slope_source[:, 2:], slope_drain[:, 2:]
+            # Once MB1 and MB2 conduct in series, SB is solved on the log of the ratio of their
+            # currents, which is nearly straight in SB. On their plain sum, Newton crept up the
+            # exponential of the device below threshold a few tens of millivolts a step.
+            series = drop[:, 2] * drop[:, 3] < 0
+            with np.errstate(divide="ignore", invalid="ignore"):
+                weight = np.where(series[:, None], 1 / np.abs(drop[:, 2:]), 1.0)
+                ratio = np.log(drop[:, 2:].max(axis=-1) / -drop[:, 2:].min(axis=-1))
+            floating_row = np.where(series, ratio, floating)
+            m11 = (source_slope / output_slope).sum(axis=-1)
+            m12 = (off_source / output_slope).sum(axis=-1)
+            m21 = -(weight * off_drain * source_slope / output_slope).sum(axis=-1)
+            m22 = (weight * off_source).sum(axis=-1) - (weight * off_drain * off_source / output_slope).sum(axis=-1)
+            r1 = -(total + (device / output_slope).sum(axis=-1))
+            r2 = -(floating_row - (weight * off_drain * device / output_slope).sum(axis=-1))
+            # Where neither current moves with SB, as below the threshold of a square law, SB goes
+            # half way to the output that brings their sum towards zero, because the sum falls as
+            # SB rises. Without a current it stays.
+            idle = m22 == 0
+            toward = np.where(floating > 0, outputs.max(axis=-1), np.where(floating < 0, outputs.min(axis=-1), sb))
+            with np.errstate(divide="ignore", invalid="ignore"):
+                sb_step = np.where(idle, (toward - sb) / 2, (m11 * r2 - m21 * r1) / (m11 * m22 - m12 * m21))
+                vs_step = (r1 - m12 * sb_step) / m11
+            output_step = -(device + source_slope * vs_step[:, None] + off_source * sb_step[:, None]) / output_slope
+        failed |= ~(np.isfinite(vs_step) & np.isfinite(sb_step) & np.all(np.isfinite(output_step), axis=-1))
+        vs_step = np.where(failed, 0.0, vs_step)
+        sb_step = np.where(failed, 0.0, sb_step)
+        output_step = np.where(failed[:, None], 0.0, output_step)
+
+        # Each step goes at most 90 % of the way to the edge of the grid, so that a point whose
+        # solution lies outside creeps towards the edge and stays unsolved. The outputs and SA move
+        # first, and SB then follows between the new outputs, so that an edge that SB meets on its
+        # way does not hold the outputs back.
+        rooms = [room(point["vgs_v"][:, :2], -vs_step[:, None], low["vgs_v"], high["vgs_v"]),
+                 room(point["vds_v"][:, :2], output_step - vs_step[:, None], low["vds_v"], high["vds_v"]),
+                 room(point["vsb_v"][:, :2], vs_step[:, None], low["vsb_v"], high["vsb_v"])]
+        if not drains_held:
+            # Both terminals of MB1 and MB2 stay above the lowest source that the grid holds, the
+            # lower one below the highest, and the two within the VDS axis of each other.
+            floor = np.maximum(off_gates - high["vgs_v"], low["vsb_v"])
+            ceiling = np.minimum(off_gates - low["vgs_v"], high["vsb_v"])
+            rooms += [room(outputs, output_step, floor, np.inf),
+                      room(outputs, np.where(sb[:, None] > ceiling, output_step, 0.0), -np.inf, ceiling),
+                      room(outputs - sb[:, None], output_step, -high["vds_v"], high["vds_v"])]
+        fraction = np.minimum(1.0, 0.9 * np.min([values.min(axis=-1) for values in rooms], axis=0))
+        next_vs = vs + fraction * vs_step
+        next_outputs = outputs + fraction[:, None] * output_step
+        next_sb = sb
+        if not drains_held:
+            # SB lies between the outputs, so a step that would leave them goes half way instead.
+            target = sb + sb_step
+            outside = (target - next_outputs.min(axis=-1)) * (next_outputs.max(axis=-1) - target) < 0
+            move = np.where(outside, next_outputs.mean(axis=-1) - sb, sb_step)[:, None]
+            rooms = [room(sb[:, None], move, floor, np.inf),
+                     room(sb[:, None], np.where(next_outputs > ceiling, move, 0.0), -np.inf, ceiling),
+                     room(sb[:, None] - next_outputs, move, -high["vds_v"], high["vds_v"])]
+            next_sb = sb + np.minimum(1.0, 0.9 * np.min([values.min(axis=-1) for values in rooms], axis=0)) * move[:, 0]
+
+        # A step that rounding carries off the grid is not taken, and its point stays unsolved.
+        kept = inside(table_points(next_vs, next_outputs, next_sb)[1])
+        failed |= ~kept
+        vs = np.where(kept, next_vs, vs)
+        outputs = np.where(kept[:, None], next_outputs, outputs)
+        sb = np.where(kept, next_sb, sb)
+
+    return output_drop[:, 0] - output_drop[:, 1], solved
+
+
+def compression(block, tables, bias, r_out=None):
+    """Return the output 1 dB compression point (V peak-to-peak differential) of the block at code 31.
+
+    The transfer is solved once on a grid of differential inputs and taken as odd, and the
+    fundamental of each amplitude is taken from it over one period of a sine input. With r_out,
+    the drains are held at their DC voltage and the steered current reaches the outputs through
+    r_out, which leaves the pair's steering as the only nonlinearity.
+    """
+    drains_held = r_out is not None
+    nmos = tables.nmos
+    starts = {"pair": {"vgs_v": block.vincm_v - bias.vs_v, "vds_v": bias.vout_v - bias.vs_v, "vsb_v": bias.vs_v}}
+    if not drains_held:
+        starts["off pair"] = {"vgs_v": block.vincm_v - bias.vout_v, "vds_v": 0.0, "vsb_v": bias.vout_v}
+    for device, start in starts.items():
+        for name, value in start.items():
+            if not nmos.axes[name][0] <= value <= nmos.axes[name][-1]:
+                raise PredictError(f"the {device}'s bias has {name} {value:.4g}, outside the table's "
+                                   f"{nmos.axes[name][0]:g} to {nmos.axes[name][-1]:g}")
+
+    # The small-signal gain comes from the table's gm and gds, with the off pair's gds beside the
+    # on pair's, because MB1 and MB2 tie each output to SB. The slope of the solved curve at zero is
+    # not used, because ID is linear between the table's grid lines and the cell around the bias can
+    # be a few per cent off gm.
+    load_ohm = UNITS * bias.r_load_ohm
+    gm = pair_lookup(block, tables, bias, "gm")
+    gds = 0.0
+    if not drains_held:
+        gds = pair_lookup(block, tables, bias, "gds") + pair_lookup(block, tables, bias, "gds", off=True)
+    gain = load_ohm * gm / (1 + load_ohm * gds)
+    full_swing = load_ohm * bias.i_tail_a
+    if not (math.isfinite(gain) and gain > 0 and math.isfinite(full_swing) and full_swing > 0):
+        raise PredictError(f"the pair's gain of {gain:.4g} or its full swing of {full_swing:.4g} V "
+                           "is not a positive number")
+
+    # An output bounded by the full swing is 1 dB down before the amplitude reaches 1.43 times the
+    # full swing over the gain. The transfer is solved up to twice that input, or up to where either
+    # gate would start within one slope step of the ends of the VGS axis.
+    top = min(2 * full_swing / gain, 2 * (block.vincm_v - bias.vs_v - nmos.axes["vgs_v"][0] - SLOPE_STEP_V),
+              2 * (nmos.axes["vgs_v"][-1] - block.vincm_v + bias.vs_v - SLOPE_STEP_V))
+    if not top > 0:
+        raise PredictError("the pair's bias leaves no input range for the transfer")
+    vid = np.linspace(0.0, top, TRANSFER_POINTS)
+    vod, solved = transfer(block, tables, bias, vid, drains_held)
+    inside = int(np.argmin(solved)) if not np.all(solved) else len(vid)
+    if inside < 2:
+        raise PredictError("the transfer has no solution inside the table's grid beside the bias")
+    vid, vod = vid[:inside], vod[:inside]
+    vod[0] = 0.0
+    if np.any(np.diff(vod) < -2 * TRANSFER_TOLERANCE_V):
+        raise PredictError(f"the transfer falls somewhere below a differential input of {vid[-1]:.3f} V")
+
+    phase = (np.arange(PHASES) + 0.5) * 2 * math.pi / PHASES
+
+    def fundamental(amplitude):
+        wave = np.multiply.outer(amplitude, np.sin(phase))
+        output = np.sign(wave) * np.interp(np.abs(wave), vid, vod)
+        return 2 * np.mean(output * np.sin(phase), axis=-1)
 
     def ratio(amplitude):
-        fundamental = 2 * np.mean(steered(amplitude * np.sin(phase)) * np.sin(phase))
-        return fundamental / (slope * amplitude), fundamental
+        return fundamental(amplitude) / (gain * amplitude) - 10 ** (-COMPRESSION_DB / 20)
 
-    target = 10 ** (-COMPRESSION_DB / 20)
-    low, high = 1e-3, 1.0
-    if ratio(high)[0] > target:
-        raise PredictError("the pair does not compress by 1 dB within 1 V of input")
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        if ratio(middle)[0] > target:
-            low = middle
-        else:
-            high = middle
-    fundamental = ratio(0.5 * (low + high))[1]
-    return 2 * UNITS * fundamental * r_out
+    # Where the curve starts more than 1 dB from the table's gain, its own gain at the smallest
+    # amplitude is the reference instead. This happens on the small grid of tests/cases/tables, whose
+    # 0.3 V steps of VDS bend the curve by up to 2.4 dB, and at every corner of build/tables under
+    # tests/faults/swapped_axes.patch, whose gm is read at the wrong point. Without a fault, the
+    # sized block and the first cut stay within 0.26 dB of it on build/tables.
+    amplitudes = vid[1:]
+    own = float(fundamental(amplitudes[0])) / amplitudes[0]
+    if not own > 0:
+        raise PredictError("the transfer does not rise from the bias")
+    if abs(20 * math.log10(own / gain)) > COMPRESSION_DB:
+        gain = own
+    below = np.nonzero(ratio(amplitudes) < 0)[0]
+    if below.size == 0:
+        edge = "has no solution inside the table's grid" if inside < TRANSFER_POINTS else "ends"
+        raise PredictError(f"the block does not compress by {COMPRESSION_DB:g} dB below a differential input "
+                           f"of {vid[-1]:.3f} V, above which its transfer {edge}")
+    amplitude = brentq(ratio, amplitudes[below[0] - 1], amplitudes[below[0]], xtol=1e-9)
+    scale = r_out / bias.r_load_ohm if drains_held else 1.0
+    return 2 * float(fundamental(amplitude)) * scale
 
 
 def gm_exponent(block, tables, bias):
@@ -292,7 +490,6 @@ def predict_corner(block, tables, swing_v, pelgrom=None, resistor=None):
     vdsat_tail = tables.nmos.lookup("vdsat", l_um=block.tail.l_um, vgs_v=bias.vgs_ref_v, vds_v=bias.vt_v)
     pair_headroom = bias.vout_v - swing_v / 4 - bias.vs_v - vdsat_pair
     swing_limit = 4 * (bias.vout_v - bias.vs_v - vdsat_pair)
-    op1db_pair = compression(block, tables, bias, r_out)
 
     result = {
         "corner": corner.name,
@@ -302,8 +499,8 @@ def predict_corner(block, tables, swing_v, pelgrom=None, resistor=None):
         "gbw_hz": gain * bandwidth,
         "supply_a": block.iref_a + UNITS * bias.i_tail_a,
         "noise_v": noise,
-        "op1db_v": min(op1db_pair, swing_limit),
-        "op1db_pair_v": op1db_pair,
+        "op1db_v": compression(block, tables, bias),
+        "op1db_pair_v": compression(block, tables, bias, r_out),
         "op1db_swing_v": swing_limit,
         "dnl_lsb": 0.0,
         "gm_s": gm,

@@ -8,7 +8,7 @@ The tool builds gm/ID tables from ngspice for each corner, sizes the block from 
 
 ## What is built now
 
-The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes and noise benches with `gemsize agree`, and the unit cell `vga_unit`.
+The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes, noise, p1db, iip3 and pulse benches with `gemsize agree`, and the unit cell `vga_unit`.
 
 `make all` builds the tables, sizes the VGA and draws the unit. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos, sg13_lv_pmos and rppd, fifteen runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each MOS run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep. The rppd run holds one resistor for every width and length of its grid and records R and the capacitance at its driven end.
 
@@ -25,7 +25,7 @@ The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 
 
 `gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, IREF, the finger width, the lengths the search may use and the design margins. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row. The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
 
-`gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp` and `benches/noise.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current and noise at each corner with their errors. Gain must agree within 15 % (linear) and bandwidth within 20 %, and current and noise are only printed. A miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants the two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
+`gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp`, `benches/noise.sp` and `benches/p1db.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current, noise and output 1 dB compression point at each corner with their errors. Gain must agree within 15 % (linear), bandwidth within 20 % and compression within 10 %, and current and noise are only printed. A gain or bandwidth miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. A compression miss may stand in `signoff/pending` as `gemsize:agree:op1db:CORNER`. It is then printed as `agree: listed op1db CORNER` and the command ends with `agree: open` and exit 0. An unlisted compression miss, or such a row under which nothing misses, exits 1 without the words `agree: miss`, which belong to the table faults. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants the two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
 
 The benches are plain ngspice decks that signoff runs on the block, each followed by `python3 -m gemsize.post BENCH`, which reads the files the deck wrote in the run folder and prints the figures.
 
@@ -34,6 +34,9 @@ The benches are plain ngspice decks that signoff runs on the block, each followe
 | `benches/ac.sp` | AC from 1 MHz to 20 GHz at codes 31 and 0 | `gain_max_db` at 10 MHz and `bw_ghz`, each the lower of the two codes, once |
 | `benches/codes.sp` | operating point and a 10 MHz AC point at every code | `dnl_lsb` for each of the 31 steps (from the real part of the gain) and `idd_ma` (VDD plus IREF) for each code |
 | `benches/noise.sp` | `.noise` at code 31 | `vn_in_nv`, input-referred at 10 MHz, and `idd_ma` |
+| `benches/p1db.sp` | transients of a 10 MHz tone at code 31, one per level, 10 ns to settle and one cycle to measure; the level doubles from 10 mV until the gain falls 1 dB, then three halvings narrow the bracket | `op1db_mvppd`, the differential output (peak to peak) where the fundamental's gain is 1 dB under that of a 5 mV level |
+| `benches/iip3.sp` | two transients of equal tones at 10 and 11 MHz at code 31, 10 and 20 mV per tone, each with 1 µs of whole cycles | `iip3_mvpk`, the input per tone (peak) where the extrapolated IM3 meets the fundamental, refused unless IM3 rises 3 ± 0.3 dB per dB between the levels |
+| `benches/pulse.sp` | a transient of three 1 ns pulses (50 mV differential, 50 ps edges) at code 31, spaced 2R/c for R = 40 m | `residue_pct` for the first two pulses, the output left when the next arrives as a share of the pulse's peak |
 | `benches/op.sp` | operating point at code 31 | node voltages of one unit, for `signoff sim --schematic`; no row reads it |
 
 Until the block has a layout, signoff holds these rows to the schematic only. The figures and the misses are in `signoff/pending` and [doc/vga_sizing.md](doc/vga_sizing.md).
