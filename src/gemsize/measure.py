@@ -48,9 +48,7 @@ def sweep(freq_hz, values, what, least=2):
         raise MeasureError(f"{what}: non-finite value at index {int(np.argmin(np.isfinite(values)))}")
     if freq_hz[0] <= 0:
         raise MeasureError(f"{what}: first frequency {freq_hz[0]:g} Hz is not positive")
-    if np.any(np.diff(freq_hz) <= 0):
-        index = int(np.argmax(np.diff(freq_hz) <= 0))
-        raise MeasureError(f"{what}: frequencies not strictly increasing at index {index + 1}")
+    increasing(freq_hz, what, "frequencies")
     return freq_hz, values
 
 
@@ -64,10 +62,14 @@ def record(time_s, values, what):
         raise MeasureError(f"{what}: {len(time_s)} points, at least 2 needed")
     if time_s[0] < 0:
         raise MeasureError(f"{what}: first time {time_s[0]:g} s is negative")
-    if np.any(np.diff(time_s) <= 0):
-        index = int(np.argmax(np.diff(time_s) <= 0))
-        raise MeasureError(f"{what}: times not strictly increasing at index {index + 1}")
+    increasing(time_s, what, "times")
     return time_s, values
+
+
+def increasing(axis, what, name):
+    if np.any(np.diff(axis) <= 0):
+        index = int(np.argmax(np.diff(axis) <= 0))
+        raise MeasureError(f"{what}: {name} not strictly increasing at index {index + 1}")
 
 
 def levels(amplitudes, fundamentals, what):

@@ -27,7 +27,19 @@ At commit aa63170 the sign-off also runs the ac, codes and noise benches on the 
 
 The 80 runs are ac 51 (three corners, two crossed corners, six supply points and 40 mismatch samples), codes 23 (three corners and 20 samples), noise 3 and the unit bench 3. A codes run takes about 9 s on one core, because it steps the five bits with `alter` through all 32 codes in one ngspice run. With `alterparam` and `reset` at each code it took 32 s. `gemsize agree` alone takes about 4 s (six runs in parallel).
 
-The p1db, iip3 and pulse benches (12 runs by the architecture's count) and the extracted netlist are still to come. Under two cores the spec check already takes 5.4 minutes for one block.
+## Sign-off with the transient benches
+
+At commit 5a43c6b the sign-off adds the p1db, iip3 and pulse benches, three runs each on the schematic, and `gemsize agree` in the faults check also runs the p1db bench at three corners. One `signoff run signoff/vga.toml` after `make all`:
+
+| Step | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| whole `signoff run` | 115.7 | 284.6 |
+| of which the spec check (89 bench runs) | 89 | 243 |
+| of which the faults check | 25 | 41 |
+
+On one core, alone at ss_hot, a p1db run took about 8 s (nine transients of 110 ns), an iip3 run about 6 s (two of 1.01 µs) and a pulse run about 5 s (545 ns), each with a 2 ns largest step. These times come from runs of the decks while they were written, not from the sign-off. At 1 ns steps the p1db and iip3 runs took about twice as long.
+
+Both whole runs are shorter than those at commit aa63170 although they hold nine more bench runs. The two were taken in different sessions, and the cause of the difference was not looked into. The extracted netlist is still to come, and Magic's per-finger extraction multiplies each bench's time (Design review of the plan, DR10).
 
 The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`. With the block's benches, `gemsize agree` and the two faults, a fresh clone of commit 9e733f8 took 316.6 s on 8 cores and 680.3 s under `taskset -c 0,1`.
 

@@ -1,6 +1,6 @@
 # VGA sizing
 
-The VGA is sized by `gemsize size specs/vga.toml` against the rows of `signoff/vga.limits.toml` at the three binding corners tt, ss_hot and ff_cold at once. Every figure in this note comes from that command at commit 9f10580, on the full tables that `make tables` builds at the same commit, and is read from `build/vga/sizing.json` and the table the command prints. Where a figure comes from another run, the run is named beside it.
+The VGA is sized by `gemsize size specs/vga.toml` against the rows of `signoff/vga.limits.toml` at the three binding corners tt, ss_hot and ff_cold at once. Every figure in this note comes from that command at commit 9f10580, on the full tables that `make tables` builds at the same commit, and is read from `build/vga/sizing.json` and the table the command prints. The compression figures come from the same command at commit 5a43c6b, which changed only the compression model, and the design and every other prediction came out the same. Where a figure comes from another run, the run is named beside it.
 
 ## Design point
 
@@ -67,7 +67,7 @@ The drain terms are the tables' node capacitances (overlap and junction included
 | gain_max (dB) | ≥ 12 | 12.88 | 12.20 | 13.24 | +2.4 % |
 | bandwidth (GHz) | ≥ 1.0 | 0.942 | 0.915 | 0.973 | −8.5 % |
 | supply_current (mA) | ≤ 4.0 | 3.762 | 3.760 | 3.817 | +4.6 % |
-| op1db (mVppd) | ≥ 300 | 947 | 664 | 1008 | +121 % |
+| op1db (mVppd) | ≥ 300 | 1225 | 975 | 1279 | +225 % |
 | noise (nV/√Hz) | ≤ 8 | 1.47 | 1.79 | 1.24 | +78 % |
 | dnl_mismatch (LSB, σ of the MSB step) | 3σ ≤ 0.5 | 0.024 | | | +85 % |
 | gain_spread (dB, σ) | ≤ 0.05 | 0.041 | | | +18 % |
@@ -78,14 +78,14 @@ How each figure is predicted:
 - Gain is 31·gm·(RL ∥ 1/(31·(gds_on + gds_off))) and bandwidth is 1/(2π·Rout·Cout), with RL from the rppd table at the corner.
 - Supply current is IREF plus the 31 tails.
 - Noise at 10 MHz adds the thermal and flicker current densities of the on and off pair devices and 4kT/RL at each output, and is referred to the input by the gain. PSP's flicker density is given at 1 Hz and falls as 1/f. `tests/test_conventions.py::test_flicker_density_is_given_at_one_hertz` holds sid plus sfl/f against an ngspice `.noise` run of one 6.5/0.13 µm device from 1 kHz to 10 MHz within 2 %.
-- Compression is the 1 dB point of the pair steering its fixed tail current along the table's ID(VGS) curve, or the swing at which the pair reaches VDSAT, whichever is lower. At ss_hot the swing limit sets it, at 664 mVppd.
+- Compression is the 1 dB point of the block's large-signal transfer at code 31, solved from the table with both pairs and the loads (see Compression below).
 - The mismatch figures use the kit's Pelgrom coefficients (σ(VTO) 3.9 mV·µm, mobility 0.5 %·µm, ΔW and ΔL of 4 and 2 nm) and rppd's (1.5 %·µm of sheet resistance). A unit's gain error is the tail's current error times d ln gm / d ln ID (0.70), plus the pair's current-factor error. The step from code 15 to 16 turns all 31 units round, so its σ is √31 times the unit's. The full-scale gain spread adds the units' average, MREF's error (which moves every tail together) and the two loads.
 
 The gain spread at tt is made of MREF's 0.52 % (times 0.70), the loads' 0.41 % each (over √2), and the units' 0.44 % over √31, which gives 0.47 % or 0.041 dB. MT and MREF are lengthened because a short MREF alone would exceed the row, as the architecture's first sizing (MT 16/0.5 µm) showed with 0.13 to 0.19 dB for MREF's share ("gemsize architecture", section Budgets).
 
 ## Agreement with ngspice
 
-`gemsize agree specs/vga.toml` predicts the sized block again from the tables, writes its netlist, and runs the ac and noise benches on it in ngspice at the three binding corners. The written netlist has no wiring, so the predictions here leave out the 50 fF wiring term too. The table below is the output of `make agree` at commit aa63170.
+`gemsize agree specs/vga.toml` predicts the sized block again from the tables, writes its netlist, and runs the ac, noise and p1db benches on it in ngspice at the three binding corners. The written netlist has no wiring, so the predictions here leave out the 50 fF wiring term too. The table below is the output of `make agree` at commit aa63170, and `make agree` at commit 5a43c6b gives the same figures. Its compression figures are in the section Compression.
 
 | Corner | Gain, predicted / simulated (V/V) | Bandwidth (GHz) | Supply current (mA) | Noise (nV/√Hz) |
 |---|---|---|---|---|
@@ -104,7 +104,38 @@ The signoff run at commit aa63170 measures the rows on the schematic with the sa
 | supply_current, worst code (mA) | 3.764 | 3.762 | 3.818 | ≤ 4.0 |
 | noise (nV/√Hz) | 1.48 | 1.80 | 1.25 | ≤ 8 |
 
+The `signoff run` at commit 5a43c6b adds the transient benches on the schematic, with every figure above unchanged:
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| op1db (mVppd) | 1235 | 991.6 | 1292 | ≥ 300 |
+| pulse_settling, both pulses (%) | 1.04e-4 | 9.42e-5 | 1.26e-4 | ≤ 1 |
+| iip3, stretch (mV peak per tone) | 588.9 | 515.0 | 528.2 | recorded |
+
 The bandwidth is short at tt and ss_hot before any wiring, as the next sections predict. DNL without mismatch stays within 2.4e-5 LSB. Over 20 mismatch samples at tt the worst step is −0.034 LSB, and the MSB step's sigma is 0.017 LSB against the predicted 0.024. The gain spread over 40 samples is 0.021 dB, half the predicted 0.041 dB. The mismatch model therefore overstates both, the gain spread by about a factor of 2, and since it set the 2 µm length of MT and MREF, the tails may be longer than the row needs. The cause is not found yet.
+
+## Compression
+
+The p1db bench drives a 10 MHz differential tone at code 31 and takes the fundamental by a DFT over one whole cycle after 10 ns of settling, one transient per level. The 1 dB point is interpolated in the square of the input amplitude between the two levels that bracket it, which is exact for a cubic. Two runs of draft decks, which are not kept, set the bench's length and step. With three cycles per level at the three corners, the second cycle changed the gain by less than 0.003 dB near the 1 dB point. At ss_hot the bench's 2 ns largest step reads op1db 0.13 % under a run with 0.25 ns steps.
+
+We predict compression from the block's quasi-static transfer at code 31, because the output pole near 1 GHz leaves the 10 MHz tone quasi-static. For each differential input, the transfer solves the on pair's common source, the floating source of the off pair and both outputs together from the NMOS table. Every pair device is looked up at its own VGS, VDS and VSB, the loads set the outputs, and the tail keeps its bias current. The fundamental of each amplitude is taken from that curve over one period of a sine, and the reference gain is the table's small-signal gain with the off pair's gds included.
+
+The model went through three versions, each held against the same bench:
+
+| Model | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| pair steering at fixed drains, or the swing that brings the pair to VDSAT where lower | 947 | 664 | 1008 | `gemsize size` at 9f10580 |
+| transfer with the on pair and the loads | 1253 | 1042 | 1289 | `gemsize size` with this model, which was not committed |
+| transfer with both pairs and the loads | 1225 | 975.3 | 1279 | `make agree` at 5a43c6b |
+| p1db bench on the schematic | 1235 | 991.6 | 1292 | `signoff run` and `make agree` at 5a43c6b |
+
+All figures are in mVppd. The first model took the VDSAT swing as the limit, which set 664 mVppd at ss_hot, a third under the bench. The pair leaves saturation at the negative peak well before the fundamental loses 1 dB. The second model missed the off pair. At large swings MB1 and MB2 conduct in series from the high output through SB to the low one, and that current opposes the on pair's. In the transfer at ss_hot it is about 2 µA per unit at 0.15 V of differential input. With it, the sized block agrees within 1.6 %.
+
+`gemsize agree` holds compression within 10 % at each corner. That is 0.8 dB of output level against the 10 dB between the row and the 992 mVppd that the bench gives at ss_hot. The first cut of the architecture (`tests/cases/sizing/first_cut.json`, VINCM 0.9 V) has far less headroom. It is predicted at 574.8, 364.3 and 713.6 mVppd against 604.7, 389.9 and 738.4 mVppd from the bench, which is 3.4 to 6.6 % low (`gemsize agree` at 5a43c6b with that sizing). A trial version, not kept, that also solved the tail and switch at every common source moved op1db by at most 0.12 % for the sized block and 1.8 % for the first cut, so the tail is held at its bias current.
+
+The iip3 bench runs two tones of 10 and 20 mV (peak, per tone) at 10 and 11 MHz over 1 µs of whole cycles, and extrapolates from the lower level once IM3 has risen 3 ± 0.3 dB per dB between them. At ss_hot the intercept of 515.0 mV lies 11.5 dB above the input 1 dB point of 136 mV peak, against 9.6 dB for a pure cubic. The levels were chosen from a draft run at 10, 20, 40 and 80 mV at ss_hot, not kept, where the IM3 slope was 3.1 dB/dB from 10 to 20 mV and 3.3 and 3.5 dB/dB above. Terms above the third order therefore add to the compression at the levels of the 1 dB point, which is why it lies lower than a cubic would put it.
+
+The pulse bench leaves at most 1.3e-4 % of the pulse peak when the next pulse arrives, far under the 1 % row, as the budget for a 1 GHz pole in "gemsize architecture" (section Budgets) expects. Only a slow node added to the design (a coupling capacitor, a filtered bias line) would move it.
 
 ## What limits the design
 
@@ -127,4 +158,5 @@ The row therefore stays in `signoff/pending` with this arithmetic. The three rec
 - The predicted gain spread is twice the simulated one (see Agreement with ngspice), and the tail length that it chose has not been revisited.
 - The tails' gate area is 31 × 221 µm², about 6,900 µm² with MREF, which is a third of the 20,000 µm² area row before any spacing. The drawn unit cell is 2,438 µm² (the figure vga_unit.area_um2 of `signoff run signoff/vga.toml` at commit 13da61a). The block's own floorplan is not drawn yet.
 - The tables' VSB axis ends at 0.8 V, and the off pair's source sits at the outputs. A load short enough to leave the outputs above 0.8 V at any corner cannot be evaluated, and the search counts it as failing the gain row. The chosen design's outputs sit at 0.63 to 0.73 V.
+- The compression transfer holds the tail at its bias current and leaves out the off switch's leakage into SB.
 - Only the binding corners are sized and predicted. The crossed resistor corners (ss_hot_rlow, ff_cold_rhigh) carry stretch rows and are not predicted yet.

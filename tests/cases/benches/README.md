@@ -10,7 +10,7 @@ The ac and noise benches write raw files, which are waveforms and are not commit
 
 The text files in `broken` are copies of `codes.txt` and of a noise bench's `noise_op.txt` with one fault each, made for the tests of the post script.
 
-The netlists in `standins` are behavioural stand-ins for the `vga` subcircuit, whose answers are known by hand. The tests of the p1db, iip3 and pulse benches run those benches with a stand-in in place of the VGA. Each stand-in drives OUTP and OUTN from ideal sources about 0.6 V, so the bench's load does not change its output.
+The netlists in `standins` are behavioural stand-ins for the `vga` subcircuit, whose figures have closed forms. The tests of the p1db, iip3 and pulse benches in `tests/test_benches.py` run those benches with a stand-in in place of the VGA and hold the printed figures to the closed forms. Each stand-in drives OUTP and OUTN from ideal sources about 0.6 V, so the bench's load does not change its output.
 
 | netlist | differential output |
 | --- | --- |
