@@ -39,7 +39,9 @@ At commit 5a43c6b the sign-off adds the p1db, iip3 and pulse benches, three runs
 
 On one core, alone at ss_hot, a p1db run took about 8 s (nine transients of 110 ns), an iip3 run about 6 s (two of 1.01 µs) and a pulse run about 5 s (545 ns), each with a 2 ns largest step. These times come from runs of the decks while they were written, not from the sign-off. At 1 ns steps the p1db and iip3 runs took about twice as long.
 
-Both whole runs are shorter than those at commit aa63170 although they hold nine more bench runs. The two were taken in different sessions, and the cause of the difference was not looked into. The extracted netlist is still to come, and Magic's per-finger extraction multiplies each bench's time (Design review of the plan, DR10).
+The whole `.ci/run` from a fresh clone of commit ec9fe33, with an empty HOME, took 284.6 s on 8 cores and 772.7 s under `taskset -c 0,1`. Inside the second, the spec check took 361 s, against 243 s in the sign-off run above, and the faults check 69 s.
+
+Both whole sign-off runs are shorter than those at commit aa63170 although they hold nine more bench runs. The two were taken in different sessions, and the cause of the difference was not looked into. The extracted netlist is still to come, and Magic's per-finger extraction multiplies each bench's time (Design review of the plan, DR10).
 
 The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`. With the block's benches, `gemsize agree` and the two faults, a fresh clone of commit 9e733f8 took 316.6 s on 8 cores and 680.3 s under `taskset -c 0,1`.
 
