@@ -63,3 +63,33 @@ def bench_cases(repo, kit, vga_spec, first_cut, tmp_path_factory):
                  {"vincm": design.vincm_v, "iref": design.iref_a}, folder / "runs")
         shutil.copytree(folder / "runs" / "tt" / bench, folder / bench)
     return folder
+
+
+@pytest.fixture(scope="session")
+def run_standin(repo, kit, vga_spec):
+    """Return a runner of a bench at tt with a stand-in netlist in place of the VGA. The stand-in is the
+    name of a netlist in tests/cases/benches/standins, or a Path."""
+    from gemsize.agree import bench_deck
+    from gemsize.spice import run_deck
+
+    tt = next(corner for corner in vga_spec.binding_corners if corner.name == "tt")
+
+    def run(bench, standin, folder, outputs):
+        standins = repo / "tests" / "cases" / "benches" / "standins"
+        netlist = standin if isinstance(standin, Path) else standins / f"{standin}.spice"
+        deck = bench_deck(kit, tt, (repo / "benches" / f"{bench}.sp").read_text(), netlist, vga_spec.cload_f,
+                          {"vincm": 0.85, "iref": 65e-6})
+        return run_deck(kit, deck, folder, "run", outputs=outputs)
+
+    return run
+
+
+@pytest.fixture(scope="session")
+def standin_runs(run_standin, tmp_path_factory):
+    """Run folders of the p1db and iip3 benches on the cubic stand-in and of the pulse bench on the one-pole
+    stand-in, shared by the bench tests and the broken-run tests of the post script."""
+    folder = tmp_path_factory.mktemp("standin_runs")
+    run_standin("p1db", "cubic", folder / "p1db", ["p1db_0.raw"])
+    run_standin("iip3", "cubic", folder / "iip3", ["iip3_0.raw", "iip3_1.raw"])
+    run_standin("pulse", "one_pole", folder / "pulse", ["pulse.raw"])
+    return folder

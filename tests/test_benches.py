@@ -7,27 +7,15 @@ import sys
 import numpy as np
 import pytest
 
-from gemsize.agree import bench_deck
 from gemsize.measure import pulse_arrivals, tone
 from gemsize.post import PostError, figures, p1db_levels, port_voltages
-from gemsize.spice import run_deck
 
-INTERFACE = {"vincm": 0.85, "iref": 65e-6}
 ONE_DB = 10 ** (-1 / 20)
 A1, A3, A5 = 4.0, -30.0, -36000.0  # cubic.spice and fifth_order.spice, V/V, 1/V^2 and 1/V^4
 TAU_S = 1e3 * 58e-12  # one_pole.spice
 LIGHT_MPS = 299792458
 PERIOD_S = 2 * 40 / LIGHT_MPS
 EDGE_S, FLAT_S = 50e-12, 0.95e-9  # pulse.sp, 1 ns at half height
-
-
-def standin_run(repo, kit, vga_spec, bench, standin, folder, outputs):
-    """Run a bench at tt with a stand-in of tests/cases/benches/standins in place of the VGA, and return the
-    run folder."""
-    tt = next(corner for corner in vga_spec.binding_corners if corner.name == "tt")
-    netlist = repo / "tests" / "cases" / "benches" / "standins" / f"{standin}.spice"
-    deck = bench_deck(kit, tt, (repo / "benches" / f"{bench}.sp").read_text(), netlist, vga_spec.cload_f, INTERFACE)
-    return run_deck(kit, deck, folder, "run", outputs=outputs)
 
 
 def post(repo, bench, folder):
@@ -37,15 +25,13 @@ def post(repo, bench, folder):
 
 
 @pytest.fixture(scope="module")
-def cubic_p1db(repo, kit, vga_spec, tmp_path_factory):
-    return standin_run(repo, kit, vga_spec, "p1db", "cubic", tmp_path_factory.mktemp("cubic") / "p1db",
-                       ["p1db_0.raw"])
+def cubic_p1db(standin_runs):
+    return standin_runs / "p1db"
 
 
 @pytest.fixture(scope="module")
-def pole_pulse(repo, kit, vga_spec, tmp_path_factory):
-    return standin_run(repo, kit, vga_spec, "pulse", "one_pole", tmp_path_factory.mktemp("one_pole") / "pulse",
-                       ["pulse.raw"])
+def pole_pulse(standin_runs):
+    return standin_runs / "pulse"
 
 
 # OUTPUT 1 DB COMPRESSION
@@ -93,15 +79,13 @@ def test_p1db_of_a_cubic(cubic_p1db):
 
 
 
-def test_p1db_of_a_cubic_already_compressed_at_10_mv(repo, kit, vga_spec, tmp_path):
+def test_p1db_of_a_cubic_already_compressed_at_10_mv(repo, run_standin, tmp_path):
     # With a3 = -8000 the gain at 10 mV is 0.85 of a1 (1.4 dB down), so the bracket is the 5 mV
     # reference and the first doubling, and the halvings fall between them.
     netlist = tmp_path / "steep.spice"
     netlist.write_text((repo / "tests" / "cases" / "benches" / "standins" / "cubic.spice").read_text()
                        .replace("a3=-30", "a3=-8000"))
-    tt = next(corner for corner in vga_spec.binding_corners if corner.name == "tt")
-    deck = bench_deck(kit, tt, (repo / "benches" / "p1db.sp").read_text(), netlist, vga_spec.cload_f, INTERFACE)
-    folder = run_deck(kit, deck, tmp_path / "p1db", "run", outputs=["p1db_0.raw"])
+    folder = run_standin("p1db", netlist, tmp_path / "p1db", ["p1db_0.raw"])
 
     assert len(p1db_levels(folder)) == 5
     assert figures("p1db", folder) == [("op1db_mvppd", pytest.approx(cubic_op1db_mvppd(A1, -8000.0), rel=5e-3))]
@@ -115,12 +99,12 @@ def cubic_iip3_mvpk(a1, a3, amplitude_v=10e-3):
     return 1e3 * amplitude_v * math.sqrt(fundamental_v / product_v)
 
 
-def test_iip3_of_a_cubic(repo, kit, vga_spec, tmp_path):
+def test_iip3_of_a_cubic(standin_runs):
     # The deck's 2 ns steps read each tone 0.11 to 0.19 % low, (pi f h)^2 / 3 from 9 to 12 MHz. ngspice
     # also leaves the output samples up to 4.6 uV off the cubic of their own input, which is 0.35 % of
     # the 22.5 uV products at 10 mV. The intercept moved by less than 0.2 % in runs with 1 ns and 2 ns
     # steps, and 2e-3 still parts from the 420.2 mV that the 20 mV level would give.
-    folder = standin_run(repo, kit, vga_spec, "iip3", "cubic", tmp_path / "iip3", ["iip3_0.raw", "iip3_1.raw"])
+    folder = standin_runs / "iip3"
     hand_mvpk = cubic_iip3_mvpk(A1, A3)
     assert hand_mvpk == pytest.approx(421.28, abs=0.01)
     assert cubic_iip3_mvpk(A1, A3, 20e-3) == pytest.approx(420.21, abs=0.01)
@@ -133,10 +117,10 @@ def test_iip3_of_a_cubic(repo, kit, vga_spec, tmp_path):
     assert figures("iip3", folder)[0][1] == pytest.approx(textbook_mvpk, rel=3e-3)
 
 
-def test_iip3_refuses_levels_outside_the_small_signal_region(repo, kit, vga_spec, tmp_path):
+def test_iip3_refuses_levels_outside_the_small_signal_region(run_standin, tmp_path):
     # With both tones at A, IM3 is 3/4 a3 A^3 + 25/8 a5 A^5, and 25/8 a5 / (3/4 a3) = 5000 / V^2 adds half
     # to the cubic's product at 10 mV and twice it at 20 mV, so the slope is 3 + log2(3 / 1.5) = 4.
-    folder = standin_run(repo, kit, vga_spec, "iip3", "fifth_order", tmp_path / "iip3", ["iip3_0.raw", "iip3_1.raw"])
+    folder = run_standin("iip3", "fifth_order", tmp_path / "iip3", ["iip3_0.raw", "iip3_1.raw"])
 
     def product_v(amplitude_v):
         return abs(0.75 * A3 * amplitude_v ** 3 + 25 / 8 * A5 * amplitude_v ** 5)

@@ -8,7 +8,6 @@ import sys
 import numpy as np
 import pytest
 
-from gemsize.agree import bench_deck
 from gemsize.measure import pulse_arrivals
 from gemsize.post import PostError, ac_codes, ac_figures, code_response, figures, port_voltages
 from gemsize.spice import run_deck
@@ -202,24 +201,6 @@ def test_ac_figures_of_two_written_codes(kit, tmp_path, low_gain_code):
 
 
 # BROKEN RUNS OF THE TRANSIENT BENCHES
-
-STANDINS = {"p1db": ("cubic", ["p1db_0.raw"]), "iip3": ("cubic", ["iip3_0.raw", "iip3_1.raw"]),
-            "pulse": ("one_pole", ["pulse.raw"])}
-
-
-@pytest.fixture(scope="module")
-def standin_runs(repo, kit, vga_spec, tmp_path_factory):
-    """Run folders of the p1db, iip3 and pulse benches at tt with a stand-in of tests/cases/benches/standins
-    in place of the VGA, to be copied and damaged."""
-    tt = next(corner for corner in vga_spec.binding_corners if corner.name == "tt")
-    folder = tmp_path_factory.mktemp("standin_runs")
-    for bench, (standin, outputs) in STANDINS.items():
-        netlist = repo / "tests" / "cases" / "benches" / "standins" / f"{standin}.spice"
-        deck = bench_deck(kit, tt, (repo / "benches" / f"{bench}.sp").read_text(), netlist, vga_spec.cload_f,
-                          {"vincm": 0.85, "iref": 65e-6})
-        run_deck(kit, deck, folder / bench, "run", outputs=outputs)
-    return folder
-
 
 def keep_levels(folder, *kept):
     for path in folder.glob("p1db_*.raw"):

@@ -20,9 +20,9 @@ class Figure(NamedTuple):
     row: str
     name: str
     unit: str
-    scale: float         # from the prediction's SI value to the printed unit
-    tolerance: float     # on the linear ratio; None where only printed
-    listable: bool       # a miss may stand in signoff/pending as gemsize:agree:ROW:CORNER
+    scale: float             # from the prediction's SI value to the printed unit
+    tolerance: float | None  # on the linear ratio; None where only printed
+    listable: bool           # a miss may stand in signoff/pending as gemsize:agree:ROW:CORNER
 
 
 # Compression is held within 10 %, which is 0.8 dB of output level against the 10 dB between the
