@@ -2,10 +2,10 @@ PYTHON ?= python3
 SPEC ?= specs/vga.toml
 BUILD := build/vga
 TABLES := build/tables
-TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py spice.py spec.py kit.py)
-SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py netlist.py unit.py) $(TABLE_SOURCES)
+TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py table_files.py spice.py spec.py kit.py)
+SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py corner_tables.py netlist.py sizing_file.py) $(TABLE_SOURCES)
 
-.PHONY: all tables vga unit test check-lookup agree small-tables table-plots signoff clean
+.PHONY: all tables vga unit test check-lookup agree mismatch small-tables table-plots signoff clean
 
 all: tables vga unit
 
@@ -47,6 +47,9 @@ check-lookup: tables
 
 agree: vga
 	gemsize agree $(SPEC) --tables $(TABLES) --sizing $(BUILD)/sizing.json
+
+mismatch: vga
+	gemsize mismatch $(SPEC) --tables $(TABLES) --sizing $(BUILD)/sizing.json
 
 signoff: all
 	signoff run signoff/vga.toml

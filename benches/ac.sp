@@ -4,7 +4,7 @@ vga testbench: differential gain at 10 MHz and -3 dB bandwidth at the full-scale
 * vincm and iref copy build/vga/sizing.json. cload comes from each row.
 * The bits start at code 31, and the control section sets code 0 by alter.
 .param vincm=0.85
-.param iref=65u
+.param iref=18.6u
 
 * SUPPLY, REFERENCE AND CODE
 Vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ vga testbench: supply current and signed gain at 10 MHz at every code
 * vincm and iref copy build/vga/sizing.json. cload comes from each row.
 * The bits start at code 0, and the control section steps them through every code.
 .param vincm=0.85
-.param iref=65u
+.param iref=18.6u
 
 * SUPPLY, REFERENCE AND CODE
 * IREF is drawn from the VDD source, so the current of Vdd is VDD plus IREF.

@@ -3,7 +3,7 @@ vga testbench: two-tone input IP3 at 10 and 11 MHz, code 31
 * PARAMETERS
 * vincm and iref copy build/vga/sizing.json. cload comes from each row.
 .param vincm=0.85
-.param iref=65u
+.param iref=18.6u
 
 * SUPPLY, REFERENCE AND CODE
 Vdd vdd 0 {vdd}

@@ -3,7 +3,7 @@ vga testbench: input-referred noise density at 10 MHz, code 31
 * PARAMETERS
 * vincm and iref copy build/vga/sizing.json. cload comes from each row.
 .param vincm=0.85
-.param iref=65u
+.param iref=18.6u
 
 * SUPPLY, REFERENCE AND CODE
 * IREF is drawn from the VDD source, so the current of Vdd is VDD plus IREF.

@@ -3,7 +3,7 @@ vga testbench: DC operating point at code 31, with the inner nodes of one unit
 * PARAMETERS
 * vincm and iref copy build/vga/sizing.json.
 .param vincm=0.85
-.param iref=65u
+.param iref=18.6u
 
 * SUPPLY, REFERENCE AND CODE
 Vdd vdd 0 {vdd}

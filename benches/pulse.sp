@@ -6,7 +6,7 @@ vga testbench: output left from one radar pulse when the next arrives, code 31
 * Receiver Front-End in 0.18-um CMOS", section II, equation 1), and the 50 ps edges are those of
 * its section II. The 50 mV differential pulse stays well inside the linear range.
 .param vincm=0.85
-.param iref=65u
+.param iref=18.6u
 .param light_mps=299792458
 .param range_m=40
 .param period_s={2 * range_m / light_mps}

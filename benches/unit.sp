@@ -6,10 +6,10 @@ vga_unit testbench: signed gain at 10 MHz with the bit high over the bit low
 * because MREF must mirror MT 1:1.
 * Each load drops 0.5 V at half the unit current, near the load drop of the block's
 * headroom budget, so the pair sees the block's drain bias.
-.param mt_w=110.5u
+.param mt_w=91u
 .param mt_l=2u
-.param mt_ng=34
-.param iunit=119.27u
+.param mt_ng=28
+.param iunit=126.19u
 .param rload={1/iunit}
 .param vincm=0.85
 .param bit=1

@@ -9,8 +9,8 @@ import numpy as np
 from gemsize.kit import load_kit
 from gemsize.spec import read_spec
 from gemsize.spice import ngspice_version, run_deck
-from gemsize.tables import (OP_VARIABLES, Grid, node_quantities, op_vector, read_traces, save_lines, sweep_arrays,
-                            sweep_deck)
+from gemsize.table_files import read_traces, save_lines
+from gemsize.tables import OP_VARIABLES, Grid, node_quantities, op_vector, sweep_arrays, sweep_deck
 
 REPO = Path(__file__).resolve().parents[1]
 DEVICE = "sg13_lv_nmos"
@@ -32,13 +32,11 @@ def run_sweep(kit, corner, spec, folder):
 # ONE OPERATING POINT PER PROCESS
 
 def point_deck(kit, corner, spec, l_um, vsb_v, vds_v, vgs_v):
-    library, section = kit.mos_library(corner.process)
     width_um = spec.finger_um * spec.table_fingers
     saves = [op_vector(kit, DEVICE, INSTANCE, variable) for variable in OP_VARIABLES]
     lines = [
         f"operating point of {DEVICE} at corner {corner.name}",
-        f".lib {library} {section}",
-        f".temp {corner.temp_c:g}",
+        *kit.corner_header(corner),
         "",
         f"vgs g 0 dc {vgs_v:g}",
         f"vds d 0 dc {vds_v:g}",

@@ -49,7 +49,7 @@ def bench_cases(repo, kit, vga_spec, first_cut, tmp_path_factory):
 
     from gemsize.agree import simulate
     from gemsize.netlist import write_vga_netlist
-    from gemsize.unit import read_sizing
+    from gemsize.sizing_file import read_sizing
 
     folder = tmp_path_factory.mktemp("bench_cases")
     for name in ("codes", "broken"):

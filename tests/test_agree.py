@@ -6,7 +6,7 @@ import pytest
 from gemsize import agree as agree_module
 from gemsize.agree import Agreement, AgreeError, bench_deck, block_of, compare, judge, read_pending
 from gemsize.cli import main
-from gemsize.unit import read_sizing
+from gemsize.sizing_file import read_sizing
 
 SIMULATED = {"gain": 4.0, "bandwidth": 1.0, "current": 3.8, "noise": 1.5, "compression": 990.0}
 INTERFACE = {"vincm": 0.9, "iref": 65e-6}
@@ -180,7 +180,7 @@ def test_bench_deck_keeps_the_title_first_and_adds_the_corner(kit, vga_spec, rep
 
 @pytest.mark.parametrize("old, new, message", [
     (".param vincm=0.85\n", "", r"sets \.param vincm 0 times"),
-    (".param iref=65u\n", ".param iref=65u\n.param iref=70u\n", r"sets \.param iref 2 times"),
+    (".param iref=18.6u\n", ".param iref=18.6u\n.param iref=70u\n", r"sets \.param iref 2 times"),
 ])
 def test_bench_without_exactly_one_interface_parameter_fails(kit, vga_spec, repo, tmp_path, old, new, message):
     text = (repo / "benches" / "noise.sp").read_text()

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from gemsize.spice import run_deck
-from gemsize.tables import OP_VARIABLES, node_quantities, op_vector, open_raw, read_traces
+from gemsize.table_files import open_raw, read_traces
+from gemsize.tables import OP_VARIABLES, node_quantities, op_vector
 
 FREQUENCY_HZ = 100e6
 VGS_V, VDS_V, VSB_V = 0.6, 0.6, 0.2

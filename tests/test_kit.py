@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from gemsize.kit import KitError, load_kit
+from gemsize.spec import Corner
 
 
 def test_unknown_kit_is_named():
@@ -92,3 +95,44 @@ def test_mos_sign(kit, model, sign):
 def test_resistor_has_no_sign(kit):
     with pytest.raises(KitError, match=r"device rppd is no MOS device"):
         kit.device("rppd").sign
+
+
+# CORNER HEADER
+
+def test_corner_header_loads_both_libraries_at_the_corner(kit):
+    corner = Corner("ff_cold", "ff", 1.2, -40.0, "bcs", "bcs")
+
+    assert kit.corner_header(corner) == [
+        f".lib {kit.model_folder / 'cornerMOSlv.lib'} mos_ff",
+        f".lib {kit.model_folder / 'cornerRES.lib'} res_bcs",
+        ".temp -40",
+    ]
+
+
+def test_corner_header_with_mismatch_loads_the_mismatch_sections(kit):
+    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
+
+    assert kit.corner_header(corner, mismatch=True) == [
+        f".lib {kit.model_folder / 'cornerMOSlv.lib'} mos_tt_mismatch",
+        f".lib {kit.model_folder / 'cornerRES.lib'} res_typ_mismatch",
+        ".temp 27",
+    ]
+
+
+@pytest.mark.parametrize("mismatch", [False, True])
+@pytest.mark.parametrize("process, res", [("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("sf", "typ"), ("fs", "typ")])
+def test_corner_header_names_sections_that_the_kit_holds(kit, process, res, mismatch):
+    for line in kit.corner_header(Corner("any", process, 1.2, 27.0, res, "typ"), mismatch=mismatch)[:2]:
+        _, path, section = line.split()
+        sections = {words[1] for words in map(str.split, Path(path).read_text().splitlines())
+                    if len(words) > 1 and words[0].upper() == ".LIB"}
+        assert section in sections
+
+
+@pytest.mark.parametrize("process, res, message", [
+    ("xx", "typ", r"has no MOS corner 'xx'"),
+    ("tt", "rlow", r"has no resistor corner 'rlow'"),
+])
+def test_corner_header_of_an_unknown_corner_fails(kit, process, res, message):
+    with pytest.raises(KitError, match=message):
+        kit.corner_header(Corner("odd", process, 1.2, 27.0, res, "typ"))

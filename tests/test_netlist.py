@@ -5,9 +5,9 @@ import pytest
 
 from gemsize.kit import load_kit
 from gemsize.netlist import BenchError, bench_mismatch, vga_netlist, write_unit_netlist, write_vga_netlist
+from gemsize.sizing_file import SizesError, read_sizes, read_sizing
 from gemsize.spice import run_deck
-from gemsize.tables import read_traces
-from gemsize.unit import SizesError, read_sizes, read_sizing
+from gemsize.table_files import read_traces
 
 # device: (drain, gate, source, bulk), as in the unit schematic
 UNIT_NETS = {

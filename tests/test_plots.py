@@ -8,7 +8,8 @@ from PIL import Image
 from gemsize.kit import load_kit
 from gemsize.plots import PlotError, commit_label, curve, footer, main, plot_tables
 from gemsize.spec import read_spec
-from gemsize.tables import GRIDS, TABLE_DEVICES, Table, TableError, build_tables
+from gemsize.table_files import TableError
+from gemsize.tables import GRIDS, TABLE_DEVICES, Table, build_tables
 
 BUILD_COMMAND = "gemsize tables specs/vga.toml --grid small --corners tt"
 
@@ -59,6 +60,28 @@ def test_curve_keeps_only_conducting_points(small_tables):
     values = curve(table, 0.13, 0.6, 0.0)
     assert np.all(values["id_w"] > 0)
     assert values["gm_id"].size == np.count_nonzero(table.data["id"][0, 0, 2] > 0)
+
+
+def test_legends_keep_their_font_size(table_cases, tmp_path, monkeypatch):
+    # The figure is read back rather than compared as an image, because the pixels of its text
+    # depend on the FreeType build that matplotlib uses.
+    import matplotlib.pyplot as plt
+
+    figures = []
+    close = plt.close
+
+    def keep(figure=None):
+        figures.append(figure)
+        close(figure)
+
+    monkeypatch.setattr(plt, "close", keep)
+    plot_tables(table_cases, tmp_path / "plots", devices=["sg13_lv_nmos"], commit="abc1234")
+
+    legends = [panel.get_legend() for panel in figures[0].axes if panel.get_legend() is not None]
+    assert [legend.get_title().get_text() for legend in legends] == ["corner", "length"]
+    for legend in legends:
+        assert legend.get_title().get_fontsize() == pytest.approx(8, rel=1e-9)
+        assert [text.get_fontsize() for text in legend.get_texts()] == pytest.approx([8] * 3, rel=1e-9)
 
 
 # FAILURES

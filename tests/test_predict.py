@@ -7,11 +7,11 @@ import pytest
 from scipy.optimize import brentq
 
 from gemsize import predict
+from gemsize.corner_tables import load_corner_tables
 from gemsize.predict import Block, PredictError, compression, invert, mismatch, predict_corner, solve_bias
-from gemsize.sizing import load_corner_tables
+from gemsize.sizing_file import MosSize
 from gemsize.spec import read_spec
-from gemsize.tables import TableError
-from gemsize.unit import MosSize
+from gemsize.table_files import TableError
 
 UNITS = 31
 FINGER_UM = 3.25
@@ -24,7 +24,8 @@ def nmos(fingers, l_um):
     return MosSize("sg13_lv_nmos", round(fingers * FINGER_UM, 6), l_um, fingers)
 
 
-# The sizes that the sizer gives the small spec for pair 6.5/0.13 um, load width 4 um and tail length 0.5 um
+# The sizes that the sizer gave the small spec for pair 6.5/0.13 um, load width 4 um and tail length 0.5 um,
+# when IREF was fixed at 65 uA
 BLOCK = Block(
     pair=nmos(2, 0.13),
     switch=nmos(4, 0.13),
@@ -472,13 +473,47 @@ def test_op1db_is_the_large_signal_figure_and_the_swing_stays_apart(corner_table
 
 # MISMATCH
 
-def test_msb_step_sums_every_unit_error(corner_tables, kit):
+@pytest.fixture(scope="module")
+def block_mismatch(corner_tables, kit):
     tables = corner_tables["tt"]
-    result = mismatch(BLOCK, tables, solve_bias(BLOCK, tables), kit.mismatch("sg13_lv_nmos"),
-                      kit.resistor_mismatch("rppd"))
+    return mismatch(BLOCK, tables, solve_bias(BLOCK, tables), kit.mismatch("sg13_lv_nmos"),
+                    kit.resistor_mismatch("rppd"))
 
-    assert result["unit_sigma"] > 0
-    assert result["dnl_sigma_lsb"] == pytest.approx(math.sqrt(31) * result["unit_sigma"], rel=1e-12)
+
+def relative(value_db):
+    return 10 ** (value_db / 20) - 1
+
+
+def test_msb_step_sums_every_unit_error(block_mismatch):
+    result = block_mismatch
+    terms = result["dnl_terms_lsb"]
+
+    assert list(terms) == ["tails", "pairs", "switches"]
+    assert terms["tails"] > 0 and terms["pairs"] > 0
+    assert result["dnl_sigma_lsb"] == pytest.approx(math.sqrt(sum(value ** 2 for value in terms.values())), rel=1e-12)
+    assert terms["tails"] == pytest.approx(result["gm_exponent"] * result["tail_sigma"] * math.sqrt(UNITS), rel=1e-12)
+    assert terms["pairs"] == pytest.approx(result["pair_gain_sigma"] * math.sqrt(UNITS), rel=1e-12)
+
+
+def test_gain_spread_sums_the_relative_shares(block_mismatch):
+    result = block_mismatch
+    shares = result["spread_terms_db"]
+    total = math.sqrt(sum(relative(value) ** 2 for value in shares.values()))
+
+    assert list(shares) == ["mref", "tails", "pairs", "switches", "loads"]
+    assert result["gain_spread_db"] == pytest.approx(20 * math.log10(1 + total), rel=1e-12)
+    assert relative(shares["mref"]) == pytest.approx(result["current_sensitivity"] * result["ref_sigma"], rel=1e-9)
+    assert relative(shares["tails"]) == pytest.approx(
+        result["current_sensitivity"] * result["tail_sigma"] / math.sqrt(UNITS), rel=1e-9)
+    assert relative(shares["pairs"]) == pytest.approx(
+        result["pair_gain_sigma"] * math.sqrt((1 - 1 / math.pi) / UNITS), rel=1e-9)
+    assert relative(shares["loads"]) == pytest.approx(result["load_sensitivity"] * result["load_sigma"] / math.sqrt(2),
+                                                      rel=1e-9)
+
+
+def test_switches_reach_neither_figure(block_mismatch):
+    assert block_mismatch["dnl_terms_lsb"]["switches"] == 0.0
+    assert block_mismatch["spread_terms_db"]["switches"] == 0.0
 
 
 def test_longer_mirror_at_the_same_ratio_narrows_the_gain_spread(corner_tables, kit):

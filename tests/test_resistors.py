@@ -16,7 +16,8 @@ from gemsize.spice import SpiceError
 from gemsize.resistors import (AC_PLOT, OP_PLOT, RESISTOR_FORMAT, RESISTOR_GRIDS, ResistorGrid, ResistorTable,
                                kit_grid, kit_widths, read_plots, resistor_arrays,
                                resistor_deck, resistor_meta, rppd_limits, spice_length_um, write_resistor_table)
-from gemsize.tables import GRIDS, Grid, TableError, build_tables
+from gemsize.table_files import TableError
+from gemsize.tables import GRIDS, Grid, build_tables
 
 SMALL = RESISTOR_GRIDS["small"]
 BINDING = ("tt", "ss_hot", "ff_cold")
@@ -59,19 +60,19 @@ def test_deck_runs_one_operating_point_and_one_ac_point(kit, vga_spec):
     assert lines[-1] == ".end"
 
 
-@pytest.mark.parametrize("corner, library, temperature", [
-    ("tt", ".lib cornerRES.lib res_typ", ".temp 27"),
-    ("ss_hot", ".lib cornerRES.lib res_wcs", ".temp 125"),
-    ("ff_cold", ".lib cornerRES.lib res_bcs", ".temp -40"),
-    ("ss_hot_rlow", ".lib cornerRES.lib res_bcs", ".temp 125"),
-    ("ff_cold_rhigh", ".lib cornerRES.lib res_wcs", ".temp -40"),
+@pytest.mark.parametrize("corner, section, temperature", [
+    ("tt", "res_typ", ".temp 27"),
+    ("ss_hot", "res_wcs", ".temp 125"),
+    ("ff_cold", "res_bcs", ".temp -40"),
+    ("ss_hot_rlow", "res_bcs", ".temp 125"),
+    ("ff_cold_rhigh", "res_wcs", ".temp -40"),
 ])
-def test_deck_loads_the_resistor_section_of_its_corner(kit, vga_spec, corner, library, temperature):
+def test_deck_loads_the_resistor_section_of_its_corner(kit, vga_spec, corner, section, temperature):
     lines = deck_lines(kit, vga_spec.corner(corner))
 
-    assert [line for line in lines if line.startswith(".lib")] == [library]
+    libraries = [line for line in lines if line.startswith(".lib")]
+    assert libraries[1:] == [f".lib {kit.model_folder / 'cornerRES.lib'} {section}"]
     assert [line for line in lines if line.startswith(".temp")] == [temperature]
-    assert not any("MOS" in line for line in lines if line.startswith(".lib"))
 
 
 def test_bias_follows_the_supply_of_the_corner(kit):

@@ -4,7 +4,7 @@ import pytest
 
 from gemsize.cli import main
 from gemsize.kit import KitError
-from gemsize.unit import CELL_WEIGHTS, SizesError, read_sizes, read_sizing
+from gemsize.sizing_file import CELL_WEIGHTS, SizesError, read_sizes, read_sizing
 
 
 def changed(first_cut, tmp_path, change):

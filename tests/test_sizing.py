@@ -10,17 +10,21 @@ from types import SimpleNamespace
 
 import pytest
 
-from gemsize.sizing import (PREDICTION_COLUMNS, admissible, best_candidate, evaluate,
-                            load_corner_tables, rank, read_targets, size, size_candidate, smallest_margin,
-                            spread_margin)
+import gemsize.sizing
+from gemsize.corner_tables import load_corner_tables
+from gemsize.predict import UNITS, current_sigma, mismatch, predict_corner, solve_bias
+from gemsize.sizing import (BUDGET_TOLERANCE, IREF_STEP_A, PREDICTION_COLUMNS, NoDesign, admissible, best_candidate,
+                            crossed_predictions, evaluate, layout_budget, mirror_area_um2, rank, read_targets, size,
+                            size_candidate, smallest_margin, spread_margin, stretch_table)
+from gemsize.sizing_file import UNIT_DEVICES, MosSize, read_sizing
 from gemsize.spec import SpecError, read_spec
-from gemsize.tables import TableError
-from gemsize.unit import UNIT_DEVICES, read_sizing
+from gemsize.table_files import TableError
 
 SIGNOFF_LIMITS = 'limits = "../../../signoff/vga.limits.toml"'
-CANDIDATE = dict(pair_l_um=0.13, pair_fingers=2, load_w_um=4.0, tail_l_um=0.5)
+CANDIDATE = dict(pair_l_um=0.13, pair_fingers=2, load_w_um=4.0, tail_l_um=2.0)
 BINDING = ("tt", "ss_hot", "ff_cold")
-CURRENT_CASES = {"current_just_enough": 2.978, "current_short": 2.948}
+CROSSED = ("ss_hot_rlow", "ff_cold_rhigh")
+CURRENT_CASES = {"current_just_enough": 2.84, "current_short": 2.812}
 
 
 @pytest.fixture(scope="module")
@@ -39,8 +43,14 @@ def corner_tables(spec, table_cases):
 
 
 @pytest.fixture(scope="module")
-def sized_block(spec, corner_tables):
-    return size_candidate(spec, spec.sizing(), read_targets(spec), corner_tables, **CANDIDATE)
+def coefficients(kit):
+    return kit.mismatch("sg13_lv_nmos"), kit.resistor_mismatch("rppd")
+
+
+@pytest.fixture(scope="module")
+def sized_block(spec, corner_tables, coefficients):
+    return size_candidate(spec, spec.sizing(), read_targets(spec), corner_tables, coefficients=coefficients,
+                          **CANDIDATE)
 
 
 @pytest.fixture(scope="module")
@@ -60,12 +70,14 @@ def size_runs(repo, tmp_path_factory):
     return runs
 
 
-def spec_copy(cases, tmp_path, limits_text):
+def spec_copy(cases, tmp_path, limits_text, changes=()):
     (tmp_path / "limits.toml").write_text(limits_text)
     text = (cases / "small.toml").read_text()
-    assert SIGNOFF_LIMITS in text
+    for old, new in [(SIGNOFF_LIMITS, 'limits = "limits.toml"'), *changes]:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
     path = tmp_path / "spec.toml"
-    path.write_text(text.replace(SIGNOFF_LIMITS, 'limits = "limits.toml"'))
+    path.write_text(text)
     return read_spec(path)
 
 
@@ -154,6 +166,8 @@ def test_sizing_file_lists_every_device_and_reads_back(size_runs):
     design = read_sizing(path)
     assert list(design.unit) == list(UNIT_DEVICES)
     assert design.load.model == "rppd"
+    assert list(data["stretch"]) == ["gain_max_rspread", "bandwidth_rspread"]
+    assert list(data["layout_budget"]) == ["tt", "ss_hot"]
 
 
 def test_predictions_hold_one_line_per_binding_corner(size_runs):
@@ -268,17 +282,37 @@ def test_gain_spread_row_runs_at_tt(spec):
     assert read_targets(spec).row_corners["gain_spread"] == ("tt",)
 
 
-ADMISSIBLE_DESIGN = SimpleNamespace(pair_vds_margin_v=0.02, bandwidth_shortfall=0.3)
-ADMISSIBLE_TARGETS = SimpleNamespace(supply_a=4e-3, bw_hz=1e9)
+ADMISSIBLE_DESIGN = SimpleNamespace(pair_vds_margin_v=0.02, bandwidth_shortfall=0.3, mirror_area_share=0.4)
+ADMISSIBLE_TARGETS = SimpleNamespace(supply_a=4e-3, bw_hz=1e9, area_um2=20000.0)
 
 
-def bounded(**changes):
+def mirror(ref_l_um=4.0):
+    # 31 tails of 256 um2 and MREF of 64 um2 fill the 8000 um2 share at ref_l_um = 4
+    return SimpleNamespace(tail=MosSize("sg13_lv_nmos", 64.0, 4.0, 16), ref=MosSize("sg13_lv_nmos", 16.0, ref_l_um, 4))
+
+
+def bounded(block=None, **changes):
     prediction = {"supply_a": 4e-3, "pair_headroom_v": 0.02, "bw_hz": 1e9 * (1 - 0.3)}
-    return {"predictions": {"tt": dict(prediction), "ss_hot": dict(prediction, **changes)}}
+    return {"block": block or mirror(), "predictions": {"tt": dict(prediction), "ss_hot": dict(prediction, **changes)}}
 
 
 def test_candidate_at_every_bound_is_admissible():
+    assert mirror_area_um2(mirror()) == 8000.0
     assert admissible(bounded(), ADMISSIBLE_DESIGN, ADMISSIBLE_TARGETS) is None
+
+
+def test_mirror_just_past_its_area_share_is_refused():
+    block = mirror(ref_l_um=4.0 * (1 + 1e-9))
+
+    assert mirror_area_um2(block) > 8000.0
+    assert admissible(bounded(block), ADMISSIBLE_DESIGN, ADMISSIBLE_TARGETS) == (
+        "gives the tails and MREF 8000 um2 of gate area, over 40% of the 20000 um2 area row")
+
+
+def test_mirror_area_is_not_checked_without_an_area_row():
+    targets = SimpleNamespace(supply_a=4e-3, bw_hz=1e9, area_um2=None)
+
+    assert admissible(bounded(mirror(ref_l_um=400.0)), ADMISSIBLE_DESIGN, targets) is None
 
 
 @pytest.mark.parametrize("change, reason", [
@@ -294,10 +328,168 @@ def test_candidate_just_past_a_bound_is_refused_naming_its_corner(change, reason
     assert re.match(reason, admissible(candidate, ADMISSIBLE_DESIGN, ADMISSIBLE_TARGETS) or "")
 
 
-def test_corner_order_does_not_change_the_block(spec, corner_tables, sized_block):
-    block = size_candidate(spec, spec.sizing(), read_targets(spec), corner_tables[::-1], **CANDIDATE)
+def test_corner_order_does_not_change_the_block(spec, corner_tables, coefficients, sized_block):
+    block = size_candidate(spec, spec.sizing(), read_targets(spec), corner_tables[::-1], coefficients=coefficients,
+                           **CANDIDATE)
 
     assert block == sized_block
+
+
+# SETTLING, BUDGET AND MIRROR
+
+def test_candidate_that_needs_a_second_pass_does_not_settle_in_one(monkeypatch, spec, corner_tables, coefficients,
+                                                                   sized_block):
+    arguments = (spec, spec.sizing(), read_targets(spec), corner_tables)
+    monkeypatch.setattr(gemsize.sizing, "SETTLE_PASSES", 1)
+
+    with pytest.raises(NoDesign, match=r"^the tail, switch and load did not settle in 1 passes$"):
+        size_candidate(*arguments, coefficients=coefficients, **CANDIDATE)
+
+    monkeypatch.undo()
+    assert size_candidate(*arguments, coefficients=coefficients, **CANDIDATE) == sized_block
+
+
+def test_highest_corner_spends_the_budget_less_the_iref_rounding(spec, corner_tables, sized_block):
+    budget = read_targets(spec).supply_a * (1 - spec.sizing().current_margin)
+    supplies = []
+    for tables in corner_tables:
+        tail = solve_bias(sized_block, tables).i_tail_a
+        supplies.append((sized_block.iref_a + UNITS * tail, tail))
+    highest, tail = max(supplies)
+    rounding = IREF_STEP_A * (1 + UNITS * tail / sized_block.iref_a)
+
+    assert sized_block.iref_a / IREF_STEP_A == pytest.approx(round(sized_block.iref_a / IREF_STEP_A), rel=0, abs=1e-6)
+    assert highest <= budget
+    assert highest >= budget * (1 - BUDGET_TOLERANCE) - rounding
+
+
+def test_iref_range_that_cannot_hold_the_solved_iref_gives_no_design(repo, cases, tmp_path, corner_tables,
+                                                                    coefficients):
+    limits = (repo / "signoff" / "vga.limits.toml").read_text()
+    narrow = spec_copy(cases, tmp_path, limits, [("iref_ua = [10, 65]", "iref_ua = [1, 2]")])
+    assert narrow.sizing().iref_range_a == pytest.approx((1e-6, 2e-6), rel=1e-12)
+
+    with pytest.raises(NoDesign, match=r"^no whole MREF keeps IREF inside 1 to 2 uA$"):
+        size_candidate(narrow, narrow.sizing(), read_targets(narrow), corner_tables, coefficients=coefficients,
+                       **CANDIDATE)
+
+
+@pytest.mark.parametrize("iref_ua, reserve, bound", [("[10, 65]", "0.25", "range"), ("[1, 65]", "0.5", "goal")])
+def test_mref_is_the_fewest_fingers_that_hold_the_spread_goal(repo, cases, tmp_path, corner_tables, coefficients,
+                                                              iref_ua, reserve, bound):
+    # With IREF down to 1 uA and a quarter of the row kept, one finger holds the goal on the small
+    # tables, so the goal's case keeps half of the row, which takes three.
+    limits = (repo / "signoff" / "vga.limits.toml").read_text()
+    spec = spec_copy(cases, tmp_path, limits, [("iref_ua = [10, 65]", f"iref_ua = {iref_ua}"),
+                                               ("spread_reserve = 0.25", f"spread_reserve = {reserve}")])
+    targets, design = read_targets(spec), spec.sizing()
+    pelgrom, resistor = coefficients
+    block = size_candidate(spec, design, targets, corner_tables, coefficients=coefficients, **CANDIDATE)
+    ref = block.ref
+    goal = 10 ** (targets.gain_spread_db * (1 - design.spread_margin) / 20) - 1
+
+    def squared_spread(tables, bias, shares, fingers):
+        # MREF's share with the other groups held, as the sizer weighs a finger count
+        others = sum((10 ** (value / 20) - 1) ** 2 for group, value in shares["spread_terms_db"].items()
+                     if group != "mref")
+        mos = MosSize(ref.model, round(fingers * spec.finger_um, 6), ref.l_um, fingers)
+        point = {"vgs_v": bias.vgs_ref_v, "vds_v": bias.vgs_ref_v}
+        reach = shares["current_sensitivity"] * shares["tail_follow"]
+        return (reach * current_sigma(mos, tables, point, pelgrom)) ** 2 + others
+
+    spread_tables = [tables for tables in corner_tables if tables.corner.name in targets.row_corners["gain_spread"]]
+    assert spread_tables
+    fewer_leaves_range = block.iref_a * (ref.ng - 1) / ref.ng < design.iref_range_a[0]
+    for tables in spread_tables:
+        bias = solve_bias(block, tables)
+        shares = mismatch(block, tables, bias, pelgrom, resistor)
+        fewer_breaks_goal = squared_spread(tables, bias, shares, ref.ng - 1) > goal ** 2
+
+        assert shares["gain_spread_db"] <= targets.gain_spread_db * (1 - design.spread_margin)
+        assert squared_spread(tables, bias, shares, ref.ng) <= goal ** 2
+        assert (fewer_leaves_range, fewer_breaks_goal) == (bound == "range", bound == "goal")
+
+
+def test_mref_chosen_at_the_top_of_the_iref_range_keeps_iref_inside_it(repo, cases, tmp_path, coefficients,
+                                                                     table_cases):
+    # At 2.928 mA, MREF starts at 12 fingers and 260 uA. Three fingers would take IREF above 65 uA
+    # once the freed current is spread over the units, so MREF ends at two with IREF at 47.1 uA.
+    limits = (repo / "signoff" / "vga.limits.toml").read_text()
+    assert limits.count("max = 4.0\n") == 1
+    tight = spec_copy(cases, tmp_path, limits.replace("max = 4.0\n", "max = 2.928\n"))
+    low, high = tight.sizing().iref_range_a
+
+    block = size_candidate(tight, tight.sizing(), read_targets(tight), load_corner_tables(tight, table_cases),
+                           coefficients=coefficients, pair_l_um=0.13, pair_fingers=2, load_w_um=1.0, tail_l_um=0.5)
+
+    assert low <= block.iref_a <= high
+
+
+# STRETCH ROWS AND LAYOUT BUDGET
+
+def test_crossed_corners_without_tables_give_the_error_text(spec, table_cases, sized_block):
+    crossed = crossed_predictions(spec, table_cases, sized_block, read_targets(spec))
+
+    assert list(crossed) == ["gain_max_rspread", "bandwidth_rspread"]
+    for row in crossed.values():
+        assert list(row) == list(CROSSED)
+        for corner, value in row.items():
+            assert re.match(rf"^table {corner}/sg13_lv_nmos not found at .*{corner}/sg13_lv_nmos\.npz "
+                            r"\(run gemsize tables\)$", value)
+    lines = stretch_table(spec, crossed).splitlines()[1:]
+    assert len(lines) == 4
+    assert all(re.match(r"^\w+_rspread +(ss_hot_rlow|ff_cold_rhigh) +not predicted: table ", line) for line in lines)
+
+
+def test_crossed_corners_of_the_full_tables_are_predicted(repo, spec, sized_block):
+    tables = repo / "build" / "tables"
+    assert (tables / "built").is_file(), f"{tables} is not built: run make tables first"
+    targets = read_targets(spec)
+
+    crossed = crossed_predictions(spec, tables, sized_block, targets)
+
+    for corner in CROSSED:
+        prediction = predict_corner(sized_block, load_corner_tables(spec, tables, [corner])[0], targets.op1db_v)
+        assert crossed["gain_max_rspread"][corner] == pytest.approx(prediction["gain_db"], rel=1e-12)
+        assert crossed["bandwidth_rspread"][corner] == pytest.approx(prediction["bw_hz"] * 1e-9, rel=1e-12)
+        assert math.isfinite(crossed["gain_max_rspread"][corner]) and crossed["gain_max_rspread"][corner] > 0
+        assert math.isfinite(crossed["bandwidth_rspread"][corner]) and crossed["bandwidth_rspread"][corner] > 0
+    assert "not predicted" not in stretch_table(spec, crossed)
+
+
+def budget_prediction(r_out_ohm, bare_f):
+    # 50 fF of wiring on top of the bare output
+    terms = {"on_drains": bare_f / 2, "cload": bare_f / 2, "wiring": 50e-15}
+    return {"r_out_ohm": r_out_ohm, "cout_f": bare_f + 50e-15, "cout_terms_f": terms}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_layout_budget_by_hand(order):
+    # tt: 1 kohm and 400 fF bare. ss_hot: 500 ohm and exactly the 318.31 fF that reaches 1 GHz.
+    at_row_f = 1 / (2 * math.pi * 500 * 1e9)
+    predictions = [("tt", budget_prediction(1000.0, 400e-15)), ("ss_hot", budget_prediction(500.0, at_row_f)),
+                   ("ff_cold", budget_prediction(100.0, 400e-15))]
+    candidate = {"predictions": dict(predictions[::order])}
+
+    budget = layout_budget(candidate, SimpleNamespace(bw_hz=1e9))
+
+    assert list(budget) == ["tt", "ss_hot"]
+    tt, ss_hot = budget["tt"], budget["ss_hot"]
+    assert tt["bare_cout_f"] == pytest.approx(400e-15, rel=1e-12)
+    assert tt["bare_bw_hz"] == pytest.approx(397.887e6, rel=1e-6)
+    assert tt["loss_per_step"] == pytest.approx(10 / 410, rel=1e-12)
+    assert tt["wiring_room_f"] == pytest.approx(159.155e-15 - 400e-15, rel=1e-5)
+    assert ss_hot["bare_cout_f"] == pytest.approx(318.310e-15, rel=1e-6)
+    assert ss_hot["bare_bw_hz"] == pytest.approx(1e9, rel=1e-12)
+    assert ss_hot["loss_per_step"] == pytest.approx(10 / 328.310, rel=1e-6)
+    assert ss_hot["wiring_room_f"] == pytest.approx(0.0, abs=1e-27)
+
+
+def test_layout_budget_skips_a_corner_that_was_not_predicted():
+    budget = layout_budget({"predictions": {"tt": budget_prediction(1000.0, 100e-15)}}, SimpleNamespace(bw_hz=1e9))
+
+    assert list(budget) == ["tt"]
+    assert budget["tt"]["wiring_room_f"] == pytest.approx(59.155e-15, rel=1e-5)
 
 
 # MISSING AND GARBLED INPUTS

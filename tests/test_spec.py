@@ -82,6 +82,8 @@ def test_finger_count_that_is_no_whole_number_fails(tmp_path, spec_cases, table_
     ("no_limit.limits.toml", r": row gain has neither min nor max$"),
     ("text_limit.limits.toml", r": row gain: min '12' is not a number$"),
     ("no_kit.limits.toml", r"^limits file .*no_kit\.limits\.toml names no kit$"),
+    ("no_name.limits.toml", r"^limits file .*no_name\.limits\.toml: a \[\[spec\]\] entry lacks its name or figure$"),
+    ("no_figure.limits.toml", r"^limits file .*no_figure\.limits\.toml: a \[\[spec\]\] entry lacks its name or figure$"),
 ])
 def test_bad_limits_file_fails_with_its_own_message(spec_cases, case, message):
     with pytest.raises(SpecError, match=message):
@@ -172,10 +174,12 @@ def test_sizing_sections_are_read(spec_cases):
     design = read_spec(spec_cases / "sized.toml").sizing()
 
     assert design.vincm_v == 0.9
-    assert design.iref_a == pytest.approx(65e-6, rel=1e-12)
+    assert design.iref_range_a == pytest.approx((10e-6, 65e-6), rel=1e-12)
     assert design.pair_l_um == (0.13, 0.15)
     assert design.tail_l_um == (2.0, 2.5)
     assert design.current_margin == 0.03
+    assert design.spread_margin == 0.25
+    assert design.mirror_area_share == 0.4
     assert design.wiring_f == pytest.approx(50e-15, rel=1e-12)
     assert design.coupling_f == 0.0
 
@@ -187,13 +191,24 @@ def test_spec_without_sizing_sections_cannot_be_sized(spec_cases):
 
 @pytest.mark.parametrize("section, key, value, message", [
     ("interface", "iref_ua", None, r"\[interface\] lacks iref_ua$"),
-    ("interface", "iref_ua", "-65", r"\[interface\] iref_ua -65 is not positive$"),
+    ("interface", "iref_ua", "65", r"\[interface\] iref_ua 65 is not a range \[low, high\] of positive numbers$"),
+    ("interface", "iref_ua", "[65]", r"\[interface\] iref_ua \[65\] is not a range "),
+    ("interface", "iref_ua", "[65, 10]", r"\[interface\] iref_ua \[65, 10\] is not a range "),
+    ("interface", "iref_ua", "[65, 65]", r"\[interface\] iref_ua \[65, 65\] is not a range "),
+    ("interface", "iref_ua", "[0, 65]", r"\[interface\] iref_ua \[0, 65\] is not a range "),
+    ("interface", "iref_ua", '["a", 65]', r"\[interface\] iref_ua \['a', 65\] is not a range "),
     ("interface", "vincm_v", '"0.9"', r"\[interface\] vincm_v '0\.9' is not a number$"),
     ("lengths", "pair_um", "[0.15, 0.13]", r"\[lengths\] pair_um \[0\.15, 0\.13\] does not strictly increase$"),
     ("lengths", "tail_um", "[]", r"\[lengths\] tail_um \[\] is not a list of positive lengths$"),
     ("lengths", "tail_um", "2.0", r"\[lengths\] tail_um 2\.0 is not a list of positive lengths$"),
     ("margins", "current_reserve", "1.0", r"\[margins\] current_reserve 1\.0 is not a fraction from 0 to below 1$"),
     ("margins", "current_reserve", "-0.01", r"\[margins\] current_reserve -0\.01 is not a fraction from 0 to below 1$"),
+    ("margins", "spread_reserve", "1.0", r"\[margins\] spread_reserve 1\.0 is not a fraction from 0 to below 1$"),
+    ("margins", "spread_reserve", "-0.1", r"\[margins\] spread_reserve -0\.1 is not a fraction from 0 to below 1$"),
+    ("margins", "spread_reserve", None, r"\[margins\] lacks spread_reserve$"),
+    ("margins", "mirror_area_share", "1.0", r"\[margins\] mirror_area_share 1\.0 is not a fraction from 0 to below 1$"),
+    ("margins", "mirror_area_share", "-0.1", r"\[margins\] mirror_area_share -0\.1 is not a fraction from 0 to below 1$"),
+    ("margins", "mirror_area_share", None, r"\[margins\] lacks mirror_area_share$"),
     ("margins", "wiring_ff", "-1", r"\[margins\] wiring_ff -1 is negative$"),
     ("margins", "wiring_um", "3", None),
 ])
@@ -208,6 +223,19 @@ def test_bad_sizing_entry_fails_with_its_own_message(tmp_path, spec_cases, secti
         path = write_sized(tmp_path, spec_cases, section, key, value)
     with pytest.raises(SpecError, match=message):
         read_spec(path)
+
+
+@pytest.mark.parametrize("section, key, value, attribute, expected", [
+    ("interface", "iref_ua", "[64.9, 65]", "iref_range_a", (64.9e-6, 65e-6)),
+    ("margins", "spread_reserve", "0", "spread_margin", 0.0),
+    ("margins", "spread_reserve", "0.999", "spread_margin", 0.999),
+    ("margins", "mirror_area_share", "0", "mirror_area_share", 0.0),
+    ("margins", "mirror_area_share", "0.999", "mirror_area_share", 0.999),
+])
+def test_sizing_entry_just_inside_its_bounds_is_read(tmp_path, spec_cases, section, key, value, attribute, expected):
+    design = read_spec(write_sized(tmp_path, spec_cases, section, key, value)).sizing()
+
+    assert getattr(design, attribute) == pytest.approx(expected, rel=1e-12, abs=1e-15)
 
 
 def test_spec_missing_a_sizing_section_fails(tmp_path, spec_cases):

@@ -5,7 +5,7 @@ import pytest
 
 from gemsize import spice
 from gemsize.spice import SpiceError, log_errors, ngspice_version, run_deck
-from gemsize.tables import read_traces
+from gemsize.table_files import read_traces
 
 GOOD_DECK = """resistor divider
 .lib cornerMOSlv.lib mos_tt

@@ -11,8 +11,9 @@ from gemsize.cli import main
 from gemsize.kit import KitError
 from gemsize.spec import Corner
 from gemsize.spice import SpiceError, run_deck
-from gemsize.tables import (AXES, GRIDS, OP_VARIABLES, QUANTITIES, Grid, Table, TableError, build_tables,
-                            node_quantities, op_vector, read_traces, sweep_arrays, sweep_deck)
+from gemsize.table_files import TableError, read_traces
+from gemsize.tables import (AXES, GRIDS, OP_VARIABLES, QUANTITIES, Grid, Table, build_tables, node_quantities,
+                            op_vector, sweep_arrays, sweep_deck)
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 SMALL_TABLE_COMMAND = ("gemsize tables specs/vga.toml --grid small --corners tt,ss_hot,ff_cold --out tests/cases/tables "
@@ -486,16 +487,18 @@ def test_deck_saves_every_operating_point_variable(kit, vga_spec):
     assert saves == expected
 
 
-@pytest.mark.parametrize("corner, library, temperature", [
-    ("tt", ".lib cornerMOSlv.lib mos_tt", ".temp 27"),
-    ("ss_hot", ".lib cornerMOSlv.lib mos_ss", ".temp 125"),
-    ("ff_cold_rhigh", ".lib cornerMOSlv.lib mos_ff", ".temp -40"),
+@pytest.mark.parametrize("corner, sections, temperature", [
+    ("tt", ("mos_tt", "res_typ"), ".temp 27"),
+    ("ss_hot", ("mos_ss", "res_wcs"), ".temp 125"),
+    ("ff_cold_rhigh", ("mos_ff", "res_wcs"), ".temp -40"),
 ])
-def test_deck_takes_library_and_temperature_from_the_corner(kit, vga_spec, corner, library, temperature):
+def test_deck_takes_library_and_temperature_from_the_corner(kit, vga_spec, corner, sections, temperature):
     lines = deck_lines(kit, vga_spec, "sg13_lv_nmos", corner)
 
     assert not lines[0].startswith((".", "*"))
-    assert [line for line in lines if line.startswith(".lib")] == [library]
+    assert [line for line in lines if line.startswith(".lib")] == [
+        f".lib {kit.model_folder / 'cornerMOSlv.lib'} {sections[0]}",
+        f".lib {kit.model_folder / 'cornerRES.lib'} {sections[1]}"]
     assert [line for line in lines if line.startswith(".temp")] == [temperature]
     assert lines[-1] == ".end"
 

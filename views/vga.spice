@@ -4,14 +4,14 @@ XMA1 OUTN INP SA VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 XMA2 OUTP INN SA VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 XMB1 OUTP INP SB VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 XMB2 OUTN INN SB VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
-XMSA SA B T VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
-XMSB SB BN T VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
-XMT T VBN VSS VSS sg13_lv_nmos w=110.5u l=2u ng=34
+XMSA SA B T VSS sg13_lv_nmos w=13u l=0.13u ng=4
+XMSB SB BN T VSS sg13_lv_nmos w=13u l=0.13u ng=4
+XMT T VBN VSS VSS sg13_lv_nmos w=91u l=2u ng=28
 .ends vga_unit
 
 .subckt vga VDD VSS INP INN OUTP OUTN IREF B0 B1 B2 B3 B4
 * REFERENCE MIRROR on the IREF port, which is the units' VBN net
-xmref IREF IREF VSS VSS sg13_lv_nmos w=58.5u l=2u ng=18
+xmref IREF IREF VSS VSS sg13_lv_nmos w=13u l=2u ng=4
 * BIT INVERTERS
 xmp0 BN0 B0 VDD VDD sg13_lv_pmos w=3.25u l=0.13u ng=1
 xmn0 BN0 B0 VSS VSS sg13_lv_nmos w=3.25u l=0.13u ng=1
@@ -24,8 +24,8 @@ xmn3 BN3 B3 VSS VSS sg13_lv_nmos w=3.25u l=0.13u ng=1
 xmp4 BN4 B4 VDD VDD sg13_lv_pmos w=3.25u l=0.13u ng=1
 xmn4 BN4 B4 VSS VSS sg13_lv_nmos w=3.25u l=0.13u ng=1
 * LOADS
-xrlp VDD OUTP VSS rppd w=4u l=4.04u b=0
-xrln VDD OUTN VSS rppd w=4u l=4.04u b=0
+xrlp VDD OUTP VSS rppd w=4u l=3.7u b=0
+xrln VDD OUTN VSS rppd w=4u l=3.7u b=0
 * CELLS
 xc0_u0 OUTP OUTN INP INN B0 BN0 IREF VSS vga_unit
 xc1_u0 OUTP OUTN INP INN B1 BN1 IREF VSS vga_unit

@@ -5,12 +5,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
+from .corner_tables import load_corner_tables
 from .kit import load_kit
 from .netlist import write_vga_netlist
 from .predict import Block, predict_corner
-from .sizing import load_corner_tables, read_targets
+from .sizing import read_targets
+from .sizing_file import read_sizing
 from .spice import cores, run_deck
-from .unit import read_sizing
 
 BENCHES = {"ac": ("ac_code31.raw", "ac_code0.raw"), "noise": ("noise.raw", "noise_op.txt"), "p1db": ("p1db_0.raw",)}
 PENDING_PREFIX = "gemsize:agree:"
@@ -83,9 +84,10 @@ def block_of(design, spec):
 
 # DECKS
 
-def bench_deck(kit, corner, bench_text, netlist, cload_f, interface):
+def bench_deck(kit, corner, bench_text, netlist, cload_f, interface, seed=None):
     """Return a bench deck with the corner's models, supply, temperature and load, the written netlist,
-    and the sizing's VINCM and IREF in place of the bench's own."""
+    and the sizing's VINCM and IREF in place of the bench's own. With a seed, the kit's mismatch
+    models are loaded and the deck is that mismatch sample."""
     lines = bench_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise AgreeError("a bench deck must begin with its title line")
@@ -95,13 +97,10 @@ def bench_deck(kit, corner, bench_text, netlist, cload_f, interface):
         if len(found) != 1:
             raise AgreeError(f"the bench sets .param {name} {len(found)} times, and agree replaces exactly one")
         lines[found[0]] = f".param {name}={value:.6g}"
-    mos_file, mos_section = kit.mos_library(corner.process)
-    res_file, res_section = kit.res_library(corner.res)
     header = [
         lines[0],
-        f".lib {kit.model_folder / mos_file} {mos_section}",
-        f".lib {kit.model_folder / res_file} {res_section}",
-        f".temp {corner.temp_c:g}",
+        *([f".option seed={seed}"] if seed is not None else []),
+        *kit.corner_header(corner, mismatch=seed is not None),
         f".param vdd={corner.vdd_v:g}",
         f".param cload={cload_f:.6g}",
         f".include {Path(netlist).resolve()}",

@@ -3,10 +3,11 @@ import sys
 from pathlib import Path
 
 from .kit import KitError, load_kit
+from .sizing_file import SizesError, read_sizes
 from .spec import SpecError, read_spec
 from .spice import SpiceError
-from .tables import BUILD_DEVICES, GRIDS, TableError, build_tables
-from .unit import SizesError, read_sizes
+from .table_files import TableError
+from .tables import BUILD_DEVICES, GRIDS, build_tables
 
 
 def command_unit(args):
@@ -27,7 +28,7 @@ def command_unit(args):
 
 def command_size(args):
     from .predict import PredictError
-    from .sizing import NoDesign, block_summary, margin_table, size, write_outputs
+    from .sizing import NoDesign, block_summary, budget_table, margin_table, size, stretch_table, write_outputs
 
     spec = read_spec(args.spec)
     command = "gemsize size " + " ".join(args.argv)
@@ -43,6 +44,8 @@ def command_size(args):
     paths = write_outputs(spec, best, targets, Path(args.out), command)
     print(block_summary(best))
     print(margin_table(best, targets))
+    print(stretch_table(spec, best["stretch"]))
+    print(budget_table(best["layout_budget"]))
     for path in paths:
         print(f"gemsize size: wrote {path}")
     return 0
@@ -104,6 +107,44 @@ def command_agree(args):
     return agreement.status
 
 
+def command_mismatch(args):
+    from .agree import block_of
+    from .corner_tables import load_corner_tables
+    from .montecarlo import predicted_shares, read_samples, share_table, study, write_samples
+    from .netlist import vga_netlist
+    from .predict import predict_corner
+    from .sizing_file import read_sizing
+
+    spec = read_spec(args.spec)
+    kit = load_kit(spec.kit)
+    design = read_sizing(args.sizing)
+    corner = next((corner for corner in spec.binding_corners if corner.name == args.corner), None)
+    if corner is None:
+        raise SpecError(f"spec {args.spec} has no binding corner {args.corner}")
+    tables = next(tables for tables in load_corner_tables(spec, Path(args.tables)) if tables.corner.name == args.corner)
+    prediction = predict_corner(block_of(design, spec), tables, 0.0, kit.mismatch("sg13_lv_nmos"),
+                                kit.resistor_mismatch("rppd"))
+
+    out = Path(args.out)
+    if not args.reuse:
+        samples = {"ac": args.ac_samples, "codes": args.codes_samples}
+        rows = study(kit, corner, design, vga_netlist(design, args.sizing), Path(args.benches), spec.cload_f,
+                     Path(args.runs), {bench: count for bench, count in samples.items() if count > 0},
+                     groups=tuple(names(args.groups)) or None, jobs=args.jobs)
+        write_samples(out, rows, f"written by gemsize mismatch {' '.join(args.argv)}\n"
+                                 f"{corner.name}, seeds 1 to N as in signoff's samples, sizing {args.sizing}")
+        print(f"gemsize mismatch: wrote {out}")
+    print(share_table(read_samples(out), predicted_shares(prediction)))
+    return 0
+
+
+def sized_block_arguments(parser, benches):
+    parser.add_argument("spec", help="spec file (TOML) that the block was sized from")
+    parser.add_argument("--sizing", default="build/vga/sizing.json", help="sizing file (default build/vga/sizing.json)")
+    parser.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
+    parser.add_argument("--benches", default="benches", help=f"folder of {benches} (default benches)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gemsize", description="gm/ID sizing of the SG13G2 baseband VGA")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -139,15 +180,24 @@ def main(argv=None):
     check.set_defaults(run=command_check_lookup)
 
     agreement = commands.add_parser("agree", help="predictions of the sized block against ngspice at the binding corners")
-    agreement.add_argument("spec", help="spec file (TOML) that the block was sized from")
-    agreement.add_argument("--sizing", default="build/vga/sizing.json", help="sizing file (default build/vga/sizing.json)")
-    agreement.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
-    agreement.add_argument("--benches", default="benches", help="folder of ac.sp, noise.sp and p1db.sp (default benches)")
+    sized_block_arguments(agreement, "ac.sp, noise.sp and p1db.sp")
     agreement.add_argument("--runs", default="build/runs/agree", help="folder of the netlist and the ngspice runs")
     agreement.add_argument("--pending", default="signoff/pending",
                            help="pending file whose gemsize:agree:ROW:CORNER rows list misses (default signoff/pending)")
     agreement.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     agreement.set_defaults(run=command_agree)
+
+    study = commands.add_parser("mismatch", help="mismatch samples of each device group against the predicted shares")
+    sized_block_arguments(study, "ac.sp and codes.sp")
+    study.add_argument("--corner", default="tt", help="corner of the samples (default tt)")
+    study.add_argument("--ac-samples", type=int, default=40, help="samples of the ac bench (default 40)")
+    study.add_argument("--codes-samples", type=int, default=20, help="samples of the codes bench (default 20)")
+    study.add_argument("--groups", default="", help="comma-separated groups (default all and every device group)")
+    study.add_argument("--runs", default="build/runs/mismatch", help="folder of the ngspice runs")
+    study.add_argument("--out", default="build/mismatch/samples.csv", help="samples file (default build/mismatch/samples.csv)")
+    study.add_argument("--reuse", action="store_true", help="read the samples file and run nothing")
+    study.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
+    study.set_defaults(run=command_mismatch)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)

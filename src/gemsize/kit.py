@@ -60,6 +60,17 @@ class Kit:
             raise KitError(f"kit {self.name} has no resistor corner '{res}' (it has {', '.join(RES_CORNERS)})")
         return ("cornerRES.lib", f"res_{res}")
 
+    def corner_header(self, corner, mismatch=False):
+        """Return the .lib lines of the MOS and resistor models and the .temp line of a deck at a corner.
+
+        With mismatch, both libraries are loaded in their sections with local variation.
+        """
+        suffix = "_mismatch" if mismatch else ""
+        lines = []
+        for file, section in (self.mos_library(corner.process), self.res_library(corner.res)):
+            lines.append(f".lib {self.model_folder / file} {section}{suffix}")
+        return lines + [f".temp {corner.temp_c:g}"]
+
     def mismatch(self, model):
         """Return the Pelgrom coefficients of a MOS model from the kit's mismatch library.
 

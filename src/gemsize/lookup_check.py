@@ -4,14 +4,15 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 from spicelib import RawRead
 
 from .kit import KitError, load_kit
 from .spice import SpiceError, cores, run_deck
-from .tables import (OP_VARIABLES, TABLE_DEVICES, Table, TableError, node_quantities, op_vector, read_traces,
-                     save_lines)
+from .table_files import TableError, read_traces, save_lines
+from .tables import OP_VARIABLES, TABLE_DEVICES, Table, node_quantities, op_vector
 
 COMPARED = ("id", "gm", "gds", "cgg", "cdd")
 AC_QUANTITY = "cdd_ac"
@@ -253,16 +254,17 @@ def table_library(kit, table):
     library, section = kit.mos_library(table.meta["process"])
     if table.meta["library"] != [f"{library} {section}"]:
         raise CheckError(f"table {table.path} was built with {table.meta['library']}, the kit gives {library} {section}")
-    return library, section
 
 
 def deck_head(kit, table, what):
     meta = table.meta
-    library, section = table_library(kit, table)
+    table_library(kit, table)
+    # A MOS table records no resistor corner, and these decks hold no resistor, so the typical
+    # resistor section stands in.
+    corner = SimpleNamespace(process=meta["process"], res="typ", temp_c=meta["temp_c"])
     return [
         f"check-lookup {what} of {meta['device']} at corner {meta['corner']} ({meta['process']}, {meta['temp_c']:g} C)",
-        f".lib {library} {section}",
-        f".temp {meta['temp_c']:g}",
+        *kit.corner_header(corner),
         "",
     ]
 

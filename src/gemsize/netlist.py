@@ -3,8 +3,8 @@ import math
 import re
 from pathlib import Path
 
+from .sizing_file import CELL_WEIGHTS, UNIT_CELL, UNIT_DEVICES, UNIT_PORTS, SizesError, number, read_sizes
 from .spec import SPICE_SCALE
-from .unit import CELL_WEIGHTS, UNIT_CELL, UNIT_DEVICES, UNIT_PORTS, SizesError, number, read_sizes
 
 VGA_CELL = "vga"
 VGA_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF") + tuple(f"B{bit}" for bit in range(len(CELL_WEIGHTS)))

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import TABLE_DEVICES, TableError, Table
+from .table_files import TableError
+from .tables import TABLE_DEVICES, Table
 
 PLOT_CORNERS = ("tt", "ss_hot", "ff_cold")
 PLOT_LENGTHS_UM = (0.13, 0.5, 2.0)

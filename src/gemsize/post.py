@@ -11,7 +11,7 @@ import numpy as np
 from .measure import (MeasureError, bandwidth_3db, compression_point, density_at, dnl_lsb, intercept_point, lower,
                       magnitude_at, pulse_arrivals, real_values, settling_residues, tone)
 from .spice import SpiceError
-from .tables import open_raw
+from .table_files import open_raw
 
 BENCHES = ("ac", "codes", "noise", "p1db", "iip3", "pulse")
 GAIN_AT_HZ = 10e6

@@ -1,11 +1,10 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
 
-from .tables import Table
-from .unit import MosSize
+from .sizing_file import MosSize
 
 UNITS = 31
 BOLTZMANN = 1.380649e-23
@@ -16,6 +15,8 @@ TRANSFER_STEPS = 40
 TRANSFER_TOLERANCE_V = 1e-7
 SLOPE_STEP_V = 1e-4
 PHASES = 256
+SENSITIVITY_STEP = 0.01
+LENGTH_STEP_UM = 0.002
 
 class PredictError(ValueError):
     pass
@@ -37,19 +38,6 @@ class Block:
     cload_f: float
     wiring_f: float
     coupling_f: float
-
-
-@dataclass
-class CornerTables:
-    corner: object
-    nmos: Table
-    rppd: object
-
-    @classmethod
-    def load(cls, folder, corner):
-        from .resistors import ResistorTable
-
-        return cls(corner, Table.load(folder, corner.name, "sg13_lv_nmos"), ResistorTable.load(folder, corner.name))
 
 
 def invert(values, grid, target, what):
@@ -91,11 +79,14 @@ def source_voltage(block, nmos, vout, vs_top, current, guess):
     return invert(pair_current(grid), grid, current, "pair current")
 
 
-def solve_bias(block, tables, iterations=100):
-    """Return the DC operating point of the block at one corner, every unit at its own tail current."""
+def solve_bias(block, tables, iterations=100, load_scale=1.0):
+    """Return the DC operating point of the block at one corner, every unit at its own tail current.
+
+    load_scale multiplies both loads, for the gain's sensitivity to them.
+    """
     nmos = tables.nmos
     vdd = tables.corner.vdd_v
-    r_load = tables.rppd.r_ohm(block.load_w_um, block.load_l_um)
+    r_load = tables.rppd.r_ohm(block.load_w_um, block.load_l_um) * load_scale
 
     # MREF, diode connected
     vgs = np.linspace(0.1, vdd, 1101)
@@ -414,8 +405,15 @@ def compression(block, tables, bias, r_out=None):
     return 2 * float(fundamental(amplitude)) * scale
 
 
+# MISMATCH
+
+def on_point(block, bias):
+    """Return the terminal voltages of an on pair device at the bias."""
+    return {"vgs_v": block.vincm_v - bias.vs_v, "vds_v": bias.vout_v - bias.vs_v, "vsb_v": bias.vs_v}
+
+
 def gm_exponent(block, tables, bias):
-    """Return d ln(gm) / d ln(ID) of a pair device at its bias, the way tail current errors reach the gain."""
+    """Return d ln(gm) / d ln(ID) of a pair device at its bias, with its drain and source held."""
     vds = bias.vout_v - bias.vs_v
     current = pair_lookup(block, tables, bias, "id") / block.pair.width_um
     values = []
@@ -425,11 +423,39 @@ def gm_exponent(block, tables, bias):
     return math.log(values[1] / values[0]) / math.log(1.01 / 0.99)
 
 
-def mos_sigma(mos, pelgrom, gm_id):
-    """Return the relative sigma of a device's drain current at fixed gate voltage."""
+def length_slope(tables, l_um, quantity, point):
+    """Return d ln(quantity) / dL (1/um) of the NMOS at fixed terminal voltages, as the table's chord."""
+    lengths = tables.nmos.axes["l_um"]
+    step = LENGTH_STEP_UM if l_um + LENGTH_STEP_UM <= lengths[-1] else -LENGTH_STEP_UM
+    values = [tables.nmos.lookup(quantity, l_um=length, **point) for length in (l_um, l_um + step)]
+    return math.log(values[1] / values[0]) / step
+
+
+def current_sigma(mos, tables, point, pelgrom):
+    """Return the relative sigma of a device's drain current at fixed terminal voltages.
+
+    The length term is the table's slope along L times sigma(L). Near the shortest length the
+    kit's NMOS carries more current as L grows, which a current factor of 1/L gets wrong in sign and size.
+    """
     area = mos.area_um2
+    gm_id = tables.nmos.lookup("gm_id", l_um=mos.l_um, **point)
+    length = length_slope(tables, mos.l_um, "id", point) * pelgrom["dl_um"]
     return math.sqrt((gm_id * pelgrom["delvto_v_um"]) ** 2 / area + pelgrom["factuo_um"] ** 2 / area
-                     + (pelgrom["dw_um"] / mos.width_um) ** 2 + (pelgrom["dl_um"] / mos.l_um) ** 2)
+                     + (pelgrom["dw_um"] / mos.width_um) ** 2 + length ** 2)
+
+
+def pair_gain_sigma(block, tables, bias, pelgrom, exponent):
+    """Return the relative sigma that one on pair device gives its unit's gain.
+
+    The tail holds the pair's current, so a device moves the unit's gm by half of its own
+    d ln(gm) - exponent * d ln(ID). A threshold offset only splits the current and drops out.
+    """
+    point = on_point(block, bias)
+    l_um = block.pair.l_um
+    factor = (1 - exponent) * math.sqrt(pelgrom["factuo_um"] ** 2 / block.pair.area_um2
+                                        + (pelgrom["dw_um"] / block.pair.width_um) ** 2)
+    length = (length_slope(tables, l_um, "gm", point) - exponent * length_slope(tables, l_um, "id", point)) * pelgrom["dl_um"]
+    return math.hypot(factor, length) / 2
 
 
 def resistor_sigma(w_um, l_um, coefficients):
@@ -438,31 +464,81 @@ def resistor_sigma(w_um, l_um, coefficients):
                      + (coefficients["w_um15"] / w_um) ** 2 / l_um + (coefficients["l_um15"] / l_um) ** 2 / w_um)
 
 
-def mismatch(block, tables, bias, pelgrom, resistor):
-    """Return the relative sigma of one unit's gain, the MSB step's DNL sigma and the full-scale gain spread."""
-    nmos = tables.nmos
-    gm_id_tail = nmos.lookup("gm_id", l_um=block.tail.l_um, vgs_v=bias.vgs_ref_v, vds_v=bias.vt_v)
-    gm_id_ref = nmos.lookup("gm_id", l_um=block.ref.l_um, vgs_v=bias.vgs_ref_v, vds_v=bias.vgs_ref_v)
-    exponent = gm_exponent(block, tables, bias)
-    tail = mos_sigma(block.tail, pelgrom, gm_id_tail)
-    ref = mos_sigma(block.ref, pelgrom, gm_id_ref)
+def gain_sensitivities(block, tables):
+    """Return d ln(gain) / d ln(unit current), d ln(gain) / d ln(RL) and d ln(unit current) / d ln(IREF),
+    each with the bias solved again.
 
-    # A current-factor error in either pair device moves gm by (1 - exponent) of it, and the pair's
-    # threshold offset only splits the current, which is second order in the gain.
-    pair_factor = mos_sigma(block.pair, pelgrom, 0.0)
-    unit = math.sqrt((exponent * tail) ** 2 + ((1 - exponent) * pair_factor) ** 2 / 2)
+    A change common to every unit current or to both loads moves the outputs, and with them the
+    drain conductance of the on pair and the channel of the off pair, whose VGS is VINCM - VOUT.
+    At tt on build/tables the first two are 0.4 to 0.55, against gm's own exponent of 0.7 and 1
+    for a fixed load.
+    """
+    def logs(trial, load_scale=1.0):
+        bias = solve_bias(trial, tables, load_scale=load_scale)
+        return math.log(small_signal_gain(trial, tables, bias)[0]), math.log(bias.i_tail_a)
+
+    up, down = 1 + SENSITIVITY_STEP, 1 - SENSITIVITY_STEP
+    (gain_up, current_up), (gain_down, current_down) = (logs(replace(block, iref_a=block.iref_a * scale))
+                                                        for scale in (up, down))
+    current = (gain_up - gain_down) / (current_up - current_down)
+    load = (logs(block, up)[0] - logs(block, down)[0]) / math.log(up / down)
+    follow = (current_up - current_down) / math.log(up / down)
+    return current, load, follow
+
+
+def mismatch(block, tables, bias, pelgrom, resistor):
+    """Return the MSB step's DNL sigma and the full-scale gain spread, with the share of each device group.
+
+    The step from code 15 to 16 turns every unit round, so its error sums the 31 units' own errors,
+    each reaching the gain through gm's exponent. MREF, the units' average current and the loads
+    move every unit together and reach the gain through the sensitivities of the whole bias.
+    """
+    exponent = gm_exponent(block, tables, bias)
+    current, load_sensitivity, follow = gain_sensitivities(block, tables)
+    tail_point = {"vgs_v": bias.vgs_ref_v, "vds_v": bias.vt_v}
+    ref_point = {"vgs_v": bias.vgs_ref_v, "vds_v": bias.vgs_ref_v}
+
+    # MREF's own current error reaches the tails as an error of IREF does. A tail's own error is held
+    # back as the tails follow IREF, because node T falls as the current rises: the stack passes
+    # follow times the ratio of MREF's gm/ID to the tail's, 0.93 at tt on build/tables.
+    stack = follow * (tables.nmos.lookup("gm_id", l_um=block.ref.l_um, **ref_point)
+                      / tables.nmos.lookup("gm_id", l_um=block.tail.l_um, **tail_point))
+    tail = stack * current_sigma(block.tail, tables, tail_point, pelgrom)
+    ref = follow * current_sigma(block.ref, tables, ref_point, pelgrom)
+    pair = pair_gain_sigma(block, tables, bias, pelgrom, exponent) * math.sqrt(2)
     load = resistor_sigma(block.load_w_um, block.load_l_um, resistor)
-    full_scale = math.sqrt(unit ** 2 / UNITS + (exponent * ref) ** 2 + load ** 2 / 2)
+
+    # Switches sit in series with the tail's current, so their mismatch reaches neither figure. The
+    # gain row takes the lower of codes 0 and 31, which run on the B and the A pairs, and the lower
+    # of two independent normal errors has sqrt(1 - 1/pi) of their sigma.
+    step = {"tails": exponent * tail * math.sqrt(UNITS), "pairs": pair * math.sqrt(UNITS), "switches": 0.0}
+    spread = {"mref": current * ref, "tails": current * tail / math.sqrt(UNITS),
+              "pairs": pair * math.sqrt((1 - 1 / math.pi) / UNITS), "switches": 0.0,
+              "loads": load_sensitivity * load / math.sqrt(2)}
+    full_scale = math.sqrt(sum(value ** 2 for value in spread.values()))
     return {
-        "unit_sigma": unit,
         "tail_sigma": tail,
         "ref_sigma": ref,
         "load_sigma": load,
+        "pair_gain_sigma": pair,
         "gm_exponent": exponent,
-        # The step from code 15 to 16 turns every unit round, so its error sums all 31 unit errors.
-        "dnl_sigma_lsb": unit * math.sqrt(UNITS),
+        "current_sensitivity": current,
+        "load_sensitivity": load_sensitivity,
+        "tail_follow": follow,
+        "stack_share": stack,
+        "dnl_sigma_lsb": math.sqrt(sum(value ** 2 for value in step.values())),
+        "dnl_terms_lsb": step,
         "gain_spread_db": 20 * math.log10(1 + full_scale),
+        "spread_terms_db": {group: 20 * math.log10(1 + value) for group, value in spread.items()},
     }
+
+
+def small_signal_gain(block, tables, bias):
+    """Return the full-scale gain (V/V) and the output resistance of a half circuit."""
+    gm = pair_lookup(block, tables, bias, "gm")
+    gds = pair_lookup(block, tables, bias, "gds") + pair_lookup(block, tables, bias, "gds", off=True)
+    r_out = 1 / (1 / bias.r_load_ohm + UNITS * gds)
+    return UNITS * gm * r_out, r_out
 
 
 def predict_corner(block, tables, swing_v, pelgrom=None, resistor=None):
@@ -472,8 +548,7 @@ def predict_corner(block, tables, swing_v, pelgrom=None, resistor=None):
     gm = pair_lookup(block, tables, bias, "gm")
     gds_on = pair_lookup(block, tables, bias, "gds")
     gds_off = pair_lookup(block, tables, bias, "gds", off=True)
-    r_out = 1 / (1 / bias.r_load_ohm + UNITS * (gds_on + gds_off))
-    gain = UNITS * gm * r_out
+    gain, r_out = small_signal_gain(block, tables, bias)
     cout_terms = output_capacitance(block, tables, bias)
     cout = sum(cout_terms.values())
     bandwidth = 1 / (2 * math.pi * r_out * cout)

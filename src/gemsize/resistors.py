@@ -7,7 +7,7 @@ import numpy as np
 
 from .kit import KitError
 from .spice import SpiceError, run_deck
-from .tables import TableError, check_shapes, open_raw, read_arrays, read_metadata, save_lines, write_files
+from .table_files import TableError, check_shapes, open_raw, read_arrays, read_metadata, save_lines, write_files
 
 RESISTOR_FORMAT = "gemsize-resistor-1"
 RESISTOR_DEVICE = "rppd"
@@ -116,7 +116,7 @@ def check_axis(kit, kind, values_um, limits):
 def resistor_deck(kit, corner, widths_um, lengths_um):
     """Return the deck of one corner: an rppd for every width and length, one operating point and one AC point."""
     pins = kit.device(RESISTOR_DEVICE).pins
-    library, section = kit.res_library(corner.res)
+    header = kit.corner_header(corner)
     width_limits, length_limits = rppd_limits(kit)
     check_axis(kit, "width", widths_um, width_limits)
     check_axis(kit, "length", lengths_um, length_limits)
@@ -124,8 +124,7 @@ def resistor_deck(kit, corner, widths_um, lengths_um):
 
     lines = [
         f"{RESISTOR_DEVICE} load table at corner {corner.name} ({corner.res}, {corner.temp_c:g} C, VDD {corner.vdd_v:g} V)",
-        f".lib {library} {section}",
-        f".temp {corner.temp_c:g}",
+        *header,
         "",
         "* SUPPLY",
         f"vdd top 0 dc {corner.vdd_v:g}",
@@ -154,7 +153,7 @@ def resistor_deck(kit, corner, widths_um, lengths_um):
 
 def read_plots(raw_path):
     """Return {plot name: {vector name: array}} of every plot of a raw file, complex in an AC plot."""
-    # tables.read_traces reads the first plot only and keeps real parts, and this run writes two plots.
+    # read_traces reads the first plot only and keeps real parts, and this run writes two plots.
     raw = open_raw(raw_path)
     plots = {}
     for plot in raw.plots:

@@ -8,19 +8,21 @@ from pathlib import Path
 
 import numpy as np
 
+from .corner_tables import load_corner_tables
 from .kit import load_kit
-from .predict import UNITS, Block, CornerTables, PredictError, predict_corner, solve_bias
+from .predict import UNITS, Block, PredictError, current_sigma, mismatch, predict_corner, small_signal_gain, solve_bias
+from .sizing_file import CELL_WEIGHTS, SIZING_FORMAT, UNIT_DEVICES, MosSize
 from .spec import SpecError
 from .spice import cores
-from .tables import TableError
-from .unit import CELL_WEIGHTS, SIZING_FORMAT, UNIT_DEVICES, MosSize
+from .table_files import TableError
 PAIR_FINGERS = (2, 4, 6, 8)
 SWITCH_FINGERS = tuple(range(2, 33, 2))
 TAIL_FINGERS = tuple(range(2, 257, 2))
 INVERTER_FINGERS = 1
-# Share of the unit current that a narrower mirror may give up against the best whole-finger ratio,
-# since every extra tail finger is repeated 31 times
-MIRROR_TOLERANCE = 0.02
+SWITCH_SEARCH = (2, 4, 6, 8)
+SETTLE_PASSES = 6
+BUDGET_TOLERANCE = 1e-5
+IREF_STEP_A = 1e-7
 # A sigma this many times the DNL sigma of the MSB step must fit inside the DNL limit.
 DNL_SIGMAS = 3.0
 
@@ -38,6 +40,7 @@ class Targets:
     noise_v: float
     dnl_lsb: float
     gain_spread_db: float | None
+    area_um2: float | None
     corners: tuple
     row_corners: dict
 
@@ -55,6 +58,7 @@ def read_targets(spec):
         if getattr(row, bound) is None:
             raise SpecError(f"limits file {spec.limits_path}: row {row.name} has no {bound}, which the sizer needs")
     spread = next((row for row in spec.rows if row.name == "gain_spread"), None)
+    area = next((row for row in spec.rows if row.name == "area" and row.max is not None), None)
     rows = (gain, bandwidth, current, op1db, noise, dnl) + ((spread,) if spread is not None else ())
     return Targets(
         gain_db=gain.min,
@@ -64,6 +68,7 @@ def read_targets(spec):
         noise_v=noise.max * 1e-9,
         dnl_lsb=dnl.max,
         gain_spread_db=spread.max if spread is not None else None,
+        area_um2=area.max if area is not None else None,
         corners=tuple(corner.name for corner in spec.binding_corners),
         row_corners={row.name: row.corners for row in rows},
     )
@@ -129,13 +134,7 @@ def nmos(w_fingers, l_um, finger_um):
 
 def gain_db_at(block, tables):
     """Return the full-scale gain in dB at one corner, the quick way the load search needs it."""
-    from .predict import pair_lookup
-
-    bias = solve_bias(block, tables)
-    gm = pair_lookup(block, tables, bias, "gm")
-    gds = pair_lookup(block, tables, bias, "gds") + pair_lookup(block, tables, bias, "gds", off=True)
-    r_out = 1 / (1 / bias.r_load_ohm + UNITS * gds)
-    return 20 * math.log10(UNITS * gm * r_out)
+    return 20 * math.log10(small_signal_gain(block, tables, solve_bias(block, tables))[0])
 
 
 def load_length(block, corner_tables, targets, margin_db):
@@ -233,29 +232,37 @@ def first_length(rppd, w_um, r_ohm):
     return rppd.length_for(w_um, min(max(r_ohm, shortest), longest))
 
 
-def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers, load_w_um, tail_l_um):
-    """Size one candidate and return its block, or raise NoDesign."""
+def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers, load_w_um, tail_l_um,
+                   coefficients, switch_fingers=None):
+    """Size one candidate and return its block, or raise NoDesign.
+
+    IREF is solved so that the corner of highest supply current spends the budget, so the mirror
+    needs no exact width ratio and MREF and MT are whole fingers throughout. switch_fingers, where
+    given, is the least switch, which the drop budget may raise.
+    """
     finger_um = spec.finger_um
-    unit_current = (targets.supply_a * (1 - design.current_margin) - design.iref_a) / UNITS
+    budget = targets.supply_a * (1 - design.current_margin)
+    low_iref, high_iref = design.iref_range_a
+    unit_current = (budget - high_iref) / UNITS
     if unit_current <= 0:
         raise NoDesign(f"the current limit of {targets.supply_a * 1e3:g} mA leaves no current for the units "
-                       f"beside IREF of {design.iref_a * 1e6:g} uA")
-    tail, ref = nmos(16, tail_l_um, finger_um), nmos(8, tail_l_um, finger_um)
+                       f"beside IREF of {high_iref * 1e6:g} uA")
     # The first load drops half the supply at the unit current at the corner of highest sheet
     # resistance, which is the shortest such load and does not hang on the order of the corners.
     first_load = min(first_length(tables.rppd, load_w_um, 0.5 * tables.corner.vdd_v / (UNITS * unit_current / 2))
                      for tables in corner_tables)
+    tail = nmos(16, tail_l_um, finger_um)
     block = Block(
         pair=nmos(pair_fingers, pair_l_um, finger_um),
-        switch=nmos(8, min(design.switch_l_um), finger_um),
+        switch=nmos(switch_fingers or SWITCH_FINGERS[0], min(design.switch_l_um), finger_um),
         tail=tail,
-        ref=ref,
+        ref=nmos(max(1, round(tail.ng * high_iref / unit_current)), tail_l_um, finger_um),
         inverter_n=nmos(INVERTER_FINGERS, min(design.inverter_l_um), finger_um),
         inverter_p=MosSize("sg13_lv_pmos", finger_um, min(design.inverter_l_um), INVERTER_FINGERS),
         load_w_um=load_w_um,
         load_l_um=first_load,
         vincm_v=design.vincm_v,
-        iref_a=design.iref_a,
+        iref_a=high_iref,
         cload_f=spec.cload_f,
         wiring_f=design.wiring_f,
         coupling_f=design.coupling_f,
@@ -267,16 +274,16 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
         except (PredictError, TableError) as error:
             raise NoDesign(str(error)) from None
 
-    def exact_ref(trial):
-        # MREF first takes the exact width that puts the worst corner's tail current on budget, so
-        # that the tail and switch are sized at their full current.
-        for _ in range(3):
+    def fill_budget(trial):
+        # The supply current is nearly proportional to IREF, so each step scales IREF by the
+        # ratio of the budget to the highest corner's current.
+        for _ in range(20):
             found = biases(trial)
-            highest = max(bias.i_tail_a for bias in found)
-            if abs(highest / unit_current - 1) < 1e-4:
-                break
-            trial = replace(trial, ref=MosSize("sg13_lv_nmos", trial.ref.width_um * highest / unit_current, tail_l_um, 1))
-        return trial, found
+            highest = max(trial.iref_a + UNITS * bias.i_tail_a for bias in found)
+            if abs(highest / budget - 1) < BUDGET_TOLERANCE:
+                return trial, found
+            trial = replace(trial, iref_a=trial.iref_a * budget / highest)
+        raise NoDesign(f"IREF did not bring the highest corner to the {budget * 1e3:.4g} mA budget in 20 steps")
 
     def tail_width(found):
         # The widest current density whose VDSAT leaves the margin below the tail's VDS, at every corner
@@ -308,8 +315,7 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
             raise NoDesign(f"a width of {width_um:.1f} um needs more than {options[-1]} fingers")
         return count
 
-    def headroom_holds(trial):
-        found = biases(trial)
+    def headroom_holds(found):
         for bias, tables in zip(found, corner_tables):
             vdsat = tables.nmos.lookup("vdsat", l_um=tail_l_um, vgs_v=bias.vgs_ref_v, vds_v=bias.vt_v)
             if bias.vt_v - vdsat < design.tail_vds_margin_v - 1e-6:
@@ -318,54 +324,81 @@ def size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers
                 return False
         return True
 
-    def whole_mirror(trial):
-        # Whole fingers for both: of the tail widths from the fewest fingers that hold up to four
-        # times as many, the narrowest whose MREF in whole fingers brings the unit current within
-        # MIRROR_TOLERANCE of the best of them wins. MREF then grows until no corner is over budget.
-        count = trial.tail.ng
-        ratio = trial.ref.width_um / trial.tail.width_um
-        options = []
-        for tail_count in range(count, min(4 * count, TAIL_FINGERS[-1]) + 1, 2):
-            ref_count = max(1, math.ceil(tail_count * ratio - 1e-9))
-            options.append((tail_count * ratio / ref_count, tail_count, ref_count))
-        highest = max(share for share, _, _ in options)
-        _, tail_count, ref_count = next(option for option in options if option[0] >= highest - MIRROR_TOLERANCE)
-        for _ in range(32):
-            whole = replace(trial, tail=nmos(tail_count, tail_l_um, finger_um), ref=nmos(ref_count, tail_l_um, finger_um))
-            if max(bias.i_tail_a for bias in biases(whole)) <= unit_current * (1 + 1e-9):
-                return whole
-            ref_count += 1
-        raise NoDesign(f"no whole-finger mirror of a {tail_count}-finger tail stays within the current budget")
+    def mirror_fingers(trial, found):
+        # The fewest MREF fingers whose share keeps the gain spread within the row less its reserve,
+        # and the most that keep IREF inside its range. MREF and MT share one current density, and
+        # the budget is shared between IREF and the tails, so n fingers take n B / (n + 31 k),
+        # with k the tail's fingers over the ratio of MREF's current per finger to a tail's.
+        highest = max(found, key=lambda bias: bias.i_tail_a)
+        ratio = (trial.iref_a / trial.ref.ng) / (highest.i_tail_a / trial.tail.ng)
+        total = trial.iref_a + UNITS * highest.i_tail_a
 
-    # The tail, the switch and the load each move the others' bias a little, so they are sized in
-    # turn until the finger counts stop changing.
-    block = replace(block, ref=MosSize("sg13_lv_nmos", block.tail.width_um * design.iref_a / unit_current, tail_l_um, 1))
-    for _ in range(4):
-        block, found = exact_ref(block)
-        tail_count = even_fingers(tail_width(found), TAIL_FINGERS)
-        switch_count = even_fingers(switch_width(found), SWITCH_FINGERS)
-        changed = (tail_count, switch_count) != (block.tail.ng, block.switch.ng)
-        ratio = block.ref.width_um / block.tail.width_um
-        block = replace(block, tail=nmos(tail_count, tail_l_um, finger_um),
-                        switch=nmos(switch_count, block.switch.l_um, finger_um),
-                        ref=MosSize("sg13_lv_nmos", ratio * tail_count * finger_um, tail_l_um, 1))
-        block, _ = exact_ref(block)
-        length = load_length(block, corner_tables, targets, design.gain_margin_db)
-        changed = changed or abs(length - block.load_l_um) > 0.005
-        block = replace(block, load_l_um=length)
-        if not changed:
-            break
+        def iref(count):
+            return count * total / (count + UNITS * trial.tail.ng / ratio)
 
-    block = whole_mirror(block)
-    # Whole fingers give a little less current, which only adds headroom, so the check rarely moves.
-    for _ in range(8):
-        if headroom_holds(block):
+        fewest = next((count for count in range(1, TAIL_FINGERS[-1] + 1) if iref(count) >= low_iref * (1 - 1e-9)), None)
+        most = next((count - 1 for count in range(1, TAIL_FINGERS[-1] + 2) if iref(count) > high_iref * (1 + 1e-9)), None)
+        if fewest is None or most is None or most < fewest:
+            raise NoDesign(f"no whole MREF keeps IREF inside {low_iref * 1e6:g} to {high_iref * 1e6:g} uA")
+        if targets.gain_spread_db is None:
+            return fewest, most
+        goal = 10 ** (targets.gain_spread_db * (1 - design.spread_margin) / 20) - 1
+        for tables, bias in zip(corner_tables, found):
+            if tables.corner.name not in targets.row_corners["gain_spread"]:
+                continue
+            shares = mismatch(trial, tables, bias, *coefficients)
+            others = sum((10 ** (value / 20) - 1) ** 2 for group, value in shares["spread_terms_db"].items()
+                         if group != "mref")
+            point = {"vgs_v": bias.vgs_ref_v, "vds_v": bias.vgs_ref_v}
+            reach = shares["current_sensitivity"] * shares["tail_follow"]
+            while fewest < most and (reach * current_sigma(nmos(fewest, tail_l_um, finger_um), tables, point,
+                                                           coefficients[0])) ** 2 + others > goal ** 2:
+                fewest += 1
+        return fewest, most
+
+    def settle(trial):
+        # The tail, the switch and the load each move the others' bias a little, so they are sized
+        # in turn until the finger counts and the load stop changing.
+        for _ in range(SETTLE_PASSES):
+            trial, found = fill_budget(trial)
+            tail_count = even_fingers(tail_width(found), TAIL_FINGERS)
+            switch_count = max(even_fingers(switch_width(found), SWITCH_FINGERS), switch_fingers or 0)
+            # IREF moves with the tail's fingers, so that the unit current stays near the budget.
+            following = replace(trial, tail=nmos(tail_count, tail_l_um, finger_um),
+                                switch=nmos(switch_count, trial.switch.l_um, finger_um),
+                                iref_a=trial.iref_a * trial.tail.ng / tail_count)
+            following, found = fill_budget(following)
+            following = replace(following, load_l_um=load_length(following, corner_tables, targets,
+                                                                 design.gain_margin_db))
+            settled = ((tail_count, switch_count) == (trial.tail.ng, trial.switch.ng)
+                       and abs(following.load_l_um - trial.load_l_um) <= 0.005)
+            trial = following
+            if settled:
+                return fill_budget(trial)
+        raise NoDesign(f"the tail, switch and load did not settle in {SETTLE_PASSES} passes")
+
+    # MREF's fingers may only grow after the first choice, unless IREF's range asks for fewer,
+    # because a wider tail at a smaller IREF can hand the choice back and forth between two counts.
+    block, found = settle(block)
+    ref_count = mirror_fingers(block, found)[0]
+    for _ in range(SETTLE_PASSES):
+        if ref_count == block.ref.ng:
             break
-        block = whole_mirror(replace(block, tail=nmos(block.tail.ng + 2, tail_l_um, finger_um),
-                                     switch=nmos(min(block.switch.ng + 2, SWITCH_FINGERS[-1]), block.switch.l_um, finger_um)))
+        block = replace(block, iref_a=block.iref_a * ref_count / block.ref.ng, ref=nmos(ref_count, tail_l_um, finger_um))
+        block, found = settle(block)
+        fewest, most = mirror_fingers(block, found)
+        ref_count = min(max(ref_count, fewest), most)
     else:
+        raise NoDesign(f"MREF's fingers did not settle in {SETTLE_PASSES} passes")
+
+    # IREF is rounded down to 0.1 uA, as a reference is set, which stays inside the budget.
+    block = replace(block, iref_a=math.floor(block.iref_a / IREF_STEP_A + 1e-6) * IREF_STEP_A)
+    found = biases(block)
+    if not headroom_holds(found):
         raise NoDesign("the whole-finger tail and switch do not keep their headroom")
-    return replace(block, load_l_um=load_length(block, corner_tables, targets, design.gain_margin_db))
+    if not low_iref * (1 - 1e-6) <= block.iref_a <= high_iref * (1 + 1e-6):
+        raise NoDesign(f"IREF of {block.iref_a * 1e6:.1f} uA lies outside {low_iref * 1e6:g} to {high_iref * 1e6:g} uA")
+    return block
 
 
 def evaluate(targets, corner_tables, block, pelgrom, resistor):
@@ -381,8 +414,18 @@ def evaluate(targets, corner_tables, block, pelgrom, resistor):
     return {"block": block, "predictions": predictions, "margins": margins}
 
 
+def mirror_area_um2(block):
+    """Return the gate area of the 31 tails and MREF."""
+    return UNITS * block.tail.area_um2 + block.ref.area_um2
+
+
 def admissible(candidate, design, targets):
     """Return the reason a candidate cannot be built, or None."""
+    if targets.area_um2 is not None:
+        area, allowed = mirror_area_um2(candidate["block"]), design.mirror_area_share * targets.area_um2
+        if area > allowed:
+            return (f"gives the tails and MREF {area:.0f} um2 of gate area, over {design.mirror_area_share:.0%} of "
+                    f"the {targets.area_um2:g} um2 area row")
     for corner, prediction in candidate["predictions"].items():
         if prediction["supply_a"] > targets.supply_a:
             return f"draws {prediction['supply_a'] * 1e3:.3f} mA at {corner}, over the {targets.supply_a * 1e3:g} mA limit"
@@ -398,45 +441,45 @@ WORKER_TABLES = {}
 
 
 def sized_candidate(arguments):
-    spec, design, targets, folder, pair_l_um, pair_fingers, load_w_um, tail_l_um = arguments
+    spec, design, targets, folder, pair_l_um, pair_fingers, load_w_um, tail_l_um, switch_fingers = arguments
     # Each worker loads the tables once and keeps them for its next candidates.
     key = (str(spec.path), str(folder))
     if key not in WORKER_TABLES:
         WORKER_TABLES[key] = load_corner_tables(spec, folder)
     corner_tables = WORKER_TABLES[key]
     kit = load_kit(spec.kit)
-    label = f"pair {pair_fingers * spec.finger_um:g}/{pair_l_um:g} um, load width {load_w_um:g} um, tail length {tail_l_um:g} um"
+    label = (f"pair {pair_fingers * spec.finger_um:g}/{pair_l_um:g} um, load width {load_w_um:g} um, "
+             f"tail length {tail_l_um:g} um, switch {switch_fingers or 'least'} fingers")
+    coefficients = (kit.mismatch("sg13_lv_nmos"), kit.resistor_mismatch("rppd"))
     try:
-        block = size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers, load_w_um, tail_l_um)
-        candidate = evaluate(targets, corner_tables, block, kit.mismatch("sg13_lv_nmos"),
-                             kit.resistor_mismatch("rppd"))
+        block = size_candidate(spec, design, targets, corner_tables, pair_l_um, pair_fingers, load_w_um, tail_l_um,
+                                coefficients, switch_fingers)
+        candidate = evaluate(targets, corner_tables, block, *coefficients)
     except (NoDesign, PredictError, TableError) as error:
         return label, None, str(error)
     return label, candidate, admissible(candidate, design, targets)
 
 
-def load_corner_tables(spec, folder):
-    tables = []
-    for corner in spec.binding_corners:
-        tables.append(CornerTables.load(folder, corner))
-        meta = tables[-1].nmos.meta
-        if meta.get("finger_um") != spec.finger_um or meta.get("fingers") != spec.table_fingers:
-            raise TableError(f"table {tables[-1].nmos.path} holds {meta.get('fingers')} fingers of "
-                             f"{meta.get('finger_um')} um, and the spec draws {spec.table_fingers} of {spec.finger_um} um")
-    return tables
-
-
 def size(spec, folder, jobs=None, report=print):
-    """Search the design space at every binding corner at once and return the winning candidate."""
+    """Search the design space at every binding corner at once and return the winning candidate, with
+    its stretch rows at the crossed corners and its layout budget."""
+    best, targets = search(spec, folder, jobs, report)
+    best["stretch"] = crossed_predictions(spec, folder, best["block"], targets)
+    best["layout_budget"] = layout_budget(best, targets)
+    return best, targets
+
+
+def search(spec, folder, jobs, report):
     design = spec.sizing()
     targets = read_targets(spec)
     corner_tables = load_corner_tables(spec, folder)
     widths = [float(width) for width in corner_tables[0].rppd.axes["w_um"]]
 
-    # The tail's length hardly moves gain or bandwidth, so the pair is chosen with the shortest tail.
-    # MT, MREF and the loads set the gain spread, so the winner's tail length and load width are
-    # chosen together for it afterwards.
-    work = [(spec, design, targets, folder, pair_l, fingers, width, design.tail_l_um[0])
+    # The tail's length and the switch hardly move gain or bandwidth, so the pair is chosen with the
+    # shortest tail and the least switch. MT, MREF and the loads set the gain spread, and MREF's
+    # current comes out of the units' budget, so the winner's tail length, load width and switch are
+    # chosen together afterwards.
+    work = [(spec, design, targets, folder, pair_l, fingers, width, design.tail_l_um[0], None)
             for pair_l in design.pair_l_um for fingers in PAIR_FINGERS for width in widths]
     jobs = jobs or min(len(work), cores())
     report(f"gemsize size: {len(work)} pair candidates on {jobs} workers at {', '.join(targets.corners)}")
@@ -448,18 +491,86 @@ def size(spec, folder, jobs=None, report=print):
         return best, targets
 
     pair = best["block"].pair
-    work = [(spec, design, targets, folder, pair.l_um, pair.ng, width, tail_l)
-            for tail_l in design.tail_l_um for width in widths]
-    report(f"gemsize size: {len(work)} mirror and load candidates for pair {pair.w_um:g}/{pair.l_um:g} um")
+    work = [(spec, design, targets, folder, pair.l_um, pair.ng, width, tail_l, switch)
+            for tail_l in design.tail_l_um for width in widths for switch in SWITCH_SEARCH]
+    report(f"gemsize size: {len(work)} mirror, load and switch candidates for pair {pair.w_um:g}/{pair.l_um:g} um")
     candidates, _ = run_all(work, jobs, report)
-    # The shortest tail that holds the spread wins, since each micron of it is repeated in 31 units
-    # at a constant W/L, and the load width is then chosen by rank.
     holding = [candidate for candidate in candidates if spread_margin(candidate, targets) >= 0]
     if holding:
-        shortest = min(candidate["block"].tail.l_um for candidate in holding)
-        return best_candidate([candidate for candidate in holding if candidate["block"].tail.l_um == shortest]), targets
-    report("gemsize size: no mirror and load meet the gain-spread row, so the least spread is taken")
+        return best_candidate(holding), targets
+    report("gemsize size: no mirror, load and switch meet the gain-spread row, so the least spread is taken")
     return max(candidates, key=lambda candidate: spread_margin(candidate, targets)), targets
+
+
+# STRETCH ROWS AND LAYOUT BUDGET
+
+# Stretch-row figures that the sizer predicts, with the prediction's key and its scale to the row's unit
+STRETCH_FIGURES = {"ac.gain_max_db": ("gain_db", 1.0), "ac.bw_ghz": ("bw_hz", 1e-9)}
+BUDGET_CORNERS = ("tt", "ss_hot")
+BUDGET_STEP_F = 10e-15
+
+
+def crossed_predictions(spec, folder, block, targets):
+    """Return {row: {corner: value}} of the stretch rows that run at corners outside the binding ones."""
+    binding = set(targets.corners)
+    rows = [row for row in spec.rows if row.stretch and row.figure in STRETCH_FIGURES and row.corners
+            and not binding.issuperset(row.corners)]
+    predictions = {}
+    for name in sorted({name for row in rows for name in row.corners if name not in binding}):
+        try:
+            tables = load_corner_tables(spec, folder, [name])[0]
+        except TableError as error:
+            predictions[name] = str(error)
+            continue
+        predictions[name] = predict_corner(block, tables, targets.op1db_v)
+    found = {}
+    for row in rows:
+        key, scale = STRETCH_FIGURES[row.figure]
+        found[row.name] = {name: predictions[name][key] * scale if isinstance(predictions[name], dict)
+                           else predictions[name] for name in row.corners if name in predictions}
+    return found
+
+
+def stretch_table(spec, crossed):
+    """Return the printed stretch rows at the crossed corners, each with its limit and smallest margin."""
+    lines = [f"{'stretch row':<20}{'limit':<10}{'corner':<16}{'value':>10}{'margin':>10}"]
+    for row in spec.rows:
+        for corner, value in crossed.get(row.name, {}).items():
+            if isinstance(value, str):
+                lines.append(f"{row.name:<20}{'':<10}{corner:<16}  not predicted: {value}")
+                continue
+            if row.min is not None:
+                limit, margin = f">= {row.min:g}", value / row.min - 1
+            else:
+                limit, margin = f"<= {row.max:g}", 1 - value / row.max
+            lines.append(f"{row.name:<20}{limit:<10}{corner:<16}{value:>10.4g}{margin:>+10.1%}")
+    return "\n".join(lines)
+
+
+def layout_budget(candidate, targets):
+    """Return {corner: terms} of the wiring each output can take before the bandwidth row is missed.
+
+    Taken on the tables' schematic model (pre_layout = 1) with the block's own wiring term left out.
+    """
+    budget = {}
+    for corner in BUDGET_CORNERS:
+        prediction = candidate["predictions"].get(corner)
+        if prediction is None:
+            continue
+        bare = prediction["cout_f"] - prediction["cout_terms_f"]["wiring"]
+        room = 1 / (2 * math.pi * prediction["r_out_ohm"] * targets.bw_hz) - bare
+        budget[corner] = {"bare_cout_f": bare, "bare_bw_hz": 1 / (2 * math.pi * prediction["r_out_ohm"] * bare),
+                          "loss_per_step": BUDGET_STEP_F / (bare + BUDGET_STEP_F), "wiring_room_f": room}
+    return budget
+
+
+def budget_table(budget):
+    lines = ["layout budget per output, schematic model (pre_layout = 1), no wiring",
+             f"{'corner':<10}{'Cout (fF)':>11}{'bandwidth (GHz)':>17}{'loss per 10 fF':>16}{'wiring to the row (fF)':>24}"]
+    for corner, terms in budget.items():
+        lines.append(f"{corner:<10}{terms['bare_cout_f'] * 1e15:>11.1f}{terms['bare_bw_hz'] * 1e-9:>17.4f}"
+                     f"{terms['loss_per_step']:>16.2%}{terms['wiring_room_f'] * 1e15:>24.1f}")
+    return "\n".join(lines)
 
 
 def reason_summary(reasons):
@@ -527,7 +638,7 @@ def sizing_data(spec, candidate, command, root):
     unit.update({name: mos_entry(block.switch) for name in ("MSA", "MSB")})
     unit["MT"] = mos_entry(block.tail)
     if list(unit) != list(UNIT_DEVICES):
-        raise ValueError("the unit's devices are out of step with gemsize.unit")
+        raise ValueError("the unit's devices are out of step with gemsize.sizing_file")
     return {
         "format": SIZING_FORMAT,
         "generator": command,
@@ -544,6 +655,9 @@ def sizing_data(spec, candidate, command, root):
         "estimates": {"cload_f": block.cload_f, "wiring_f": block.wiring_f, "coupling_f": block.coupling_f},
         "corners": {corner: corner_entry(prediction) for corner, prediction in candidate["predictions"].items()},
         "margins": candidate["margins"],
+        "stretch": candidate.get("stretch", {}),
+        "layout_budget": {corner: {name: float(value) for name, value in terms.items()}
+                          for corner, terms in candidate.get("layout_budget", {}).items()},
     }
 
 
@@ -589,7 +703,7 @@ def margin_table(candidate, targets):
 def write_outputs(spec, candidate, targets, out, command, root="."):
     """Write sizing.json, predictions.csv and the block's netlist, and return their paths."""
     from .netlist import write_vga_netlist
-    from .unit import read_sizing
+    from .sizing_file import read_sizing
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

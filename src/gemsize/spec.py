@@ -7,11 +7,11 @@ SPEC_KEYS = {"limits", "finger_um", "table_fingers"}
 
 # Sections that only the sizer reads, each key with the kind of value it takes
 DESIGN_SECTIONS = {
-    "interface": {"vincm_v": "voltage", "iref_ua": "positive"},
+    "interface": {"vincm_v": "voltage", "iref_ua": "range"},
     "lengths": {"pair_um": "lengths", "tail_um": "lengths", "switch_um": "lengths", "inverter_um": "lengths"},
-    "margins": {"current_reserve": "fraction", "gain_db": "positive", "pair_vds_v": "voltage", "tail_vds_v": "voltage",
-                "switch_drop_v": "voltage", "bandwidth_shortfall": "fraction", "wiring_ff": "capacitance",
-                "coupling_ff": "capacitance"},
+    "margins": {"current_reserve": "fraction", "gain_db": "positive", "spread_reserve": "fraction", "mirror_area_share": "fraction", "pair_vds_v": "voltage",
+                "tail_vds_v": "voltage", "switch_drop_v": "voltage", "bandwidth_shortfall": "fraction",
+                "wiring_ff": "capacitance", "coupling_ff": "capacitance"},
 }
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 LIMIT_KEYS = {"min", "max"}
@@ -46,13 +46,15 @@ class Row:
 @dataclass(frozen=True)
 class Design:
     vincm_v: float
-    iref_a: float
+    iref_range_a: tuple
     pair_l_um: tuple
     tail_l_um: tuple
     switch_l_um: tuple
     inverter_l_um: tuple
     current_margin: float
     gain_margin_db: float
+    spread_margin: float
+    mirror_area_share: float
     pair_vds_margin_v: float
     tail_vds_margin_v: float
     switch_drop_v: float
@@ -235,6 +237,11 @@ def read_value(path, section, key, kind, value):
         if sorted(set(value)) != list(value):
             raise SpecError(f"{where} {value!r} does not strictly increase")
         return tuple(float(item) for item in value)
+    if kind == "range":
+        if not (isinstance(value, list) and len(value) == 2 and all(is_number(item) and item > 0 for item in value)
+                and value[0] < value[1]):
+            raise SpecError(f"{where} {value!r} is not a range [low, high] of positive numbers")
+        return tuple(float(item) for item in value)
     if not is_number(value):
         raise SpecError(f"{where} {value!r} is not a number")
     if kind == "fraction" and not 0 <= value < 1:
@@ -268,13 +275,15 @@ def read_design(path, data):
             values[(section, key)] = read_value(path, section, key, kind, table[key])
     return Design(
         vincm_v=values[("interface", "vincm_v")],
-        iref_a=values[("interface", "iref_ua")] * 1e-6,
+        iref_range_a=tuple(value * 1e-6 for value in values[("interface", "iref_ua")]),
         pair_l_um=values[("lengths", "pair_um")],
         tail_l_um=values[("lengths", "tail_um")],
         switch_l_um=values[("lengths", "switch_um")],
         inverter_l_um=values[("lengths", "inverter_um")],
         current_margin=values[("margins", "current_reserve")],
         gain_margin_db=values[("margins", "gain_db")],
+        spread_margin=values[("margins", "spread_reserve")],
+        mirror_area_share=values[("margins", "mirror_area_share")],
         pair_vds_margin_v=values[("margins", "pair_vds_v")],
         tail_vds_margin_v=values[("margins", "tail_vds_v")],
         switch_drop_v=values[("margins", "switch_drop_v")],

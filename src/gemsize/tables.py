@@ -1,8 +1,5 @@
-import json
 import math
-import os
 import time
-import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,10 +7,11 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
-from spicelib import RawRead
 
 from .kit import KitError
+from .resistors import build_resistor_one, grid_lines, resistor_grid
 from .spice import SpiceError, cores, ngspice_version, run_deck
+from .table_files import TableError, check_shapes, read_arrays, read_metadata, read_traces, save_lines, write_files
 
 TABLE_FORMAT = "gemsize-table-1"
 TABLE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -42,10 +40,6 @@ DERIVED = {"gm_id": ("1/V", ("gm", "id")), "gm_gds": ("", ("gm", "gds")), "ft": 
 # PSP operating-point variables saved for every instance
 OP_VARIABLES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css",
                 "cgsol", "cgdol", "cjs", "cjd", "vth", "vdss", "sid", "sfl")
-
-
-class TableError(ValueError):
-    pass
 
 
 def node_quantities(op):
@@ -130,14 +124,12 @@ def sweep_deck(kit, device, corner, grid, finger_um, fingers):
     model = kit.device(device)
     if device not in TABLE_DEVICES:
         raise KitError(f"no table is built for device '{device}' (tables exist for {', '.join(TABLE_DEVICES)})")
-    library, section = kit.mos_library(corner.process)
     sign = model.sign
     width_um = finger_um * fingers
 
     lines = [
         f"gm/ID table of {device} at corner {corner.name} ({corner.process}, {corner.temp_c:g} C)",
-        f".lib {library} {section}",
-        f".temp {corner.temp_c:g}",
+        *kit.corner_header(corner),
         "",
         "* SWEPT SOURCES",
     ]
@@ -164,31 +156,7 @@ def sweep_deck(kit, device, corner, grid, finger_um, fingers):
     return "\n".join(lines) + "\n"
 
 
-def save_lines(saves):
-    """Return a .save card of the vectors, six to a line."""
-    return [(".save " if index == 0 else "+ ") + " ".join(saves[index:index + 6]) for index in range(0, len(saves), 6)]
-
-
-# RAW FILE
-
-def open_raw(raw_path):
-    """Return spicelib's reader of a raw file, every trace read in one pass."""
-    try:
-        # Traces read one by one each keep a copy of the whole file.
-        return RawRead(str(raw_path), traces_to_read="*", verbose=False)
-    except Exception as error:  # spicelib raises bare exceptions on a damaged raw file
-        raise SpiceError(f"cannot read raw file {raw_path}: {error}") from None
-
-
-def read_traces(raw_path):
-    """Return {vector name: array} of a raw file, with ngspice's v() and i() wrappers dropped."""
-    raw = open_raw(raw_path)
-    traces = {}
-    for name in raw.get_trace_names():
-        key = name[2:-1] if name.startswith(("i(@", "v(@")) else name
-        traces[key.lower()] = np.array(raw.get_trace(name).get_wave(), dtype=float)
-    return traces
-
+# SWEEP VECTORS
 
 def sweep_arrays(kit, device, grid, traces, sign):
     """Reshape the sweep's vectors into stored quantities of shape (L, VSB, VDS, VGS)."""
@@ -240,19 +208,6 @@ def write_table(folder, corner_name, device, grid, stored, meta):
     return write_files(npz_path, json_path, arrays, meta)
 
 
-def write_files(npz_path, json_path, arrays, meta):
-    """Write a table's arrays and metadata under other names and rename them, so that an
-    interrupted build leaves no table."""
-    partial_npz = npz_path.with_name(npz_path.stem + ".partial.npz")
-    partial_json = json_path.with_name(json_path.stem + ".partial.json")
-    with open(partial_npz, "wb") as handle:
-        np.savez_compressed(handle, **arrays)
-    partial_json.write_text(json.dumps(meta, indent=1, sort_keys=True) + "\n")
-    os.replace(partial_npz, npz_path)
-    os.replace(partial_json, json_path)
-    return npz_path
-
-
 def table_meta(kit, device, corner, grid, finger_um, fingers, versions, command):
     library, section = kit.mos_library(corner.process)
     return {
@@ -293,8 +248,6 @@ def build_one(kit, device, corner, grid, finger_um, fingers, out, runs, versions
 def build_tables(kit, spec, out, corners=None, devices=BUILD_DEVICES, grid=GRIDS["full"], runs="build/runs/tables",
                  jobs=None, command="gemsize tables", report=print):
     """Build one table per corner and device, each in its own ngspice run, and return their paths."""
-    from .resistors import build_resistor_one, grid_lines, resistor_grid
-
     corners = spec.corners if corners is None else tuple(spec.corner(name) for name in corners)
     for device in devices:
         if device not in BUILD_DEVICES:
@@ -302,9 +255,7 @@ def build_tables(kit, spec, out, corners=None, devices=BUILD_DEVICES, grid=GRIDS
         kit.device(device)
     rppd_grid = resistor_grid(grid.name) if set(devices) & set(RESISTOR_DEVICES) else None
     for corner in corners:
-        kit.mos_library(corner.process)
-        if rppd_grid:
-            kit.res_library(corner.res)
+        kit.corner_header(corner)
     versions = {"kit": kit.versions(), "kit_release": kit.release(), "ngspice": ngspice_version()}
 
     runs_asked = [(corner, device) for corner in corners for device in devices]
@@ -339,45 +290,6 @@ def build_tables(kit, spec, out, corners=None, devices=BUILD_DEVICES, grid=GRIDS
 
 
 # LOOKUP
-
-def read_metadata(npz_path, json_path, table_format, corner, device):
-    """Return a table's metadata, refusing a missing or garbled file and another format, corner or device."""
-    if not npz_path.is_file():
-        raise TableError(f"table {corner}/{device} not found at {npz_path} (run gemsize tables)")
-    if not json_path.is_file():
-        raise TableError(f"table {npz_path} has no metadata file {json_path}")
-    try:
-        meta = json.loads(json_path.read_text())
-    except (ValueError, UnicodeDecodeError) as error:
-        raise TableError(f"table metadata {json_path} is garbled: {error}") from None
-    if not isinstance(meta, dict) or meta.get("format") != table_format:
-        raise TableError(f"table metadata {json_path} is not a {table_format} file")
-    if meta.get("corner") != corner:
-        raise TableError(f"table {npz_path} is for corner {meta.get('corner')}, not {corner}")
-    if meta.get("device") != device:
-        raise TableError(f"table {npz_path} is for device {meta.get('device')}, not {device}")
-    return meta
-
-
-def read_arrays(npz_path, axis_names, quantity_names):
-    """Return the axes and the quantities of a table archive as float arrays."""
-    try:
-        with np.load(npz_path, allow_pickle=False) as archive:
-            axes = {name: np.array(archive[name], dtype=float) for name in axis_names}
-            data = {name: np.array(archive[name], dtype=float) for name in quantity_names}
-    except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
-        raise TableError(f"table {npz_path} is garbled or truncated: {error}") from None
-    return axes, data
-
-
-def check_shapes(npz_path, shape, meta, data):
-    """Refuse a table whose axes disagree with its metadata or with any of its quantities."""
-    if list(shape) != list(meta.get("shape", [])):
-        raise TableError(f"table {npz_path}: axes of shape {shape} against {meta.get('shape')} in its metadata")
-    for name, values in data.items():
-        if values.shape != shape:
-            raise TableError(f"table {npz_path}: {name} has shape {values.shape}, the axes {shape}")
-
 
 class Table:
     """A gm/ID table of one device at one corner. Lookups are per um of width."""

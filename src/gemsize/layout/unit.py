@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 from ..kit import load_kit
-from ..unit import UNIT_CELL, UNIT_DEVICES
+from ..sizing_file import UNIT_CELL, UNIT_DEVICES
 from .geometry import Box, Drawing, layer_boxes, read_cells, run_pcells
 
 # Poly contact clearance to Activ that the kit's DRC deck accepts for a strap below the fingers

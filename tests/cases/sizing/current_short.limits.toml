@@ -70,7 +70,7 @@ reason = "typical and the two extreme corners; the crossed resistor corners have
 [[spec]]
 name = "supply_current"
 figure = "codes.idd_ma"
-max = 2.948
+max = 2.812
 unit = "mA"
 about = "current from VDD plus the reference current, at every code"
 at = {cload = "300f"}

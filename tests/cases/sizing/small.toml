@@ -7,7 +7,7 @@ table_fingers = 2
 
 [interface]
 vincm_v = 0.85
-iref_ua = 65
+iref_ua = [10, 65]
 
 [lengths]
 pair_um = [0.13]
@@ -18,6 +18,8 @@ inverter_um = [0.13]
 [margins]
 current_reserve = 0.03
 gain_db = 0.2
+spread_reserve = 0.25
+mirror_area_share = 0.4
 pair_vds_v = 0.0
 tail_vds_v = 0.05
 switch_drop_v = 0.03

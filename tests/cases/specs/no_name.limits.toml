@@ -1,0 +1,14 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+res = "typ"
+cap = "typ"
+
+[[spec]]
+figure = "ac.gain_max_db"
+unit = "dB"
+min = 12

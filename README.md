@@ -23,9 +23,11 @@ The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 
 
 `gemsize check-lookup` holds the lookups against direct ngspice operating points at the points of `tests/cases/offgrid.csv`, which lie between the grid lines, and one drain capacitance against an AC run. `make test` runs pytest and then check-lookup, whose misses are rows of `signoff/pending`. Plots of the tables are in [doc/tables](doc/tables/README.md).
 
-`gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, IREF, the finger width, the lengths the search may use and the design margins. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row. The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
+`gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, the range of IREF, the finger width, the lengths the search may use and the design margins, each margin with its reason. IREF is solved so that the corner of highest supply current spends the budget less the reserve, and MREF takes the fewest fingers that keep the predicted gain spread inside its row. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row, the stretch rows at the crossed resistor corners, and the wiring capacitance each output can take before the bandwidth row is missed (the layout budget). The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
 
 `gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp`, `benches/noise.sp` and `benches/p1db.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current, noise and output 1 dB compression point at each corner with their errors. Gain must agree within 15 % (linear), bandwidth within 20 % and compression within 10 %, and current and noise are only printed. A gain or bandwidth miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. A compression miss may stand in `signoff/pending` as `gemsize:agree:op1db:CORNER`. It is then printed as `agree: listed op1db CORNER` and the command ends with `agree: open` and exit 0. An unlisted compression miss, or such a row under which nothing misses, exits 1 without the words `agree: miss`, which belong to the table faults. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants the two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
+
+`gemsize mismatch specs/vga.toml` runs the ac bench 40 times and the codes bench 20 times at tt with the kit's mismatch models and seeds from 1, as signoff does, once with mismatch on every device and once for each device group (MREF, the tails, the pairs, the switches and the loads) with mismatch off elsewhere (mm_ok = 0). It writes the full-scale gain and the MSB step of every sample to `build/mismatch/samples.csv` and prints each group's sigma against its predicted share. `tests/cases/mismatch` holds one such run, against which `tests/test_montecarlo.py` holds the mismatch model.
 
 The benches are plain ngspice decks that signoff runs on the block, each followed by `python3 -m gemsize.post BENCH`, which reads the files the deck wrote in the run folder and prints the figures.
 
@@ -79,6 +81,7 @@ Run the tests:
 | `make unit` | `gemsize unit build/vga/sizing.json`, the unit's netlist and layout |
 | `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
 | `make agree` | `gemsize agree specs/vga.toml`, the predictions against ngspice at three corners |
+| `make mismatch` | `gemsize mismatch specs/vga.toml`, the mismatch samples of each device group (about 4 minutes on 8 cores); not part of `make test` |
 | `make small-tables` | the small tables at tt, ss_hot and ff_cold committed in `tests/cases/tables` for the fast tests |
 | `make table-plots` | `python3 -m gemsize.plots`, which redraws `doc/tables` (matplotlib, from the `test` extra) |
 | `make signoff` | `signoff run signoff/vga.toml` |
