@@ -68,13 +68,17 @@ a finding's test or run is built and passes, its part keeps a row in
        The sizer adds the spec file's 50 fF wiring term, with coupling
        counted twice
        (``tests/test_predict.py::test_cout_terms_add_up_and_set_the_bandwidth``),
-       and sets RL so that the gain row holds with 0.2 dB of margin at every
-       binding corner. ``gemsize size specs/vga.toml`` at commit 9f10580
-       predicts 12.20 dB and 0.915 GHz at ss_hot, so the bandwidth row carries
-       the whole shortfall (8.5 %). The arithmetic is in the VGA sizing
-       report and in the reason of ``vga:spec:bandwidth`` in
-       ``signoff/pending``. The three recorded attempts wait for the first
-       full layout.
+       and sets RL so that the gain row holds with the spec file's margin at
+       every binding corner. The first attempt (commit 9f10580, 0.2 dB of
+       margin, IREF fixed at 65 µA) gave 0.965 GHz at ss_hot on the schematic
+       in the ``signoff run`` at commit aa63170. The second spends the whole
+       current budget, holds 0.05 dB of gain margin and chooses IREF, MREF
+       and the switches, and gives 1.020 GHz at ss_hot in the ``signoff
+       run`` at commit 1552549, so ``vga:spec:bandwidth/schematic`` has left
+       ``signoff/pending``. ``gemsize size`` prints the wiring each output can
+       take, 18.7 fF at ss_hot. The row after extraction waits for the block
+       layout and its third attempt (VGA sizing report, section Bandwidth
+       records).
    * - Design review of the plan, DR3: three planted faults cannot be caught as first planned
      - Swapped axis vectors make RegularGridInterpolator reject the grid, so
        ``gemsize agree`` crashes (no catch), and a Python patch with no build
@@ -88,15 +92,18 @@ a finding's test or run is built and passes, its part keeps a row in
        caught by ``gemsize agree`` with ``agree: miss``, and ``load_halved``
        (build ``make vga``), caught by the gain_max row.
      - Built for the two table faults. The patches in ``tests/faults`` are
-       planted in predict.py only. ``pmos_table`` loads the PMOS table in
+       planted only in predict.py and in corner_tables.py, which loads the
+       tables that predict.py reads. ``pmos_table`` loads the PMOS table in
        place of the NMOS one, and ``swapped_axes`` exchanges VGS and VDS in
        the pair's lookups at its solved bias. Swapping them in every lookup
        was tried first, and the bias search then ends in an error, which is
-       no catch. In the ``signoff run`` at commit aa63170 the faults check
-       passes both. ``swapped_axes`` misses gain and bandwidth at all three
-       corners (gain 71 to 91 % low), while ``pmos_table`` misses only the
-       gain at ff_cold (16.5 % low against 15 %, with 14.5 % at tt), so its
-       catch is narrow. ``tests/test_agree.py`` holds the limits of the
+       no catch. In the ``signoff run`` at commit 1552549, on the second
+       design, the faults check passes both. ``swapped_axes`` misses gain and
+       bandwidth at all three corners (gain 65 to 88 % low), and
+       ``pmos_table`` misses the gain at tt (15.3 % low against 15 %) and at
+       ff_cold (16.9 % low), with 13.8 % at ss_hot. Its catch is still
+       narrow. On the first design (``signoff run`` at commit aa63170) it
+       missed only at ff_cold (16.5 %). ``tests/test_agree.py`` holds the limits of the
        gate and the exit codes (a miss exits 1 with ``agree: miss ROW
        CORNER``, a failure to run exits 2 with ``agree: error``).
        ``load_halved`` is not written and keeps
@@ -113,20 +120,24 @@ a finding's test or run is built and passes, its part keeps a row in
        codes 0 and 31, read by the gain_spread row over 40 mismatch samples,
        and a sizing check that MT and MREF share one length long enough for
        gain_spread.
-     - The sizer lengthens MT and MREF together, with the current ratio from
-       their finger counts, until the predicted gain spread meets the row
-       (``tests/test_predict.py::test_longer_mirror_at_the_same_ratio_narrows_the_gain_spread``).
-       At commit 9f10580 it chooses 2 µm (MT 110.5/2 µm, MREF 58.5/2 µm) and
-       predicts a spread of 0.041 dB at tt. ``benches/ac.sp`` runs codes 31
-       and 0 in one ngspice run, and its post script prints gain_max_db and
-       bw_ghz once each, the lower of the two codes
-       (``tests/test_post.py`` checks both orders). In the ``signoff run``
-       at commit aa63170 the 40 samples give a sigma of 0.021 dB at tt on
-       the schematic, half the prediction, and a ``[[goal]]`` in
-       ``signoff/vga.toml`` holds that figure to the row's 0.05 dB, because
-       a stretch row gates nothing. The row is judged after
-       extraction only once the block is laid out, so
-       ``gemsize:spec:gain_spread`` stays in ``signoff/pending``.
+     - ``benches/ac.sp`` runs codes 31 and 0 in one ngspice run, and its
+       post script prints gain_max_db and bw_ghz once each, the lower of the
+       two codes (``tests/test_post.py`` checks both orders). The first
+       sizing's mismatch model predicted twice the spread that signoff
+       measured. ``gemsize mismatch`` runs the samples with mismatch on one
+       device group at a time, which showed that the gain follows a common
+       current or load change at about half of gm's exponent, because the
+       outputs move, and that ΔL raises the pair's current. The corrected
+       model is held against those runs in
+       ``tests/test_montecarlo.py::test_group_shares_hold_the_committed_runs``.
+       The sizer now picks the fewest MREF fingers that keep the predicted
+       spread within the row less a quarter for sampling. In the ``signoff
+       run`` at commit 1552549 the 40 samples give 0.0374 dB at tt against
+       0.0373 dB predicted, and a ``[[goal]]`` in ``signoff/vga.toml`` holds
+       that figure to the row's 0.05 dB, because a stretch row gates
+       nothing. The row is judged after extraction only once the block is
+       laid out, so ``gemsize:spec:gain_spread`` stays in
+       ``signoff/pending``.
    * - Design review of the plan, DR5: the CI time budget counted one block and eight cores
      - Two blocks need 172 bench runs and ten fault entries: 39 to 73 minutes
        on 8 cores and 80 to 160 minutes of benches alone on 2 cores.
