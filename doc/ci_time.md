@@ -45,6 +45,10 @@ Both whole sign-off runs are shorter than those at commit aa63170 although they 
 
 The whole `.ci/run` from a fresh clone of commit 516e6ce, with an empty HOME and the pip install included, took 129 s on 8 cores and 260 s under `taskset -c 0,1`. With the block's benches, `gemsize agree` and the two faults, a fresh clone of commit 9e733f8 took 316.6 s on 8 cores and 680.3 s under `taskset -c 0,1`.
 
+## Sizing with the whole budget
+
+From commit 1552549 the sizer runs its 60 pair candidates and then 80 mirror, load and switch candidates (four tail lengths, five load widths and four switch sizes), against 20 before. The whole `.ci/run` from a fresh clone of commit b2a0db9, with an empty HOME, took 383.7 s on 8 cores and 898.0 s under `taskset -c 0,1`. It ran 949 tests with 2 strict xfails and ended in SIGNOFF OPEN. The steps inside were not timed apart.
+
 ## Table build against one operating point per run
 
 `python3 benchmarks/tables.py` builds a sub-grid of sg13_lv_nmos at tt (L 0.13 and 0.5 µm, VSB 0 and 0.4 V, VDS 0.3 to 0.9 V, VGS 0.2 to 1.0 V, 60 points) in two ways: one ngspice run holding every (L, VSB) device in one nested DC sweep, as `gemsize tables` does, and one `.op` per ngspice process, run in turn. At commit 8421114 on 8 cores (median of 3):

@@ -96,7 +96,7 @@ The mismatch figures use the kit's Pelgrom coefficients for sg13_lv_nmos (σ(VTO
 - The MSB step (code 15 to 16) turns every unit round, so its σ in LSB is √31 times a unit's.
 - The full-scale gain spread adds MREF, the units' average current and the two loads, each through the gain's sensitivity with the bias solved again (d ln gain / d ln I_unit = 0.43 and d ln gain / d ln RL = 0.55 at tt), and the pairs averaged over 31 units. The gain row takes the lower of codes 0 and 31, which run on the B and the A pairs, so the pairs' share is scaled by √(1 − 1/π).
 
-The first design was sized with a model that reached the gain through gm's exponent alone and took ΔL as a current-factor error of 1/L. It predicted twice the spread that signoff measured. To find why, `gemsize mismatch` runs the 40-sample ac bench and the 20-sample codes bench at tt with mismatch on one group of devices at a time, and off on every other device (the kit's instance parameter mm_ok = 0). Its seeds run from 1, as signoff's do, and group `all` reproduces signoff's samples exactly. The table gives the σ of each group on the first design (`tests/cases/mismatch`, the run at commit 1552549), against the old and the corrected prediction.
+The first design was sized with a model that reached the gain through gm's exponent alone and took ΔL as a current-factor error of 1/L. It predicted twice the spread that signoff measured. To find why, `gemsize mismatch` runs the 40-sample ac bench and the 20-sample codes bench at tt with mismatch on one group of devices at a time, and off on every other device (the kit's instance parameter mm_ok = 0). Its seeds run from 1, as signoff's do, and group `all` reproduces signoff's samples exactly. The table gives the σ of each group on the first design, from the run kept in `tests/cases/mismatch`, against the old prediction and the corrected one of commit 1552549.
 
 | Group | Gain spread, measured (dB) | Old model | Corrected | MSB step, measured (LSB) | Old model | Corrected |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The first design was sized with a model that reached the gain through gm's expon
 Three terms were wrong, and the first two made most of the gap:
 - **A common current or load change moves the outputs.** MREF, the units' average current and the loads change every unit together. The outputs then move by RL·ΔI, and with them the drain conductance of the on pair and the channel of the off pair, whose VGS is VINCM − VOUT. The gain therefore follows the current with a sensitivity of 0.39, not gm's 0.70, and the load with 0.51, not 1. Two ngspice runs of the ac bench at tt with IREF 1 % either way, and two with both loads 1 % either way, not kept, gave 0.37 per unit of ln IREF (0.36 in the model) and 0.52 per unit of ln RL.
 - **ΔL raises the pair's current.** Near the shortest length the kit's NMOS carries more current as L grows (d ln ID/dL = +14 /µm at the pair's bias), while 1/L gives −7.7 /µm. The table's slope also moves gm, and the pair's share falls 2.5 times.
-- **The stack holds the tails back.** The tails follow IREF at 0.93, not 1, which lowers the MREF and tail terms by 7 %. It showed in a longer run on the second design, described below.
+- **The stack holds the tails back.** The tails follow IREF at 0.93, not 1, which lowers the MREF and tail terms by 7 %. It showed in a longer run on an intermediate sizing of the second attempt, described below.
 
 A sample σ from n normal samples has a relative standard error of 1/√(2(n − 1)), which is 11 % for 40 samples and 16 % for 20. `tests/test_montecarlo.py` holds each group that carries at least a tenth of a figure's σ within three standard errors of its measured σ, and the whole block within 25 %. The old model's figures fail that test on every group that carries a share except the tails in the MSB step, and on both totals. The per-group runs share one set of seeds, so their errors are not independent of group `all`.
 
