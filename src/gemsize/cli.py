@@ -112,18 +112,17 @@ def command_mismatch(args):
     from .corner_tables import load_corner_tables
     from .montecarlo import predicted_shares, read_samples, share_table, study, write_samples
     from .netlist import vga_netlist
-    from .predict import predict_corner
+    from .predict import mismatch, solve_bias
     from .sizing_file import read_sizing
 
     spec = read_spec(args.spec)
     kit = load_kit(spec.kit)
     design = read_sizing(args.sizing)
-    corner = next((corner for corner in spec.binding_corners if corner.name == args.corner), None)
-    if corner is None:
-        raise SpecError(f"spec {args.spec} has no binding corner {args.corner}")
-    tables = next(tables for tables in load_corner_tables(spec, Path(args.tables)) if tables.corner.name == args.corner)
-    prediction = predict_corner(block_of(design, spec), tables, 0.0, kit.mismatch("sg13_lv_nmos"),
-                                kit.resistor_mismatch("rppd"))
+    corner = spec.corner(args.corner)
+    tables = load_corner_tables(spec, Path(args.tables), [corner.name])[0]
+    block = block_of(design, spec)
+    prediction = mismatch(block, tables, solve_bias(block, tables), kit.mismatch("sg13_lv_nmos"),
+                          kit.resistor_mismatch("rppd"))
 
     out = Path(args.out)
     if not args.reuse:

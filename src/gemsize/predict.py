@@ -132,6 +132,11 @@ def solve_bias(block, tables, iterations=100, load_scale=1.0):
     return Bias(vdd, r_load, vgs_ref, i_tail, vdd - r_load * UNITS * i_tail / 2, vs, vt)
 
 
+def on_point(block, bias):
+    """Return the terminal voltages of an on pair device at the bias."""
+    return {"vgs_v": block.vincm_v - bias.vs_v, "vds_v": bias.vout_v - bias.vs_v, "vsb_v": bias.vs_v}
+
+
 def pair_lookup(block, tables, bias, quantity, off=False):
     """Return a quantity of one pair device, scaled to its width, on or off."""
     if off:
@@ -141,7 +146,7 @@ def pair_lookup(block, tables, bias, quantity, off=False):
         vs = min(bias.vout_v, block.vincm_v)
         point = dict(vgs_v=block.vincm_v - vs, vds_v=bias.vout_v - vs, vsb_v=vs)
     else:
-        point = dict(vgs_v=block.vincm_v - bias.vs_v, vds_v=bias.vout_v - bias.vs_v, vsb_v=bias.vs_v)
+        point = on_point(block, bias)
     value = tables.nmos.lookup(quantity, l_um=block.pair.l_um, **point)
     scaled = quantity in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "sid", "sfl")
     return value * block.pair.width_um if scaled else value
@@ -333,7 +338,7 @@ def compression(block, tables, bias, r_out=None):
     """
     drains_held = r_out is not None
     nmos = tables.nmos
-    starts = {"pair": {"vgs_v": block.vincm_v - bias.vs_v, "vds_v": bias.vout_v - bias.vs_v, "vsb_v": bias.vs_v}}
+    starts = {"pair": on_point(block, bias)}
     if not drains_held:
         starts["off pair"] = {"vgs_v": block.vincm_v - bias.vout_v, "vds_v": 0.0, "vsb_v": bias.vout_v}
     for device, start in starts.items():
@@ -406,11 +411,6 @@ def compression(block, tables, bias, r_out=None):
 
 
 # MISMATCH
-
-def on_point(block, bias):
-    """Return the terminal voltages of an on pair device at the bias."""
-    return {"vgs_v": block.vincm_v - bias.vs_v, "vds_v": bias.vout_v - bias.vs_v, "vsb_v": bias.vs_v}
-
 
 def gm_exponent(block, tables, bias):
     """Return d ln(gm) / d ln(ID) of a pair device at its bias, with its drain and source held."""
