@@ -5,9 +5,9 @@ TABLES := build/tables
 TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py table_files.py spice.py spec.py kit.py)
 SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py corner_tables.py netlist.py sizing_file.py) $(TABLE_SOURCES)
 
-.PHONY: all tables vga unit test check-lookup agree mismatch small-tables table-plots signoff clean
+.PHONY: all tables vga unit layout merged test check-lookup agree mismatch small-tables table-plots signoff clean
 
-all: tables vga unit
+all: tables vga unit layout merged
 
 # TABLES
 # One stamp stands for the fifteen tables (five corners of NMOS, PMOS and rppd), because
@@ -36,6 +36,28 @@ unit: $(BUILD)/vga_unit.gds
 $(BUILD)/vga_unit.gds $(BUILD)/vga_unit.spice: $(BUILD)/sizing.json $(wildcard src/gemsize/*.py src/gemsize/layout/*.py)
 	gemsize unit $(BUILD)/sizing.json --out $(BUILD)
 
+# BLOCK LAYOUT
+layout: $(BUILD)/vga.gds
+
+$(BUILD)/vga.gds $(BUILD)/vga_regions.json: $(BUILD)/sizing.json $(wildcard src/gemsize/layout/*.py) src/gemsize/kit.py src/gemsize/sizing_file.py
+	gemsize layout $(BUILD)/sizing.json --out $(BUILD)
+
+# LAYOUT PICTURE
+# The picture is committed, so its time stamp after a checkout means nothing and it is drawn on every call.
+.PHONY: layout-picture
+
+layout-picture: $(BUILD)/vga.gds
+	$(PYTHON) -m gemsize.layout.picture $(BUILD)/vga.gds $(BUILD)/vga_regions.json doc/vga_layout.png
+
+# FINGER-MERGED NETLIST
+# The block is signed off on this netlist, one line per device, because benches on Magic's one line
+# per finger run for minutes.
+merged: $(BUILD)/vga_merged.spice
+
+$(BUILD)/vga_merged.spice: $(BUILD)/vga.gds $(BUILD)/vga.spice signoff/vga.toml src/gemsize/merged.py
+	signoff extract -D merged= signoff/vga.toml vga
+	gemsize merge-fingers build/extracted/vga.spice --out $@
+
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q
@@ -53,6 +75,15 @@ mismatch: vga
 
 signoff: all
 	signoff run signoff/vga.toml
+
+# EXTRACTED BANDWIDTH
+.PHONY: postlayout
+
+# Both netlists: the merged one that signoff simulates, and Magic's one line per finger.
+postlayout: all
+	gemsize postlayout $(SPEC) --sizing $(BUILD)/sizing.json --netlist $(BUILD)/vga_merged.spice --runs build/runs/postlayout_merged
+	signoff extract -D merged= signoff/vga.toml vga
+	gemsize postlayout $(SPEC) --sizing $(BUILD)/sizing.json --netlist build/extracted/vga.spice --runs build/runs/postlayout_fingers
 
 clean:
 	rm -rf build

@@ -27,7 +27,7 @@ op
 let vout_v = (v(outp) + v(outn)) / 2
 let vsa_v = v(xdut.xc0_u0.sa)
 let vsb_v = v(xdut.xc0_u0.sb)
-let vt_v = v(xdut.xc0_u0.t)
+let vt_v = v(xdut.t0)
 let vbn_v = v(iref)
 let idd_ma = -1000 * i(vdd)
 print vout_v vsa_v vsb_v vt_v vbn_v idd_ma

@@ -187,11 +187,14 @@ a finding's test or run is built and passes, its part keeps a row in
      - The bandwidth is also run on the extracted netlist with pre_layout = 1
        at the three corners and printed beside signoff's figure. The layout
        budget and attempt 3 are judged on that run.
-     - A run of the ac bench on signoff's extracted netlist with
-       pre_layout = 1, and a ``tool:`` row where signoff meets a row that this
-       run misses.
-     - Not built yet, because the block has no layout
-       (``gemsize:layout:vga``).
+     - ``gemsize postlayout`` (``src/gemsize/postlayout.py``), run by
+       ``make postlayout`` in CI on the merged and on Magic's per-finger
+       netlist, with ``tests/test_postlayout.py``, and a ``tool:`` row where
+       signoff meets a row that this run misses.
+     - Built. On the merged netlist at ss_hot the bandwidth is 0.994 GHz with
+       pre_layout = 0 and 0.943 GHz with pre_layout = 1. pre_layout = 0
+       removes about 54 fF of overlap from each output, and Magic puts 6.5 fF
+       back (VGA block layout, section Bandwidth on both models).
    * - Design review of the plan, Review before the block layout, DR9: a compression miss in agree would break CI and both table faults
      - The first sizing predicted 664 mVppd at ss_hot against about 1.1 Vppd
        from a DC sweep. If agree gated compression and missed, it would print
@@ -220,9 +223,12 @@ a finding's test or run is built and passes, its part keeps a row in
        measurement allows. Where the time exceeds the budget, the block is
        signed off on its own finger-merged netlist.
      - ``doc/ci_time.md``, and the step and length of each transient bench.
-     - In part. The transient benches are short: p1db runs about nine levels
+     - Built. The transient benches are short: p1db runs about nine levels
        of 110 ns, iip3 two of 1.01 µs and pulse 545 ns, each with a 2 ns
-       largest step. The extracted run waits for the block's layout.
+       largest step. A codes run on Magic's per-finger netlist took about ten
+       times as long as on the merged one, so the block is signed off on the
+       netlist of ``gemsize merge-fingers`` (VGA block layout, section Merged
+       fingers, and ``doc/ci_time.md``).
    * - Design review of the plan, Review before the block layout, DR11: two layout faults could not fail
      - ``make vga`` leaves the old GDS in place, so a patch to the layout
        generator never reaches lvs, and a GDS edited in a copy is never read.
@@ -231,9 +237,9 @@ a finding's test or run is built and passes, its part keeps a row in
        target, and output_short edits build/vga/vga.gds in place.
      - The ``[[fault]]`` entries ``load_halved``, ``output_short`` and
        ``tail_half_width``.
-     - Not built yet. The rows ``gemsize:fault:load_halved``,
-       ``gemsize:fault:output_short`` and ``gemsize:fault:tail_half_width``
-       stay in ``signoff/pending``.
+     - Built. load_halved sizes, draws and merges the block again in signoff's
+       copy, tail_half_width draws the block again, and output_short edits the
+       GDS in place. signoff's faults check catches all three.
    * - Design review of the plan, Review before the block layout, DR12: the gain-spread goal would stop the run once the block has a layout
      - ``spec.gain_spread.schematic`` exists only while the cell has no
        layout, so the goals check would find no figure.
@@ -241,4 +247,5 @@ a finding's test or run is built and passes, its part keeps a row in
      - The goal becomes ``spec.gain_spread`` in the change that gives cell
        vga its layout.
      - The ``[[goal]]`` of ``signoff/vga.toml``.
-     - Not built yet, because the block has no layout.
+     - Built. The goal reads ``spec.gain_spread`` from the change that gave
+       cell vga its layout.

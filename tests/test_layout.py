@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 from gemsize.cli import main
+from gemsize.layout.unit import CELL_MARGIN_UM, TRACK_WIDTH_UM
 
 PORTS = ("OUTP", "OUTN", "INP", "INN", "B", "BN", "VBN", "VSS")
 
@@ -114,6 +115,20 @@ def test_vss_track_between_outputs(top):
     straps = [polygon.bounding_box() for polygon in top.get_polygons(layer=10, datatype=0, depth=0)
               if polygon.bounding_box()[0][0] <= 0]
     assert any(box[0][1] <= min(vss_y, middle_y) and box[1][1] >= max(vss_y, middle_y) for box in straps)
+
+
+def test_cell_margin_is_equal_above_and_below_the_tracks(top):
+    boundaries = [polygon.bounding_box() for polygon in top.get_polygons(layer=189, datatype=4)]
+    assert len(boundaries) == 1
+    (_, bottom), (_, ceiling) = boundaries[0]
+    tracks = [polygon.bounding_box() for polygon in top.get_polygons(layer=30, datatype=0)]
+    lowest = min(tracks, key=lambda box: box[0][1])
+    highest = max(tracks, key=lambda box: box[1][1])
+
+    for box in (lowest, highest):
+        assert box[1][1] - box[0][1] == pytest.approx(TRACK_WIDTH_UM, abs=1e-6)
+    assert lowest[0][1] - bottom == pytest.approx(CELL_MARGIN_UM / 2, abs=1e-6)
+    assert ceiling - highest[1][1] == pytest.approx(CELL_MARGIN_UM / 2, abs=1e-6)
 
 
 def test_other_sizes_are_drawn(first_cut, tmp_path):

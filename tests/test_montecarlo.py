@@ -23,7 +23,7 @@ def mismatch_cases(repo):
 
 def device_lines(text):
     return {line.split()[0]: line for line in text.splitlines()
-            if line.split() and line.split()[0].lower().startswith("x") and "vga_unit" not in line.split()}
+            if line.split() and line.split()[0].lower().startswith("x") and "vga_slice" not in line.split()}
 
 
 # NETLISTS
@@ -46,7 +46,7 @@ def test_every_group_names_devices_of_the_netlist(netlist_text):
 def test_cell_instances_are_left_alone(netlist_text):
     text = group_netlist(netlist_text, "loads")
 
-    cells = [line for line in text.splitlines() if line.startswith("xc") and line.split()[-1] == "vga_unit"]
+    cells = [line for line in text.splitlines() if line.startswith("xc") and line.split()[-1] == "vga_slice"]
     assert len(cells) == 31
     assert not any("mm_ok" in line for line in cells)
 

@@ -5,21 +5,11 @@ import pytest
 
 from gemsize.kit import load_kit
 from gemsize.netlist import BenchError, bench_mismatch, vga_netlist, write_unit_netlist, write_vga_netlist
-from gemsize.sizing_file import SizesError, read_sizes, read_sizing
+from gemsize.sizing_file import UNIT_DEVICES, SizesError, read_sizes, read_sizing
 from gemsize.spice import run_deck
 from gemsize.table_files import read_traces
 
-# device: (drain, gate, source, bulk), as in the unit schematic
-UNIT_NETS = {
-    "MA1": ("OUTN", "INP", "SA", "VSS"),
-    "MA2": ("OUTP", "INN", "SA", "VSS"),
-    "MB1": ("OUTP", "INP", "SB", "VSS"),
-    "MB2": ("OUTN", "INN", "SB", "VSS"),
-    "MSA": ("SA", "B", "T", "VSS"),
-    "MSB": ("SB", "BN", "T", "VSS"),
-    "MT": ("T", "VBN", "VSS", "VSS"),
-}
-
+UNIT_PORTS = ["OUTP", "OUTN", "INP", "INN", "B", "BN", "VBN", "VSS"]
 VGA_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF", "B0", "B1", "B2", "B3", "B4"]
 KIT_DEVICES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
 SOURCE = "tests/cases/sizing/first_cut.json"
@@ -102,19 +92,19 @@ def unit_device(devices, name):
 
 def test_subckt_line(first_cut, tmp_path):
     lines = netlist_lines(first_cut, tmp_path / "vga_unit.spice")
-    assert lines[0] == ".subckt vga_unit OUTP OUTN INP INN B BN VBN VSS"
+    assert lines[0] == ".subckt vga_unit " + " ".join(UNIT_PORTS)
     assert lines[-1] == ".ends vga_unit"
 
 
 def test_exactly_the_seven_devices(first_cut, tmp_path):
     lines = netlist_lines(first_cut, tmp_path / "vga_unit.spice")
     names = [line.split()[0] for line in lines if line.startswith("X")]
-    assert sorted(names) == sorted(f"X{name}" for name in UNIT_NETS)
+    assert sorted(names) == sorted(f"X{name}" for name in UNIT_DEVICES)
 
 
 def test_devices_on_schematic_nets(first_cut, tmp_path):
     devices = device_lines(netlist_lines(first_cut, tmp_path / "vga_unit.spice"))
-    for name, nets in UNIT_NETS.items():
+    for name, nets in UNIT_DEVICES.items():
         assert (devices[name]["d"], devices[name]["g"], devices[name]["s"], devices[name]["b"]) == nets, name
 
 
@@ -166,30 +156,51 @@ def test_rebuild_is_byte_identical(first_cut, tmp_path):
 
 def test_port_order_of_both_subckts(vga_text):
     subckts = parse_subckts(vga_text)
-    assert list(subckts) == ["vga_unit", "vga"]
-    assert subckts["vga_unit"][0] == ["OUTP", "OUTN", "INP", "INN", "B", "BN", "VBN", "VSS"]
+    assert list(subckts) == ["vga_slice", "vga"]
+    assert subckts["vga_slice"][0] == UNIT_PORTS + ["T"]
     assert subckts["vga"][0] == VGA_PORTS
 
 
-def test_unit_subckt_is_the_unit_writer_text(vga_text, design, tmp_path):
+def test_slice_is_the_unit_with_its_tail_as_a_port(vga_text, design, tmp_path):
     unit_text = write_unit_netlist(design.unit, tmp_path / "vga_unit.spice")
     unit_lines = [line for line in unit_text.splitlines() if not line.startswith("*")]
     lines = vga_text.splitlines()
-    start = lines.index(unit_lines[0])
-    assert lines[start:start + len(unit_lines)] == unit_lines
-    assert sum(line.startswith(".subckt vga_unit ") for line in lines) == 1
+    start = lines.index(".subckt vga_slice " + " ".join(UNIT_PORTS) + " T")
+    assert lines[start + 1:start + len(unit_lines) - 1] == unit_lines[1:-1]
+    assert lines[start + len(unit_lines) - 1] == ".ends vga_slice"
+    assert "vga_unit" not in vga_text
 
 
 def test_device_count_by_lines_and_by_flattening(vga_text):
     subckts = parse_subckts(vga_text)
-    unit_devices = len(subckts["vga_unit"][1])
+    slice_devices = len(subckts["vga_slice"][1])
     top = subckts["vga"][1]
-    units = sum(reference == "vga_unit" for _, _, reference, _ in top)
-    others = sum(reference != "vga_unit" for _, _, reference, _ in top)
+    slices = sum(reference == "vga_slice" for _, _, reference, _ in top)
+    others = sum(reference != "vga_slice" for _, _, reference, _ in top)
     expected = 31 * 7 + 1 + 5 * 2 + 2
-    assert (unit_devices, units, others) == (7, 31, 13)
-    assert units * unit_devices + others == expected
+    assert (slice_devices, slices, others) == (7, 31, 13)
+    assert slices * slice_devices + others == expected
     assert len(flatten(subckts, "vga")) == expected
+
+
+def test_block_joins_the_tails_of_each_bit(vga_text):
+    top = parse_subckts(vga_text)["vga"][1]
+    tails = {}
+    for _, pins, reference, _ in top:
+        if reference == "vga_slice":
+            tails.setdefault(pins[4], []).append(pins[-1])
+    assert tails == {f"B{bit}": [f"T{bit}"] * 2 ** bit for bit in range(5)}
+
+    drains = [device[2][0] for device in unit_device(flatten(parse_subckts(vga_text), "vga"), "MT")]
+    assert {net: drains.count(net) for net in set(drains)} == {f"T{bit}": 2 ** bit for bit in range(5)}
+
+
+def test_switch_sources_stay_inside_each_slice(vga_text):
+    devices = flatten(parse_subckts(vga_text), "vga")
+    for name in ("MSA", "MSB"):
+        nodes = [device[2][0] for device in unit_device(devices, name)]
+        assert len(set(nodes)) == 31, name
+        assert all(re.fullmatch(r"xc\d_u\d+\.S[AB]", net) for net in nodes), name
 
 
 def test_every_device_is_a_kit_subckt_instance(vga_text):
@@ -203,7 +214,7 @@ def test_every_device_is_a_kit_subckt_instance(vga_text):
 @pytest.mark.parametrize("bit", range(5))
 def test_every_bit_drives_its_weight_of_units(vga_text, bit):
     top = parse_subckts(vga_text)["vga"][1]
-    units = [pins for _, pins, reference, _ in top if reference == "vga_unit"]
+    units = [pins for _, pins, reference, _ in top if reference == "vga_slice"]
     assert sum(pins[4] == f"B{bit}" for pins in units) == 2 ** bit
     assert sum(pins[5] == f"BN{bit}" for pins in units) == 2 ** bit
     assert all((pins[4] == f"B{bit}") == (pins[5] == f"BN{bit}") for pins in units)
@@ -291,7 +302,7 @@ def test_operating_point_of_the_block(design, tmp_path):
     lines += [f"Vb{bit} b{bit} 0 {1.2 * value:g}" for bit, value in enumerate(bits)]
     lines += [
         "xdut vdd 0 inp inn outp outn iref b0 b1 b2 b3 b4 vga",
-        ".save i(vdd) v(outp) v(outn) " + " ".join(f"v(xdut.bn{bit})" for bit in range(5)),
+        ".save i(vdd) v(outp) v(outn) " + " ".join(f"v(xdut.bn{bit}) v(xdut.t{bit})" for bit in range(5)),
         ".op",
         ".end",
     ]
@@ -300,6 +311,8 @@ def test_operating_point_of_the_block(design, tmp_path):
     for bit, value in enumerate(bits):
         assert traces[f"v(xdut.bn{bit})"][0] == pytest.approx(1.2 * (1 - value), abs=0.01), f"BN{bit}"
     assert traces["v(outp)"][0] == pytest.approx(traces["v(outn)"][0], abs=1e-3)
+    tails = [traces[f"v(xdut.t{bit})"][0] for bit in range(5)]
+    assert max(tails) - min(tails) < 1e-3, tails
 
     # Each tail sits at about 0.3 V of VDS against the 0.44 V of the diode-connected MREF, so
     # at L 0.5 um it carries less than the width ratio gives. ngspice puts the first sizing at

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .kit import KitError, load_kit
+from .merged import command_merge_fingers
 from .sizing_file import SizesError, read_sizes
 from .spec import SpecError, read_spec
 from .spice import SpiceError
@@ -23,6 +24,20 @@ def command_unit(args):
     netlist = out / "vga_unit.spice"
     write_unit_netlist(sizes, netlist, source=args.sizing)
     print(f"gemsize unit: netlist {netlist}")
+    return 0
+
+
+def command_layout(args):
+    from .layout.block import LayoutError, draw_block
+    from .sizing_file import read_sizing
+
+    design = read_sizing(args.sizing)
+    try:
+        gds = draw_block(design, Path(args.out))
+    except LayoutError as error:
+        print(f"gemsize layout: error: {error}", file=sys.stderr)
+        return 1
+    print(f"gemsize layout: layout {gds}")
     return 0
 
 
@@ -107,6 +122,17 @@ def command_agree(args):
     return agreement.status
 
 
+def command_postlayout(args):
+    from .postlayout import postlayout
+
+    # A bandwidth miss is printed and exits 0, because the row stands in signoff/pending. Only a run
+    # that cannot finish exits 1.
+    spec = read_spec(args.spec)
+    postlayout(spec, Path(args.netlist), Path(args.sizing), Path(args.benches), Path(args.runs),
+               corners=names(args.corners) or None, jobs=args.jobs)
+    return 0
+
+
 def command_mismatch(args):
     from .agree import block_of
     from .corner_tables import load_corner_tables
@@ -153,6 +179,11 @@ def main(argv=None):
     unit.add_argument("--out", default="build/vga", help="output folder (default build/vga)")
     unit.set_defaults(run=command_unit)
 
+    layout = commands.add_parser("layout", help="layout of the block, cell vga, from its sizing file")
+    layout.add_argument("sizing", help="sizing file (JSON, as gemsize size writes it)")
+    layout.add_argument("--out", default="build/vga", help="output folder (default build/vga)")
+    layout.set_defaults(run=command_layout)
+
     sizer = commands.add_parser("size", help="size the VGA from the tables and the rows of its limits file")
     sizer.add_argument("spec", help="spec file (TOML) that names the limits file")
     sizer.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
@@ -185,6 +216,25 @@ def main(argv=None):
                            help="pending file whose gemsize:agree:ROW:CORNER rows list misses (default signoff/pending)")
     agreement.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     agreement.set_defaults(run=command_agree)
+
+    extracted = commands.add_parser("postlayout", help="ac bench on the extracted block with pre_layout 0 and 1, "
+                                                       "and the overlap that pre_layout 0 removes")
+    extracted.add_argument("spec", help="spec file (TOML) that the block was sized from")
+    extracted.add_argument("--netlist", default="build/extracted/vga.spice",
+                           help="netlist of cell vga as signoff extract writes it (default build/extracted/vga.spice)")
+    extracted.add_argument("--corners", default="", help="comma-separated corners (default the bandwidth row's)")
+    extracted.add_argument("--sizing", default="build/vga/sizing.json",
+                           help="sizing file whose VINCM and IREF the bench takes (default build/vga/sizing.json)")
+    extracted.add_argument("--benches", default="benches", help="folder of ac.sp (default benches)")
+    extracted.add_argument("--runs", default="build/runs/postlayout", help="folder of the netlist copies and the runs")
+    extracted.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
+    extracted.set_defaults(run=command_postlayout)
+
+    merge = commands.add_parser("merge-fingers", help="extracted netlist with the fingers of each device on one line")
+    merge.add_argument("extracted", help="netlist as signoff extract writes it, one line per MOS finger")
+    merge.add_argument("--out", required=True, help="merged netlist")
+    merge.add_argument("--kit", default="ihp-sg13g2", help="kit whose devices the netlist may name (default ihp-sg13g2)")
+    merge.set_defaults(run=command_merge_fingers)
 
     study = commands.add_parser("mismatch", help="mismatch samples of each device group against the predicted shares")
     sized_block_arguments(study, "ac.sp and codes.sp")

@@ -215,9 +215,15 @@ SG13G2_LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
     "NWell": (31, 0),
     "Substrate": (40, 0),
     "TEXT": (63, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "TopMetal2": (134, 0),
     "prBoundary": (189, 4),
 }
 

@@ -7,6 +7,9 @@ from .sizing_file import CELL_WEIGHTS, UNIT_CELL, UNIT_DEVICES, UNIT_PORTS, Size
 from .spec import SPICE_SCALE
 
 VGA_CELL = "vga"
+SLICE_CELL = "vga_slice"
+TAIL_NET = UNIT_DEVICES["MT"][0]
+SLICE_PORTS = UNIT_PORTS + (TAIL_NET,)
 VGA_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF") + tuple(f"B{bit}" for bit in range(len(CELL_WEIGHTS)))
 
 # The units' VBN pins sit on the IREF port itself, because SPICE cannot give one net two names
@@ -38,13 +41,18 @@ def mos_line(name, nets, size):
             f"w={format_um(size.w_um)} l={format_um(size.l_um)} ng={size.ng}{multiplier(size)}")
 
 
-def unit_subckt(sizes, source=""):
-    """Return the vga_unit subcircuit as SPICE text."""
-    lines = [f".subckt {UNIT_CELL} {' '.join(UNIT_PORTS)}"]
+def unit_subckt(sizes, cell=UNIT_CELL, ports=UNIT_PORTS):
+    """Return the unit's devices as a SPICE subcircuit named cell, with the given ports."""
+    lines = [f".subckt {cell} {' '.join(ports)}"]
     for name, nets in UNIT_DEVICES.items():
         lines.append(mos_line(f"X{name}", nets, sizes[name]))
-    lines.append(f".ends {UNIT_CELL}")
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
+
+
+def slice_subckt(sizes):
+    """Return vga_slice: the unit with its tail node as a last port, so that the block can join each bit's tails."""
+    return unit_subckt(sizes, SLICE_CELL, SLICE_PORTS)
 
 
 def write_unit_netlist(sizes, path, source=""):
@@ -73,19 +81,21 @@ def vga_subckt(design):
         lines.append(f"xrl{suffix} VDD {output} VSS {load.model} "
                      f"w={format_um(load.w_um)} l={format_um(load.l_um)} b={load.b}{multiplier(load)}")
 
+    # The block's layout puts every tail of a bit in one common-centroid array with one drain net, so
+    # the slices of a bit share the tail net T<bit> here too.
     lines.append("* CELLS")
     for bit, weight in enumerate(design.cells):
         for index in range(weight):
-            nets = ("OUTP", "OUTN", "INP", "INN", f"B{bit}", f"BN{bit}", BIAS_NET, "VSS")
-            lines.append(f"xc{bit}_u{index} {' '.join(nets)} {UNIT_CELL}")
+            nets = ("OUTP", "OUTN", "INP", "INN", f"B{bit}", f"BN{bit}", BIAS_NET, "VSS", f"{TAIL_NET}{bit}")
+            lines.append(f"xc{bit}_u{index} {' '.join(nets)} {SLICE_CELL}")
 
     lines.append(f".ends {VGA_CELL}")
     return "\n".join(lines) + "\n"
 
 
 def vga_netlist(design, source):
-    """Return the block's netlist: a header line, vga_unit and vga."""
-    return f"* {VGA_CELL}: written by gemsize from {source}\n" + unit_subckt(design.unit) + "\n" + vga_subckt(design)
+    """Return the block's netlist: a header line, vga_slice and vga."""
+    return f"* {VGA_CELL}: written by gemsize from {source}\n" + slice_subckt(design.unit) + "\n" + vga_subckt(design)
 
 
 def write_vga_netlist(design, path, source):

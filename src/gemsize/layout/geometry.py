@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 PCELL_SCRIPT = Path(__file__).with_name("pcells.py")
-CUT_RULES = {"Via1": "V1_a", "Via2": "Vn_a"}
+CUT_RULES = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a"}
 
 
 @dataclass(frozen=True)
@@ -76,8 +76,9 @@ class Drawing:
         number, datatype = self.kit.layer(layer)
         self.cell.add(gdstk.Label(text, (self.snap(x), self.snap(y)), layer=number, texttype=datatype))
 
-    def place(self, device_cell, x, y):
-        self.cell.add(gdstk.Reference(device_cell, (self.snap(x), self.snap(y))))
+    def place(self, device_cell, x, y, mirrored=False):
+        """Place a cell at (x, y), mirrored about its own x axis when asked."""
+        self.cell.add(gdstk.Reference(device_cell, (self.snap(x), self.snap(y)), x_reflection=mirrored))
 
 
 def run_pcells(kit, variants, out_dir):

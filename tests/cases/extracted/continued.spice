@@ -1,0 +1,11 @@
+* vga with its port list and one finger continued on + lines
+.subckt vga VDD VSS INP INN OUTP OUTN IREF
++ B0 B1 B2 B3 B4
+X0 OUTP INP sa VSS sg13_lv_nmos ad=0.6p pd=3.6u as=1.1p ps=7.2u
++ w=3.25u l=0.13u pre_layout = 0
+
+X1 VDD OUTP VSS rppd l=3.7u w=2u b=0
+Cw0 INP OUTP 3e-16
+Rfloat0 sa 0 1e15
+.ends vga
+.end

@@ -23,7 +23,7 @@ The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 
 
 `gemsize check-lookup` holds the lookups against direct ngspice operating points at the points of `tests/cases/offgrid.csv`, which lie between the grid lines, and one drain capacitance against an AC run. `make test` runs pytest and then check-lookup, whose misses are rows of `signoff/pending`. Plots of the tables are in [doc/tables](doc/tables/README.md).
 
-`gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, the range of IREF, the finger width, the lengths the search may use and the design margins, each margin with its reason. IREF is solved so that the corner of highest supply current spends the budget less the reserve, and MREF takes the fewest fingers that keep the predicted gain spread inside its row. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row, the stretch rows at the crossed resistor corners, and the wiring capacitance each output can take before the bandwidth row is missed (the layout budget). The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
+`gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, the range of IREF, the finger width, the lengths the search may use and the design margins, each margin with its reason. IREF is solved so that the corner of highest supply current spends the budget less the reserve, and MREF takes the fewest fingers that keep the predicted gain spread inside its row. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row, the stretch rows at the crossed resistor corners, and the wiring capacitance each output can take before the bandwidth row is missed (the layout budget). The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. In it each unit is an instance of `vga_slice`, the unit's seven devices with its tail node T as a ninth port, and the slices of bit k share the tail net Tk, as the block's layout joins them. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
 
 `gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp`, `benches/noise.sp` and `benches/p1db.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current, noise and output 1 dB compression point at each corner with their errors. Gain must agree within 15 % (linear), bandwidth within 20 % and compression within 10 %, and current and noise are only printed. A gain or bandwidth miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. A compression miss may stand in `signoff/pending` as `gemsize:agree:op1db:CORNER`. It is then printed as `agree: listed op1db CORNER` and the command ends with `agree: open` and exit 0. An unlisted compression miss, or such a row under which nothing misses, exits 1 without the words `agree: miss`, which belong to the table faults. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants the two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
 
@@ -41,9 +41,9 @@ The benches are plain ngspice decks that signoff runs on the block, each followe
 | `benches/pulse.sp` | a transient of three 1 ns pulses (50 mV differential, 50 ps edges) at code 31, spaced 2R/c for R = 40 m | `residue_pct` for the first two pulses, the output left when the next arrives as a share of the pulse's peak |
 | `benches/op.sp` | operating point at code 31 | node voltages of one unit, for `signoff sim --schematic`; no row reads it |
 
-Until the block has a layout, signoff holds these rows to the schematic only. The figures and the misses are in `signoff/pending` and [doc/vga_sizing.md](doc/vga_sizing.md).
+`gemsize layout build/vga/sizing.json` draws the block, cell vga, into `build/vga/vga.gds`: a pair core in common centroid, the switches under it, the tail array, the loads, the inverters and two p+ rings. signoff checks its DRC and LVS and judges every row on its extracted netlist. Because benches on Magic's netlist, one instance per finger, take about ten times as long, `gemsize merge-fingers` writes that netlist with each device's fingers merged into one instance (`build/vga/vga_merged.spice`), and signoff simulates it. `gemsize postlayout specs/vga.toml` runs the ac bench on an extracted netlist with pre_layout = 0, as signoff does, and with pre_layout = 1 on every MOS, and prints both bandwidths beside the overlap that pre_layout = 0 removes. The floorplan, the extracted output capacitance and the bandwidth on both models are in [doc/vga_layout.md](doc/vga_layout.md), and the figures and misses in `signoff/pending`.
 
-The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, take the unit's devices from `build/vga/sizing.json`, and `make signoff` runs signoff on it. The block's layout and views other than its netlist are not built yet.
+The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, take the unit's devices from `build/vga/sizing.json`, and signoff checks it as its own cell. The block's views other than its netlist and layout are not built yet.
 
 | Port | Use |
 |---|---|
@@ -64,7 +64,7 @@ All are sg13_lv_nmos with their bulk on VSS.
 
 ## Set-up
 
-On a fresh machine, from the repository's root, install and run the main job (build the tables, size the VGA, draw the unit cell, then run signoff):
+On a fresh machine, from the repository's root, install and run the main job (build the tables, size the VGA, draw the unit cell and the block, extract and merge the block's netlist, then run signoff):
 
     python3 -m pip install -e '.[test]' && make all signoff
 
@@ -79,6 +79,10 @@ Run the tests:
 | `make tables` | `gemsize tables specs/vga.toml`, the fifteen tables in `build/tables` |
 | `make vga` | `gemsize size specs/vga.toml`, the sizing, predictions and netlist in `build/vga` |
 | `make unit` | `gemsize unit build/vga/sizing.json`, the unit's netlist and layout |
+| `make layout` | `gemsize layout build/vga/sizing.json`, the block's layout and its region boxes |
+| `make merged` | `signoff extract -D merged=` (Magic's netlist of cell vga), then `gemsize merge-fingers`, the netlist that signoff simulates |
+| `make postlayout` | `gemsize postlayout specs/vga.toml` on the merged netlist and on Magic's, the bandwidth with pre_layout 0 and 1 |
+| `make layout-picture` | `python3 -m gemsize.layout.picture`, which redraws `doc/vga_layout.png` from the block's GDS |
 | `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
 | `make agree` | `gemsize agree specs/vga.toml`, the predictions against ngspice at three corners |
 | `make mismatch` | `gemsize mismatch specs/vga.toml`, the mismatch samples of each device group (about 4 minutes on 8 cores); not part of `make test` |
