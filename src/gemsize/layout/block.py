@@ -404,12 +404,14 @@ def draw_checked(design, out_dir, kit, target, regions_path):
     slot_x = [slots_x0 + index * pitch for index in range(len(slots))]
     slots_x1 = slot_x[-1] + geometry["pair"].width_um
     core_ring_x1 = slots_x1 + 0.2 + RING_CLEARANCE_UM + RING_WIDTH_UM
-    right_nets = ["OUTP", "OUTN", "VSS", "VDD"] + [f"B{bit}" for bit in range(bits)] + [f"BN{bit}" for bit in range(bits)]
+    # the VSS line runs between the two output lines
+    right_nets = ["OUTP", "VSS", "OUTN", "VDD"] + [f"B{bit}" for bit in range(bits)] + [f"BN{bit}" for bit in range(bits)]
     channel_right = {}
     x = core_ring_x1 + 1.2
     for index, net in enumerate(right_nets):
         if index > 0:
-            x += OUTPUT_SPACE_UM + LINE_WIDTH_UM if right_nets[index - 1] in OUTPUTS else LINE_PITCH_UM
+            wide = net in OUTPUTS or right_nets[index - 1] in OUTPUTS
+            x += OUTPUT_SPACE_UM + LINE_WIDTH_UM if wide else LINE_PITCH_UM
         channel_right[net] = kit.snap(x)
 
     # Y PLAN, bottom to top: tail array, tie, switches, core
