@@ -191,8 +191,9 @@ a finding's test or run is built and passes, its part keeps a row in
        ``make postlayout`` in CI on the merged and on Magic's per-finger
        netlist, with ``tests/test_postlayout.py``, and a ``tool:`` row where
        signoff meets a row that this run misses.
-     - Built. On the merged netlist at ss_hot the bandwidth is 0.994 GHz with
-       pre_layout = 0 and 0.943 GHz with pre_layout = 1. pre_layout = 0
+     - Built. On the merged netlist at ss_hot the bandwidth is 0.996 GHz with
+       pre_layout = 0 and 0.9445 GHz with pre_layout = 1 (CI run of 7cb7613).
+       pre_layout = 0
        removes about 54 fF of overlap from each output, and Magic puts 6.5 fF
        back (VGA block layout, section Bandwidth on both models).
    * - Design review of the plan, Review before the block layout, DR9: a compression miss in agree would break CI and both table faults

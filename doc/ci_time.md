@@ -62,3 +62,19 @@ From commit 1552549 the sizer runs its 60 pair candidates and then 80 mirror, lo
 The two ways agree to a relative 7e-15 in ID and 5e-15 in gm.
 
 Each change that adds a bench records one block's `signoff run` here on both core counts.
+
+## Sign-off of the extracted block
+
+With its layout, cell vga is judged on its extracted netlist. One whole `signoff run signoff/vga.toml` on Magic's netlist, one instance per finger (1,726 devices), took 24 min 55 s on 8 cores, of which the spec check took 1,446 s. That run was made on an earlier draw of the floorplan at the same sizing, with the two table faults only, and other jobs shared the cores. A codes run took about 300 s against 9 s on the schematic. The faults check of a block with a layout runs the spec check again in a clean copy, so with the three layout faults we estimate the whole run at about twice that, well over the 30 minutes that the block's sign-off may take on this machine. That estimate was not run.
+
+The block is therefore signed off on the netlist of `gemsize merge-fingers`, one instance per device (204 MOS instances, every capacitor kept). The whole `.ci/run` from a fresh clone of commit 7cb7613, with an empty HOME, passed on both core counts. The check times are those that signoff printed in each run.
+
+| Step | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| whole `.ci/run` | 623.5 | 1330.2 |
+| pytest (1,179 tests, 2 strict xfails) | 159.8 | 223.6 |
+| signoff drc | 36 | 42 |
+| signoff spec check | 168 | 371 |
+| signoff faults check (five faults) | 117 | 311 |
+
+A whole `signoff run` on the working tree just before commit 21a668e, on 8 cores with nothing else running, took 259 s.

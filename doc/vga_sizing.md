@@ -57,7 +57,7 @@ At ss_hot the load drops 0.557 V, the pair has 0.365 V of VDS with VDSAT at 0.18
 | wiring estimate | 50 | 50 | 50 |
 | Cout | 930.7 | 932.4 | 931.2 |
 
-The drain terms are the tables' node capacitances (overlap and junction included). The switches meet the pairs at SA and SB, which stay at AC ground for a differential signal, so they add nothing to the output. The load resistor adds the rppd table's capacitance at its driven end. The wiring term is the spec file's 50 fF per half circuit, with no OUTP to OUTN coupling. The block layout's extraction puts 71 to 74 fF on each output (VGA block layout, section Output capacitance), and the third attempt on the bandwidth row sizes with that figure.
+The drain terms are the tables' node capacitances (overlap and junction included). The switches meet the pairs at SA and SB, which stay at AC ground for a differential signal, so they add nothing to the output. The load resistor adds the rppd table's capacitance at its driven end. The wiring term is the spec file's 50 fF per half circuit, with no OUTP to OUTN coupling. The block layout's extraction puts 70 to 73 fF on each output (VGA block layout, section Output capacitance), and the third attempt on the bandwidth row sizes with that figure.
 
 ## Predictions and margins
 
@@ -189,7 +189,7 @@ The binding constraint is the gain × bandwidth of each half circuit at ss_hot, 
 | tt | 880.7 | 1.057 | 1.12 % | 50.5 |
 | ss_hot | 882.4 | 1.021 | 1.12 % | 18.7 |
 
-The block layout must therefore put at most 18.7 fF on each output at ss_hot, counting coupling to the other output twice. signoff's extracted netlist sets pre_layout = 0, which drops about 0.9 fF of gate overlap per pair device, so the layout is judged on both models (design review DR8). The first block layout puts 71 to 74 fF on each output, and its bandwidth at ss_hot is 0.994 GHz with pre_layout = 0 and 0.943 GHz with pre_layout = 1 (VGA block layout, section Bandwidth on both models).
+The block layout must therefore put at most 18.7 fF on each output at ss_hot, counting coupling to the other output twice. signoff's extracted netlist sets pre_layout = 0, which drops about 0.9 fF of gate overlap per pair device, so the layout is judged on both models (design review DR8). The first block layout puts 70 to 73 fF on each output, and its bandwidth at ss_hot is 0.996 GHz with pre_layout = 0 and 0.9445 GHz with pre_layout = 1 (VGA block layout, section Bandwidth on both models).
 
 ## Bandwidth records
 
@@ -200,7 +200,7 @@ The bandwidth row has three recorded attempts. Each is judged at ss_hot, the bin
 | 1 | IREF 65 µA into MREF 58.5/2 µm, MT 110.5/2 µm, switches 6.5/0.13 µm, RL 4/4.04 µm, 0.2 dB of gain margin, 3 % current reserve | 0.915 GHz | 0.965 GHz | signoff run at aa63170 |
 | 2 | IREF 18.6 µA into MREF 13/2 µm, MT 91/2 µm, switches 13/0.13 µm, RL 4/3.7 µm, 0.05 dB of gain margin, 0.25 % current reserve | 0.966 GHz | 1.020 GHz | signoff run at 1552549 |
 
-After extraction of the first block layout, attempt 2 gives 0.994 GHz at ss_hot on the finger-merged netlist that signoff simulates and 0.943 GHz with pre_layout = 1 (signoff run and `make postlayout` at the commit that added the block layout).
+After extraction of the first block layout, attempt 2 gives 0.996 GHz at ss_hot on the finger-merged netlist that signoff simulates and 0.9445 GHz with pre_layout = 1 (signoff run and `make postlayout` in the CI run of 7cb7613).
 
 Attempt 2 meets the row on the schematic at every binding corner, so the row `vga:spec:bandwidth/schematic` has left `signoff/pending`. It leaves 18.7 fF per output for the layout at ss_hot. The review's schematic sweep, run outside the repository, reached 1.023 GHz at ss_hot with 34 µA into 9 MREF fingers. The sizer's design gives 1.020 GHz on the schematic and 1.021 GHz predicted, 0.3 % under the sweep. The sizer's 0.05 dB of gain margin against the sweep's 0.02 dB accounts for 0.35 % of it. Attempt 3 measures the wiring of the block layout and sizes again with it.
 
