@@ -54,7 +54,7 @@ layout-picture: $(BUILD)/vga.gds
 # per finger run for minutes.
 merged: $(BUILD)/vga_merged.spice
 
-$(BUILD)/vga_merged.spice: $(BUILD)/vga.gds $(BUILD)/vga.spice signoff/vga.toml src/gemsize/merged.py
+$(BUILD)/vga_merged.spice: $(BUILD)/vga.gds $(BUILD)/vga.spice signoff/vga.toml src/gemsize/merged.py src/gemsize/extracted.py
 	signoff extract -D merged= signoff/vga.toml vga
 	gemsize merge-fingers build/extracted/vga.spice --out $@
 
