@@ -9,8 +9,8 @@ from ..kit import load_kit
 from ..netlist import VGA_CELL, VGA_PORTS
 from ..sizing_file import CELL_WEIGHTS, UNIT_DEVICES
 from .geometry import Box, Drawing, layer_boxes, read_cells, run_pcells
-from .unit import (BAR_HEIGHT_UM, DRAIN_BAR_GAP_UM, GATE_CONTACT_CLEARANCE_UM, DeviceGeometry, Router, Vertical,
-                   draw_ring, draw_tie, via_pad)
+from .unit import (BAR_HEIGHT_UM, DRAIN_BAR_GAP_UM, GATE_CONTACT_CLEARANCE_UM, Router, Vertical, bar_candidates,
+                   device_geometry, draw_ring, draw_tie, via_pad)
 
 TRACK_WIDTH_UM = 0.4
 TRACK_PITCH_UM = 0.62
@@ -135,13 +135,6 @@ class Module:
                                       max(strip.y1, self.drain_bar.cy)))
         self.source_x = [strip.cx for strip in sources]
         self.drain_x = [strip.cx for strip in drains]
-
-
-def bar_candidates(bar, preferred, pad):
-    step = 0.05
-    low, high = bar.x0 + pad / 2, bar.x1 - pad / 2
-    others = [low + index * step for index in range(int((high - low) / step) + 1)]
-    return list(preferred) + sorted(others, key=lambda x: min(abs(x - p) for p in preferred))
 
 
 # WIRING
@@ -274,35 +267,11 @@ def tail_plan(groups, columns, row_weight=1.0):
     return rows, assignment
 
 
-# DEVICE GEOMETRY
-
-def unique_boxes(cell, kit, layer):
-    """A PCell's boxes on one layer, each once: the PMOS cell repeats its gate and contact strips."""
-    return sorted(set(layer_boxes(cell, kit, layer)), key=lambda box: (box.x0, box.y0))
-
-
-def device_geometry(cell, kit):
-    activ_boxes = unique_boxes(cell, kit, "Activ")
-    if not activ_boxes:
-        raise LayoutError(f"device cell {cell.name} has no Activ")
-    activ = max(activ_boxes, key=lambda box: box.width * box.height)
-    fingers = unique_boxes(cell, kit, "GatPoly")
-    strips = unique_boxes(cell, kit, "Metal1")
-    if len(strips) != len(fingers) + 1:
-        raise LayoutError(f"device cell {cell.name}: {len(strips)} contact strips for {len(fingers)} fingers")
-    return DeviceGeometry(activ=activ, fingers=fingers, sources=strips[0::2], drains=strips[1::2], width_um=activ.width)
-
-
 # RESISTOR AND TAP GEOMETRY
 
 def contact_pads(cell, kit):
     """The Metal1 terminal pads of a PCell, lowest first."""
-    number, datatype = kit.layer("Metal1")
-    boxes = []
-    for polygon in cell.get_polygons(layer=number, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        boxes.append(Box(x0, y0, x1, y1))
-    return sorted(boxes, key=lambda box: box.cy)
+    return sorted(layer_boxes(cell, kit, "Metal1"), key=lambda box: box.cy)
 
 
 def cell_bounds(cell):

@@ -43,13 +43,18 @@ class DeviceGeometry:
     width_um: float
 
 
+def unique_boxes(cell, kit, layer):
+    """A PCell's boxes on one layer, each once and left to right: the PMOS cell repeats its gate and strips."""
+    return sorted(set(layer_boxes(cell, kit, layer)), key=lambda box: (box.x0, box.y0))
+
+
 def device_geometry(cell, kit):
-    activ_boxes = layer_boxes(cell, kit, "Activ")
+    activ_boxes = unique_boxes(cell, kit, "Activ")
     if not activ_boxes:
         raise RuntimeError(f"device cell {cell.name} has no Activ")
     activ = max(activ_boxes, key=lambda box: box.width * box.height)
-    fingers = sorted(layer_boxes(cell, kit, "GatPoly"), key=lambda box: box.x0)
-    strips = sorted(layer_boxes(cell, kit, "Metal1"), key=lambda box: box.x0)
+    fingers = unique_boxes(cell, kit, "GatPoly")
+    strips = unique_boxes(cell, kit, "Metal1")
     if len(strips) != len(fingers) + 1:
         raise RuntimeError(f"device cell {cell.name}: {len(strips)} contact strips for {len(fingers)} fingers")
     return DeviceGeometry(
@@ -165,14 +170,16 @@ class DeviceModule:
         for strip in drains:
             drawing.rect("Metal1", strip.x0, strip.y0, strip.x1, self.drain_bar.cy)
 
-        self.source_candidates = self.bar_candidates(self.source_bar, [strip.cx for strip in sources])
-        self.drain_candidates = self.bar_candidates(self.drain_bar, [strip.cx for strip in drains])
+        self.source_candidates = bar_candidates(self.source_bar, [strip.cx for strip in sources], self.pad)
+        self.drain_candidates = bar_candidates(self.drain_bar, [strip.cx for strip in drains], self.pad)
 
-    def bar_candidates(self, bar, preferred):
-        step = 0.05
-        low, high = bar.x0 + self.pad / 2, bar.x1 - self.pad / 2
-        others = [low + index * step for index in range(int((high - low) / step) + 1)]
-        return preferred + sorted(others, key=lambda x: min(abs(x - p) for p in preferred))
+
+def bar_candidates(bar, preferred, pad):
+    """Via positions along a bar: the preferred ones first, then every 50 nm by distance from them."""
+    step = 0.05
+    low, high = bar.x0 + pad / 2, bar.x1 - pad / 2
+    others = [low + index * step for index in range(int((high - low) / step) + 1)]
+    return list(preferred) + sorted(others, key=lambda x: min(abs(x - p) for p in preferred))
 
 
 def track_box(x0, x1, y):
