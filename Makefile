@@ -5,9 +5,9 @@ TABLES := build/tables
 TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py table_files.py spice.py spec.py kit.py)
 SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py corner_tables.py netlist.py sizing_file.py) $(TABLE_SOURCES)
 
-.PHONY: all tables vga unit layout merged test check-lookup agree mismatch small-tables table-plots signoff clean
+.PHONY: all tables vga unit layout fingers rc merged test check-lookup agree mismatch small-tables table-plots signoff clean
 
-all: tables vga unit layout merged
+all: tables vga unit layout merged rc
 
 # TABLES
 # One stamp stands for the fifteen tables (five corners of NMOS, PMOS and rppd), because
@@ -49,14 +49,28 @@ $(BUILD)/vga.gds $(BUILD)/vga_regions.json: $(BUILD)/sizing.json $(wildcard src/
 layout-picture: $(BUILD)/vga.gds
 	$(PYTHON) -m gemsize.layout.picture $(BUILD)/vga.gds $(BUILD)/vga_regions.json doc/vga_layout.png
 
+# EXTRACTED NETLISTS
+# Magic's netlists of cell vga, one line per finger: capacitance only, and with wire resistance. Both
+# come from signoff extract, which always writes build/extracted/vga.spice, so each is copied out.
+fingers: $(BUILD)/vga_fingers.spice
+
+$(BUILD)/vga_fingers.spice: $(BUILD)/vga.gds $(BUILD)/vga.spice signoff/vga.toml
+	signoff extract -D merged= signoff/vga.toml vga
+	cp build/extracted/vga.spice $@
+
+rc: $(BUILD)/vga_rc.spice
+
+$(BUILD)/vga_rc.spice: $(BUILD)/vga.gds $(BUILD)/vga.spice signoff/vga.toml | $(BUILD)/vga_fingers.spice
+	signoff extract -D merged= -D parasitics=rc signoff/vga.toml vga
+	cp build/extracted/vga.spice $@
+
 # FINGER-MERGED NETLIST
 # The block is signed off on this netlist, one line per device, because benches on Magic's one line
 # per finger run for minutes.
 merged: $(BUILD)/vga_merged.spice
 
-$(BUILD)/vga_merged.spice: $(BUILD)/vga.gds $(BUILD)/vga.spice signoff/vga.toml src/gemsize/merged.py src/gemsize/extracted.py
-	signoff extract -D merged= signoff/vga.toml vga
-	gemsize merge-fingers build/extracted/vga.spice --out $@
+$(BUILD)/vga_merged.spice: $(BUILD)/vga_fingers.spice src/gemsize/merged.py src/gemsize/extracted.py
+	gemsize merge-fingers $(BUILD)/vga_fingers.spice --out $@
 
 # CHECKS
 test: all
@@ -77,13 +91,26 @@ signoff: all
 	signoff run signoff/vga.toml
 
 # EXTRACTED BANDWIDTH
-.PHONY: postlayout
+.PHONY: postlayout compare resistive drops
 
 # Both netlists: the merged one that signoff simulates, and Magic's one line per finger.
 postlayout: all
 	gemsize postlayout $(SPEC) --sizing $(BUILD)/sizing.json --netlist $(BUILD)/vga_merged.spice --runs build/runs/postlayout_merged
-	signoff extract -D merged= signoff/vga.toml vga
-	gemsize postlayout $(SPEC) --sizing $(BUILD)/sizing.json --netlist build/extracted/vga.spice --runs build/runs/postlayout_fingers
+	gemsize postlayout $(SPEC) --sizing $(BUILD)/sizing.json --netlist $(BUILD)/vga_fingers.spice --runs build/runs/postlayout_fingers
+
+# The merged netlist against Magic's own at three corners, on every layout.
+compare: all
+	gemsize compare-merged $(SPEC) --sizing $(BUILD)/sizing.json --merged $(BUILD)/vga_merged.spice --fingers $(BUILD)/vga_fingers.spice --runs build/runs/compare_merged
+
+# WIRE RESISTANCE
+# The operating point and the ac bench on Magic's RC netlist at three corners, beside the merged
+# netlist's, and the rail drops at the two extreme corners.
+resistive: all
+	gemsize rc $(SPEC) --sizing $(BUILD)/sizing.json --netlist $(BUILD)/vga_rc.spice --merged $(BUILD)/vga_merged.spice --runs build/runs/rc
+
+drops: resistive
+	gemsize drops $(SPEC) --netlist $(BUILD)/vga_rc.spice --op build/runs/rc/ss_hot/rails/rails.raw --corner ss_hot --pending signoff/pending
+	gemsize drops $(SPEC) --netlist $(BUILD)/vga_rc.spice --op build/runs/rc/ff_cold/rails/rails.raw --corner ff_cold --pending signoff/pending
 
 clean:
 	rm -rf build

@@ -2,19 +2,10 @@ Design review table
 ===================
 
 This table repeats each finding of the Design review of the plan, DR1 to DR7
-from its first part and DR8 to DR12 from its part "Review before the block
-layout". For each we give the case that fails, its severity, the fix taken
-into the plan, and the test or run that covers it.
-
-Some tests and runs named below do not exist yet, because they need the
-block's layout. What exists is the unit cell ``vga_unit`` with its layout
-tests and sign-off, the gm/ID tables with their lookup check (DR1), the output
-tracks of the unit layout and the sizer's wiring term and load choice (part of
-DR2), the two table faults caught by ``gemsize agree`` (DR3), the ac bench and
-the sizer's lengthened mirror (DR4), the timing of one block's sign-off with
-all six benches on the schematic (DR5, DR10), the pulse bench with its
-settling measurement (DR7), and compression in ``gemsize agree`` (DR9). Until
-a finding's test or run is built and passes, its part keeps a row in
+from its first part, DR8 to DR12 from its part "Review before the block
+layout" and DR13 to DR19 from its part "Review of the resistive sign-off". For each we give the case that fails, its severity, the fix taken
+into the plan, the test or run that covers it, and its status. Until a
+finding's test or run is built and passes, its part keeps a row in
 ``signoff/pending``, and the Status column names the rows.
 
 .. list-table::
@@ -76,9 +67,12 @@ a finding's test or run is built and passes, its part keeps a row in
        and the switches, and gives 1.020 GHz at ss_hot in the ``signoff
        run`` at commit 1552549, so ``vga:spec:bandwidth/schematic`` has left
        ``signoff/pending``. ``gemsize size`` prints the wiring each output can
-       take, 18.7 fF at ss_hot. The row after extraction waits for the block
-       layout and its third attempt (VGA sizing report, section Bandwidth
-       records).
+       take, 18.7 fF at ss_hot. The block layout puts 70 to 73 fF on each
+       output (VGA block layout, section Output capacitance). On the
+       finger-merged extraction it misses the row at ss_hot with 0.996 GHz
+       and meets it at tt and ff_cold (``signoff run`` at commit 7cb7613), so
+       ``vga:spec:bandwidth`` stands in ``signoff/pending`` until the third
+       attempt (VGA sizing report, section Bandwidth records).
    * - Design review of the plan, DR3: three planted faults cannot be caught as first planned
      - Swapped axis vectors make RegularGridInterpolator reject the grid, so
        ``gemsize agree`` crashes (no catch), and a Python patch with no build
@@ -89,9 +83,10 @@ a finding's test or run is built and passes, its part keeps a row in
        ``agree: miss`` and exits with another code on an exception. Patches
        to the sizer or the layout carry ``build = "make vga"``.
      - The ``[[fault]]`` entries ``pmos_table`` and ``swapped_axes``, each
-       caught by ``gemsize agree`` with ``agree: miss``, and ``load_halved``
-       (build ``make vga``), caught by the gain_max row.
-     - Built for the two table faults. The patches in ``tests/faults`` are
+       caught by ``gemsize agree`` with ``agree: miss``, and ``load_halved``,
+       caught by the gain_max row once the block is sized, drawn and
+       extracted again (DR11).
+     - Built. The patches of the two table faults in ``tests/faults`` are
        planted only in predict.py and in corner_tables.py, which loads the
        tables that predict.py reads. ``pmos_table`` loads the PMOS table in
        place of the NMOS one, and ``swapped_axes`` exchanges VGS and VDS in
@@ -106,8 +101,9 @@ a finding's test or run is built and passes, its part keeps a row in
        missed only at ff_cold (16.5 %). ``tests/test_agree.py`` holds the limits of the
        gate and the exit codes (a miss exits 1 with ``agree: miss ROW
        CORNER``, a failure to run exits 2 with ``agree: error``).
-       ``load_halved`` is not written and keeps
-       ``gemsize:fault:load_halved`` in ``signoff/pending``.
+       ``load_halved`` is planted from commit 21a668e, which took
+       ``gemsize:fault:load_halved`` out of ``signoff/pending``, and signoff's
+       faults check catches it on the gain_max row (DR11).
    * - Design review of the plan, DR4: the gain spread cannot be measured, and MREF alone exceeds it
      - gain_max_db printed at codes 0 and 31 gives two values per run, so
        the gain_spread row is never measured. MREF as a 0.53 copy of one MT
@@ -132,12 +128,13 @@ a finding's test or run is built and passes, its part keeps a row in
        ``tests/test_montecarlo.py::test_group_shares_hold_the_committed_runs``.
        The sizer now picks the fewest MREF fingers that keep the predicted
        spread within the row less a quarter for sampling. In the ``signoff
-       run`` at commit 1552549 the 40 samples give 0.0374 dB at tt against
-       0.0373 dB predicted, and a ``[[goal]]`` in ``signoff/vga.toml`` holds
-       that figure to the row's 0.05 dB, because a stretch row gates
-       nothing. The row is judged after extraction only once the block is
-       laid out, so ``gemsize:spec:gain_spread`` stays in
-       ``signoff/pending``.
+       run`` at commit 1552549 the 40 samples give 0.0374 dB at tt on the
+       schematic against 0.0373 dB predicted. A ``[[goal]]`` in
+       ``signoff/vga.toml`` holds the row's figure to 0.05 dB, because a
+       stretch row gates nothing. From commit 21a668e the row is judged on
+       the extracted block, and ``gemsize:spec:gain_spread`` has left
+       ``signoff/pending``. Its figure after extraction is not recorded in
+       the VGA sizing report or the VGA block layout note.
    * - Design review of the plan, DR5: the CI time budget counted one block and eight cores
      - Two blocks need 172 bench runs and ten fault entries: 39 to 73 minutes
        on 8 cores and 80 to 160 minutes of benches alone on 2 cores.
@@ -176,8 +173,9 @@ a finding's test or run is built and passes, its part keeps a row in
        ``tests/test_benches.py`` runs ``benches/pulse.sp`` on a one-pole
        stand-in whose exact residue is 1.023 %. On the schematic the
        ``signoff run --only spec`` at commit 36f4e12 leaves at most
-       1.3e-4 % (ff_cold), so the row stands in ``signoff/pending`` as
-       ``vga:spec:pulse_settling`` only until the block is extracted.
+       1.3e-4 % (ff_cold). From commit 21a668e the row is judged on the
+       extracted block, and ``vga:spec:pulse_settling`` has left
+       ``signoff/pending``.
    * - Design review of the plan, Review before the block layout, DR8: the extracted netlist drops gate overlap that the layout budget counts
      - signoff's extracted netlist sets pre_layout = 0 on every MOS. The
        ss_hot ac bench on the schematic then gives 1.0222 GHz against
@@ -250,3 +248,83 @@ a finding's test or run is built and passes, its part keeps a row in
      - The ``[[goal]]`` of ``signoff/vga.toml``.
      - Built. The goal reads ``spec.gain_spread`` from the change that gave
        cell vga its layout.
+   * - Design review of the plan, DR13: a capacitance-only extraction hides the rail drops
+     - On the first layout (commit 0111c8d), Magic's RC netlist put VSS nodes
+       113 mV above the pin and VDD nodes at 1.086 V at ss_hot, and the gain
+       fell from 12.05 to 10.56 dB, while signoff judged capacitance alone.
+     - high
+     - Rails and current-carrying tracks drawn for their currents against a
+       written drop budget, MREF's source on the tails' VSS, and the
+       resistive extraction brought into CI.
+     - ``make drops`` in ``.ci/run`` (``gemsize rc`` and ``gemsize drops``),
+       ``tests/test_drops.py``, ``tests/test_resistive.py``, and the fault
+       ``rail_thin``.
+     - Built. On this layout the largest VSS rise is 3.6 mV and the VDD
+       fall 5.8 mV at ss_hot, and the RC netlist gives 11.928 dB against
+       12.052 dB on the merged netlist. ``gemsize:rc:gain_max:ss_hot``, the
+       three ``gemsize:rc:bandwidth`` rows and
+       ``gemsize:drops:source_lead`` stand in ``signoff/pending`` (VGA block
+       layout, sections Drop budget and Wire resistance).
+   * - Design review of the plan, DR14: the sizer can choose a design that the layout cannot draw
+     - A held-out 450 fF load gave a 2-finger MREF and a 6-finger pair, which
+       the layout refused or drew with DRC and LVS errors.
+     - high
+     - The layout's finger limits become constraints of the sizer's search,
+       and every retarget is drawn through DRC and LVS in its tests.
+     - Not built.
+     - Open. ``check_design`` in the layout refuses such a design, but the
+       sizer does not yet search within the same limits.
+   * - Design review of the plan, DR15: the drop budget spent the gain margin more than once
+     - A 2 mV mirror drop and 4 Ω source leads, each within the plan's
+       budget, cost 0.061 dB together against 0.05 dB.
+     - high
+     - One written budget in which the simulated netlist's error, the mirror
+       drop and the source leads add to at most 0.05 dB, with ff_cold's
+       current reserve in it, and MREF seeing the tails' mean source.
+     - The ``[drops]`` table of ``specs/vga.toml`` and ``gemsize drops``.
+     - Built. The budget is 0.01 dB, 0.5 mV (0.012 dB) and 4.5 Ω (0.028
+       dB). The mirror drop is 0.125 mV at ss_hot and ff_cold, and the source
+       lead 10.3 Ω, which stands in ``signoff/pending``.
+   * - Design review of the plan, DR16: a resistive sign-off may not fit the CI budget
+     - One ac run on Magic's per-finger RC netlist takes minutes, and a pass
+       runs ac 43 times and codes 23 times.
+     - medium
+     - Time one ac and one codes run before choosing the route. If it does
+       not fit, stay on the capacitance-only netlist and run the operating
+       point and the ac bench on the RC netlist in CI.
+     - ``doc/ci_time.md``, section Sign-off with wire resistance, and
+       ``make drops`` in ``.ci/run``.
+     - Built. One codes run took 3,986 s and one ac run 440 to 650 s, so the
+       block stays signed off on the merged capacitance-only netlist.
+   * - Design review of the plan, DR17: the merged netlist's comparison either fails or proves nothing
+     - The kit's per-instance gate fringe makes the merged netlist 4.5 %
+       faster, and tolerances as wide as the margins pass a block that
+       misses.
+     - medium
+     - Compare on every layout at three corners, each tolerance a fifth of
+       its margin, with the fringe put back by hand calculation before the
+       bandwidth is compared.
+     - ``make compare`` (``gemsize compare-merged``) in ``.ci/run``, and
+       ``tests/test_merged_compare.py`` with its one-device fringe
+       simulation.
+     - Built. On this layout the current agrees within 0.01 µA, the gain
+       within 0.0001 dB and the bandwidth within 0.03 % at all three
+       corners.
+   * - Design review of the plan, DR18: rail_thin could pass or be uncatchable
+     - A gain row already pending cannot fail, and a thin trunk beside
+       parallel straps may cost under 0.05 dB.
+     - medium
+     - The fault's command is the rail-drop measurement held to the budget,
+       and a netlist with no VSS resistors fails that measurement.
+     - The ``[[fault]]`` ``rail_thin`` and
+       ``tests/test_drops.py`` (capacitance-only cases exit 2).
+     - Built. The patch draws the VSS straps at 0.2 µm, and ``gemsize
+       drops`` reports ``drops: miss vss``.
+   * - Design review of the plan, DR19: the Verilog-A model put noise and compression on the wrong side of the gain
+     - Output noise and input compression do not change with the code, so a
+       model checked at code 31 alone misses by 29.8 dB at codes 15 and 16.
+     - high
+     - Output-referred noise, compression ahead of the signed gain, both
+       checked at codes 31 and 16.
+     - Not built.
+     - Open. ``gemsize:veriloga`` stands in ``signoff/pending``.

@@ -11,8 +11,10 @@ import gdstk
 import pytest
 
 from gemsize.cli import main
-from gemsize.layout.block import (CORE_ROWS, TAIL_COLUMNS, LayoutError, band_positions, check_design, draw_block,
-                                  slot_plan, tail_plan)
+from gemsize.layout.block import (CORE_ROWS, OUTPUT_SPACE_UM, TAIL_COLUMNS, WIDE_GAP_UM, LayoutError, band_positions,
+                                  channel_positions, check_design, cut_array, draw_block, landing, slot_plan,
+                                  stack_bar_um, tail_plan)
+from gemsize.layout.geometry import Box, Drawing, check_grid
 from gemsize.netlist import VGA_CELL, VGA_PORTS
 from gemsize.sizing_file import CELL_WEIGHTS, read_sizing
 
@@ -250,6 +252,72 @@ def test_band_spaces_outputs(nets, expected):
     assert pitches(nets) == pytest.approx(expected, abs=1e-9)
 
 
+def test_band_of_mixed_widths():
+    positions, top = band_positions(10.0, ["T3", "T4", "VSS"], {"T3": 1.2, "T4": 2.4})
+    assert positions["T3"] == pytest.approx(10.0 + 0.6 + 0.6, abs=1e-9)
+    assert positions["T4"] - positions["T3"] == pytest.approx(0.6 + WIDE_GAP_UM + 1.2, abs=1e-9)
+    assert positions["VSS"] - positions["T4"] == pytest.approx(1.2 + WIDE_GAP_UM + 0.2, abs=1e-9)
+    assert top == pytest.approx(positions["VSS"] + 0.2 + 0.6, abs=1e-9)
+
+
+def test_channel_of_mixed_widths():
+    positions, right = channel_positions(5.0, ["VSS", "IREF", "T4", "OUTP"], {"T4": 4.0, "OUTP": 2.0})
+    assert positions["VSS"] == pytest.approx(5.14, abs=1e-9)
+    assert positions["IREF"] - positions["VSS"] == pytest.approx(0.5, abs=1e-9)
+    assert positions["T4"] - positions["IREF"] == pytest.approx(0.14 + WIDE_GAP_UM + 2.0, abs=1e-9)
+    assert positions["OUTP"] - positions["T4"] == pytest.approx(2.0 + OUTPUT_SPACE_UM + 1.0, abs=1e-9)
+    assert right == pytest.approx(positions["OUTP"] + 1.0, abs=1e-9)
+
+
+# CUT ARRAYS
+
+def cuts(cell, kit, layer):
+    number, datatype = kit.layer(layer)
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+
+
+@pytest.mark.parametrize("width, height, expected", [
+    (0.19, 0.19, 1), (0.6, 0.19, 2), (1.42, 0.19, 4), (1.42, 1.42, 9), (1.72, 1.72, 16), (1.45, 1.45, 9)])
+def test_cut_array_count(kit, width, height, expected):
+    drawing = Drawing(kit, "cuts")
+    assert cut_array(drawing, "Via3", Box(0.0, 0.0, width, height)) == expected
+    assert len(cuts(drawing.cell, kit, "Via3")) == expected
+
+
+def test_cut_array_keeps_inside_its_box(kit):
+    drawing = Drawing(kit, "cuts")
+    box = Box(0.0, 0.0, 2.3, 1.9)
+    cut_array(drawing, "Via2", box)
+    for (x0, y0), (x1, y1) in cuts(drawing.cell, kit, "Via2"):
+        assert box.x0 - 1e-9 <= x0 and x1 <= box.x1 + 1e-9 and box.y0 - 1e-9 <= y0 and y1 <= box.y1 + 1e-9
+
+
+def test_cut_array_spaces_a_large_array_wider(kit):
+    drawing = Drawing(kit, "cuts")
+    cut_array(drawing, "Via1", Box(0.0, 0.0, 3.0, 3.0))
+    xs = sorted({round(x0, 6) for (x0, _), _ in cuts(drawing.cell, kit, "Via1")})
+    gaps = {round(b - a - kit.rule("V1_a"), 6) for a, b in zip(xs, xs[1:])}
+    assert gaps == {kit.rule("V1_b1")}
+
+
+def test_cut_array_refuses_a_box_under_one_cut(kit):
+    with pytest.raises(LayoutError, match="no Via3 cut fits"):
+        cut_array(Drawing(kit, "cuts"), "Via3", Box(0.0, 0.0, 0.18, 0.5))
+
+
+def test_landing_keeps_endcaps(kit):
+    box = landing(10.0, 0.28, 5.0, 0.4, kit)
+    assert box.width == pytest.approx(0.19, abs=1e-9)
+    assert box.height == pytest.approx(0.4 - 2 * kit.rule("Vn_c1"), abs=1e-9)
+    wide = landing(10.0, 4.0, 5.0, 2.4, kit)
+    assert wide.width == pytest.approx(4.0 - 2 * kit.rule("Vn_c1"), abs=1e-9)
+
+
+def test_stack_bar_holds_its_cuts(kit):
+    assert stack_bar_um(kit, 1) == pytest.approx(0.29, abs=1e-9)
+    assert stack_bar_um(kit, 4) == pytest.approx(4 * 0.19 + 3 * 0.22 + 0.1, abs=1e-9)
+
+
 # DRAWN BLOCK
 
 def repository_layouts(repo):
@@ -301,7 +369,7 @@ def test_block_top_cell_is_vga(block_cells):
 def test_block_pins_in_port_order(block_top, kit):
     layer, texttype = kit.layer("Metal3.text")
     texts = [label.text for label in block_top.labels if (label.layer, label.texttype) == (layer, texttype)]
-    assert texts == list(VGA_PORTS)
+    assert texts == list(VGA_PORTS) + ["VSS"]
 
 
 @pytest.mark.parametrize("port", VGA_PORTS)
@@ -309,12 +377,26 @@ def test_block_label_on_pin_and_metal(block_top, kit, port):
     layer, texttype = kit.layer("Metal3.text")
     labels = [label for label in block_top.labels
               if label.text == port and (label.layer, label.texttype) == (layer, texttype)]
-    assert len(labels) == 1, f"{port}: {len(labels)} labels"
-    origin = labels[0].origin
-    for shape in ("Metal3.pin", "Metal3"):
-        number, datatype = kit.layer(shape)
-        polygons = block_top.get_polygons(layer=number, datatype=datatype)
-        assert any(polygon.contain(origin) for polygon in polygons), f"{port} at {origin} is off {shape}"
+    assert len(labels) == (2 if port == "VSS" else 1), f"{port}: {len(labels)} labels"
+    for label in labels:
+        for shape in ("Metal3.pin", "Metal3"):
+            number, datatype = kit.layer(shape)
+            polygons = block_top.get_polygons(layer=number, datatype=datatype)
+            assert any(polygon.contain(label.origin) for polygon in polygons), f"{port} at {label.origin} is off {shape}"
+
+
+def test_block_vss_pinned_on_both_edges(block_top, kit):
+    layer, texttype = kit.layer("Metal3.text")
+    (x0, _), (x1, _) = block_top.bounding_box()
+    xs = sorted(label.origin[0] for label in block_top.labels
+                if label.text == "VSS" and (label.layer, label.texttype) == (layer, texttype))
+    assert xs[0] - x0 < 1.0 and x1 - xs[-1] < 1.0
+
+
+@pytest.mark.parametrize("name", [f"{VGA_CELL}.gds", "block_devices/devices.gds"])
+def test_block_layout_on_kit_grid(block_out, kit, name):
+    out, _, _ = block_out
+    check_grid(out / name, kit.grid_um)
 
 
 def test_block_regions_inside_boundary(block_top, kit, regions):

@@ -1,8 +1,10 @@
+import dataclasses
+import shutil
 from pathlib import Path
 
 import pytest
 
-from gemsize.kit import KitError, load_kit
+from gemsize.kit import SG13G2_LAYERS, KitError, load_kit, properties_name
 from gemsize.spec import Corner
 
 
@@ -15,6 +17,11 @@ def test_unknown_kit_is_named():
 def test_rules_come_from_the_kit(kit):
     assert kit.rule("M1_b") == pytest.approx(0.18, rel=1e-9)
     assert kit.rule("Cnt_a") == pytest.approx(0.16, rel=1e-9)
+
+
+def test_grid_comes_from_the_kit(kit):
+    assert kit.rule("grid") == pytest.approx(0.005, rel=1e-9)
+    assert kit.grid_um == kit.rule("grid")
 
 
 def test_unknown_rule_fails(kit):
@@ -136,3 +143,64 @@ def test_corner_header_names_sections_that_the_kit_holds(kit, process, res, mism
 def test_corner_header_of_an_unknown_corner_fails(kit, process, res, message):
     with pytest.raises(KitError, match=message):
         kit.corner_header(Corner("odd", process, 1.2, 27.0, res, "typ"))
+
+
+# LAYER TABLE
+
+def kit_with_layer_properties(root, source=None):
+    """A kit at root with an empty technology file and, when given, a copy of source as its layer properties."""
+    tech = root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    tech.parent.mkdir(parents=True)
+    tech.write_text('{"techParams": {}}')
+    stripped = load_kit(root=root)
+    if source is not None:
+        stripped.layer_properties.parent.mkdir(parents=True)
+        shutil.copy(source, stripped.layer_properties)
+    return stripped
+
+
+def test_layer_table_matches_the_kit_layer_properties(kit):
+    assert kit.layers == SG13G2_LAYERS
+    kit.check_layers()
+
+
+@pytest.mark.parametrize("name, entry", [
+    ("Metal4", "Metal4.drawing"),
+    ("Metal4.pin", "Metal4.pin"),
+    ("Metal4.text", "Metal4.text"),
+    ("TEXT", "TEXT.drawing"),
+    ("prBoundary", "prBoundary.boundary"),
+])
+def test_layer_properties_name(name, entry):
+    assert properties_name(name) == entry
+
+
+@pytest.mark.parametrize("name, layer, message", [
+    ("Via3", (49, 1), r"Via3 is 49/1 where Via3\.drawing is 49/0"),
+    ("Via3", (50, 0), r"Via3 is 50/0 where Via3\.drawing is 49/0"),
+    ("prBoundary", (189, 0), r"prBoundary is 189/0 where prBoundary\.boundary is 189/4"),
+    ("Metal9", (99, 0), r"Metal9 has no entry Metal9\.drawing"),
+])
+def test_layer_that_the_kit_does_not_give_fails(kit, name, layer, message):
+    changed = dataclasses.replace(kit, layers={**kit.layers, name: layer})
+    with pytest.raises(KitError, match=message):
+        changed.check_layers()
+
+
+def test_kit_without_layer_properties_fails(tmp_path):
+    with pytest.raises(KitError, match=r"no layer properties file at .*sg13g2\.lyp"):
+        kit_with_layer_properties(tmp_path).check_layers()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", r"cannot read .*sg13g2\.lyp: no element found"),
+    ("unreadable_source", r"unreadable entry \(name 'Via3\.drawing', source '49/x'\)"),
+    ("no_source", r"unreadable entry \(name 'Via3\.drawing', source ''\)"),
+    ("twice_named", r"Via3\.drawing is given twice, as 49/1 and 49/0"),
+    ("other_root", r"holds <technology>, not <layer-properties>"),
+    ("empty", r"has no layer entries"),
+])
+def test_unreadable_layer_properties_fail(repo, tmp_path, case, message):
+    stripped = kit_with_layer_properties(tmp_path, repo / "tests" / "cases" / "layers" / f"{case}.lyp")
+    with pytest.raises(KitError, match=message):
+        stripped.check_layers()

@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 from gemsize.cli import main
+from gemsize.layout.geometry import check_grid
 from gemsize.layout.unit import CELL_MARGIN_UM, TRACK_WIDTH_UM
 
 PORTS = ("OUTP", "OUTN", "INP", "INN", "B", "BN", "VBN", "VSS")
@@ -88,6 +89,11 @@ def test_seven_device_instances(unit_out, top):
     device_cells = {cell.name for cell in gdstk.read_gds(str(unit_out / "devices.gds")).cells}
     device_cells.discard("devices")
     assert count_references(top, device_cells) == 7
+
+
+@pytest.mark.parametrize("name", ["devices.gds", "vga_unit.gds"])
+def test_layout_on_kit_grid(unit_out, kit, name):
+    check_grid(unit_out / name, kit.grid_um)
 
 
 def test_gate_area_matches_sizes(first_cut, top):

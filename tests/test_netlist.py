@@ -429,7 +429,7 @@ def test_unit_bench_sizing_without_unit_current(unit_bench, first_cut, tmp_path,
         bench_mismatch(unit_bench, changed_sizing(first_cut, tmp_path, change))
 
 
-@pytest.mark.parametrize("bench", ["op", "ac", "codes", "noise"])
+@pytest.mark.parametrize("bench", ["op", "rails", "ac", "codes", "noise"])
 def test_block_bench_follows_the_sizing(repo, bench):
     sizing = repo / "build" / "vga" / "sizing.json"
     assert sizing.is_file(), f"{sizing} is missing: run make vga first"

@@ -1,7 +1,7 @@
 import pytest
 
 from gemsize.cli import main
-from gemsize.spec import SpecError, read_limits, read_spec, spice_number
+from gemsize.spec import Drops, SpecError, read_limits, read_spec, spice_number
 
 
 def write_spec(folder, limits, finger_um="3.25", table_fingers="2"):
@@ -245,6 +245,70 @@ def test_spec_missing_a_sizing_section_fails(tmp_path, spec_cases):
     path.write_text(text)
     with pytest.raises(SpecError, match=r"lacks section\(s\) \[margins\]$"):
         read_spec(path)
+
+
+# RAIL DROP BUDGETS
+
+def write_drops(tmp_path, spec_cases, key, value):
+    """Write drops.toml with one key of [drops] set to a new value (None drops it) beside its limits file."""
+    (tmp_path / "two_corners.limits.toml").write_text((spec_cases / "two_corners.limits.toml").read_text())
+    lines = []
+    for line in (spec_cases / "drops.toml").read_text().splitlines():
+        if line.split("=")[0].strip() == key:
+            if value is None:
+                continue
+            line = f"{key} = {value}"
+        lines.append(line)
+    path = tmp_path / "spec.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_drop_budget_of_the_vga_spec_is_read_in_volts_and_ohm(repo):
+    budget = read_spec(repo / "specs" / "vga.toml").drop_budget()
+
+    assert budget == Drops(mirror_v=pytest.approx(0.5e-3, rel=1e-12), source_lead_ohm=4.5,
+                           vss_v=pytest.approx(5e-3, rel=1e-12), tail_v=pytest.approx(10e-3, rel=1e-12),
+                           vdd_v=pytest.approx(10e-3, rel=1e-12), output_v=pytest.approx(40e-3, rel=1e-12))
+
+
+def test_spec_without_drops_has_no_drop_budget(spec_cases):
+    with pytest.raises(SpecError, match=r"basic\.toml has no \[drops\], so the rail drops have no budget$"):
+        read_spec(spec_cases / "basic.toml").drop_budget()
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("vdd_mv", None, r"\[drops\] lacks vdd_mv$"),
+    ("vss_mv", "-0.001", r"\[drops\] vss_mv -0\.001 is negative$"),
+    ("mirror_mv", "-1.0", r"\[drops\] mirror_mv -1\.0 is negative$"),
+    ("source_lead_ohm", "-0.001", r"\[drops\] source_lead_ohm -0\.001 is negative$"),
+    ("output_mv", '"10"', r"\[drops\] output_mv '10' is not a number$"),
+    ("tail_mv", "nan", r"\[drops\] tail_mv nan is not a number$"),
+])
+def test_bad_drop_budget_fails_with_its_own_message(tmp_path, spec_cases, key, value, message):
+    with pytest.raises(SpecError, match=message):
+        read_spec(write_drops(tmp_path, spec_cases, key, value))
+
+
+def test_drops_that_is_no_table_fails(tmp_path, spec_cases):
+    path = write_drops(tmp_path, spec_cases, None, None)
+    path.write_text("drops = 5\n" + path.read_text().split("[drops]")[0])
+
+    with pytest.raises(SpecError, match=r": drops is not a \[drops\] table$"):
+        read_spec(path)
+
+
+def test_unknown_drop_budget_key_fails(tmp_path, spec_cases):
+    path = write_drops(tmp_path, spec_cases, "gnd_mv", None)
+    path.write_text(path.read_text() + "gnd_mv = 5.0\n")
+
+    with pytest.raises(SpecError, match=r"\[drops\] unknown key\(s\) gnd_mv$"):
+        read_spec(path)
+
+
+@pytest.mark.parametrize("key, attribute", [("vss_mv", "vss_v"), ("source_lead_ohm", "source_lead_ohm")])
+def test_drop_budget_of_zero_is_read(tmp_path, spec_cases, key, attribute):
+    assert getattr(read_spec(write_drops(tmp_path, spec_cases, key, "0")).drop_budget(), attribute) == 0.0
 
 
 @pytest.mark.parametrize("text, value", [("300f", 300e-15), ("1p", 1e-12), ("1.5meg", 1.5e6), ("2k", 2e3), (4, 4.0)])

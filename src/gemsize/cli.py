@@ -133,6 +133,66 @@ def command_postlayout(args):
     return 0
 
 
+def judged(tool, run, pending):
+    """Run a check that judges extracted netlists: exit 2 with `TOOL: error:` when it cannot finish, else
+    print its verdict lines and exit with its status."""
+    from .bench_runs import verdict_lines
+
+    try:
+        verdict = run()
+    except Exception as error:
+        kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
+        print(f"{tool}: error: {kind}{error}", file=sys.stderr)
+        return 2
+    for line in verdict_lines(tool, verdict, pending):
+        print(line)
+    return verdict.status
+
+
+def command_rc(args):
+    from .resistive import resistive
+
+    return judged("rc", lambda: resistive(read_spec(args.spec), Path(args.netlist), Path(args.merged),
+                                          Path(args.sizing), Path(args.benches), Path(args.runs), Path(args.pending),
+                                          corners=names(args.corners) or None, jobs=args.jobs, only=args.only),
+                  args.pending)
+
+
+def command_compare_merged(args):
+    from .merged_compare import compare_merged
+
+    return judged("compare", lambda: compare_merged(read_spec(args.spec), Path(args.merged), Path(args.fingers),
+                                                    Path(args.sizing), Path(args.benches), Path(args.runs),
+                                                    Path(args.pending), corners=names(args.corners) or None,
+                                                    jobs=args.jobs), args.pending)
+
+
+def command_drops(args):
+    from .drops import PENDING_PREFIX, drops
+
+    # A miss exits 1 and any failure to run exits 2, so that a netlist or raw file that cannot be read
+    # is never taken for a pass.
+    try:
+        spec = read_spec(args.spec)
+        judgement = drops(spec, Path(args.netlist), Path(args.op), args.corner,
+                          pending=Path(args.pending) if args.pending else None)
+    except Exception as error:
+        kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
+        print(f"drops: error: {kind}{error}", file=sys.stderr)
+        return 2
+
+    corner = judgement.corner
+    for item in judgement.listed:
+        print(f"drops: listed {item} {corner}, open in {args.pending}")
+    for item in judgement.misses:
+        print(f"drops: miss {item} {corner}")
+    for item in judgement.stale:
+        print(f"drops: stale pending row {PENDING_PREFIX}{item}:{corner}: nothing misses there, remove it")
+    if judgement.status == 0:
+        print("drops: open" if judgement.listed else "drops: pass")
+    return judgement.status
+
+
 def command_mismatch(args):
     from .agree import block_of
     from .corner_tables import load_corner_tables
@@ -168,6 +228,21 @@ def sized_block_arguments(parser, benches):
     parser.add_argument("--sizing", default="build/vga/sizing.json", help="sizing file (default build/vga/sizing.json)")
     parser.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
     parser.add_argument("--benches", default="benches", help=f"folder of {benches} (default benches)")
+
+
+def netlist_run_arguments(parser, runs, row, kept):
+    """The arguments that gemsize rc and gemsize compare-merged share."""
+    parser.add_argument("spec", help="spec file (TOML) that the block was sized from")
+    parser.add_argument("--sizing", default="build/vga/sizing.json",
+                        help="sizing file whose VINCM and IREF the benches take (default build/vga/sizing.json)")
+    parser.add_argument("--merged", default="build/vga/vga_merged.spice",
+                        help="merged C-only netlist that signoff simulates (default build/vga/vga_merged.spice)")
+    parser.add_argument("--corners", default="", help="comma-separated corners (default the binding corners)")
+    parser.add_argument("--benches", default="benches", help="folder of rails.sp and ac.sp (default benches)")
+    parser.add_argument("--runs", default=runs, help=f"folder of the runs, {kept} (default {runs})")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help=f"pending file whose {row} rows list misses (default signoff/pending)")
+    parser.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
 
 
 def main(argv=None):
@@ -230,11 +305,37 @@ def main(argv=None):
     extracted.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     extracted.set_defaults(run=command_postlayout)
 
+    rails = commands.add_parser("drops", help="rail drops of the resistive extraction at one operating point "
+                                              "against the spec's [drops] budget")
+    rails.add_argument("spec", help="spec file (TOML) with the [drops] table")
+    rails.add_argument("--netlist", required=True, help="Magic's resistive netlist of cell vga")
+    rails.add_argument("--op", required=True, help="raw file that benches/rails.sp wrote on that netlist (rails.raw)")
+    rails.add_argument("--corner", required=True, help="corner of the operating point, as the pending rows name it")
+    rails.add_argument("--pending", default=None,
+                       help="pending file whose gemsize:drops:ITEM:CORNER rows list misses (default none)")
+    rails.set_defaults(run=command_drops)
+
     merge = commands.add_parser("merge-fingers", help="extracted netlist with the fingers of each device on one line")
     merge.add_argument("extracted", help="netlist as signoff extract writes it, one line per MOS finger")
     merge.add_argument("--out", required=True, help="merged netlist")
     merge.add_argument("--kit", default="ihp-sg13g2", help="kit whose devices the netlist may name (default ihp-sg13g2)")
     merge.set_defaults(run=command_merge_fingers)
+
+    resistive = commands.add_parser("rc", help="rails and ac benches on Magic's RC netlist beside the merged C-only "
+                                               "one, the RC figures held to the binding rows")
+    resistive.add_argument("--netlist", default="build/vga/vga_rc.spice",
+                           help="Magic's RC netlist of cell vga (default build/vga/vga_rc.spice)")
+    netlist_run_arguments(resistive, "build/runs/rc", "gemsize:rc:ROW:CORNER",
+                          "RUNS/CORNER/rails/rails.raw for gemsize drops")
+    resistive.add_argument("--only", default=None, help="run one bench alone (rails or ac) and judge only its rows")
+    resistive.set_defaults(run=command_rc)
+
+    comparison = commands.add_parser("compare-merged", help="merged C-only netlist against Magic's per-finger one")
+    comparison.add_argument("--fingers", default="build/vga/vga_fingers.spice",
+                            help="Magic's C-only netlist, one instance per finger (default build/vga/vga_fingers.spice)")
+    netlist_run_arguments(comparison, "build/runs/compare_merged", "gemsize:compare:FIGURE:CORNER",
+                          "the fringe copies and the runs")
+    comparison.set_defaults(run=command_compare_merged)
 
     study = commands.add_parser("mismatch", help="mismatch samples of each device group against the predicted shares")
     sized_block_arguments(study, "ac.sp and codes.sp")

@@ -1,8 +1,10 @@
 import json
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from xml.etree import ElementTree
 
 
 class KitError(ValueError):
@@ -39,6 +41,10 @@ class Kit:
     @property
     def klayout_path(self):
         return self.root / "libs.tech" / "klayout"
+
+    @property
+    def layer_properties(self):
+        return self.klayout_path / "tech" / "sg13g2.lyp"
 
     @property
     def spiceinit(self):
@@ -163,6 +169,20 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no layer '{name}'") from None
 
+    def check_layers(self):
+        """Raise KitError unless every layer of the table has the number that the kit's layer properties give it."""
+        properties = read_layer_properties(self.layer_properties)
+        faults = []
+        for name, layer in self.layers.items():
+            entry = properties_name(name)
+            if entry not in properties:
+                faults.append(f"{name} has no entry {entry}")
+            elif properties[entry] != tuple(layer):
+                found = "/".join(map(str, properties[entry]))
+                faults.append(f"{name} is {layer[0]}/{layer[1]} where {entry} is {found}")
+        if faults:
+            raise KitError(f"kit {self.name}: layers differ from {self.layer_properties}: {'; '.join(faults)}")
+
     def rule(self, name):
         try:
             return float(self.rules[name])
@@ -217,20 +237,63 @@ SG13G2_LAYERS = {
     "Metal3.text": (30, 25),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
     "NWell": (31, 0),
     "Substrate": (40, 0),
     "TEXT": (63, 0),
     "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "TopMetal1": (126, 0),
     "PolyRes": (128, 0),
     "TopMetal2": (134, 0),
     "prBoundary": (189, 4),
 }
 
+# A bare name is the drawing purpose in the kit's layer properties. prBoundary is drawn on its boundary purpose.
+PROPERTIES_NAMES = {"prBoundary": "prBoundary.boundary"}
+
 MOS_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RES_CORNERS = ("typ", "bcs", "wcs")
 
 KNOWN_KITS = ("ihp-sg13g2",)
+
+
+def properties_name(name):
+    """Return the name that the kit's KLayout layer properties give a layer of the table."""
+    if name in PROPERTIES_NAMES:
+        return PROPERTIES_NAMES[name]
+    return name if "." in name else f"{name}.drawing"
+
+
+def read_layer_properties(path):
+    """Return the (layer, datatype) of every entry of a KLayout layer properties file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"no layer properties file at {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    if root.tag != "layer-properties":
+        raise KitError(f"{path} holds <{root.tag}>, not <layer-properties>")
+
+    layers = {}
+    for entry in root.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        source = (entry.findtext("source") or "").strip()
+        match = re.fullmatch(r"(\d+)/(\d+)", source)
+        if not name or not match:
+            raise KitError(f"{path}: unreadable entry (name '{name}', source '{source}')")
+        layer = (int(match[1]), int(match[2]))
+        if layers.get(name, layer) != layer:
+            raise KitError(f"{path}: {name} is given twice, as {source} and {layers[name][0]}/{layers[name][1]}")
+        layers[name] = layer
+    if not layers:
+        raise KitError(f"{path} has no layer entries")
+    return layers
 
 
 def pdk_root():

@@ -13,6 +13,10 @@ DESIGN_SECTIONS = {
                 "tail_vds_v": "voltage", "switch_drop_v": "voltage", "bandwidth_shortfall": "fraction",
                 "wiring_ff": "capacitance", "coupling_ff": "capacitance"},
 }
+# Budgets of gemsize drops, each key with the kind of value it takes
+DROPS_SECTION = "drops"
+DROPS_KEYS = {"mirror_mv": "voltage", "source_lead_ohm": "resistance", "vss_mv": "voltage", "tail_mv": "voltage",
+              "vdd_mv": "voltage", "output_mv": "voltage"}
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 LIMIT_KEYS = {"min", "max"}
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
@@ -64,6 +68,16 @@ class Design:
 
 
 @dataclass(frozen=True)
+class Drops:
+    mirror_v: float
+    source_lead_ohm: float
+    vss_v: float
+    tail_v: float
+    vdd_v: float
+    output_v: float
+
+
+@dataclass(frozen=True)
 class Spec:
     path: Path
     limits_path: Path
@@ -73,6 +87,7 @@ class Spec:
     corners: tuple
     rows: tuple
     design: Design | None = None
+    drops: Drops | None = None
 
     def row(self, name, figure):
         """Return the row of that name, which must read that figure."""
@@ -89,6 +104,11 @@ class Spec:
             raise SpecError(f"spec file {self.path} has no [interface], [lengths] and [margins], "
                             "so it cannot be sized")
         return self.design
+
+    def drop_budget(self):
+        if self.drops is None:
+            raise SpecError(f"spec file {self.path} has no [{DROPS_SECTION}], so the rail drops have no budget")
+        return self.drops
 
     @property
     def cload_f(self):
@@ -248,7 +268,7 @@ def read_value(path, section, key, kind, value):
         raise SpecError(f"{where} {value!r} is not a fraction from 0 to below 1")
     if kind == "positive" and value <= 0:
         raise SpecError(f"{where} {value!r} is not positive")
-    if kind in ("voltage", "capacitance") and value < 0:
+    if kind in ("voltage", "capacitance", "resistance") and value < 0:
         raise SpecError(f"{where} {value!r} is negative")
     return float(value)
 
@@ -293,6 +313,29 @@ def read_design(path, data):
     )
 
 
+def read_drops(path, data):
+    if DROPS_SECTION not in data:
+        return None
+    table = data[DROPS_SECTION]
+    if not isinstance(table, dict):
+        raise SpecError(f"spec file {path}: {DROPS_SECTION} is not a [{DROPS_SECTION}] table")
+    unknown = sorted(set(table) - set(DROPS_KEYS))
+    if unknown:
+        raise SpecError(f"spec file {path}: [{DROPS_SECTION}] unknown key(s) {', '.join(unknown)}")
+    absent = sorted(set(DROPS_KEYS) - set(table))
+    if absent:
+        raise SpecError(f"spec file {path}: [{DROPS_SECTION}] lacks {', '.join(absent)}")
+    values = {key: read_value(path, DROPS_SECTION, key, kind, table[key]) for key, kind in DROPS_KEYS.items()}
+    return Drops(
+        mirror_v=values["mirror_mv"] * 1e-3,
+        source_lead_ohm=values["source_lead_ohm"],
+        vss_v=values["vss_mv"] * 1e-3,
+        tail_v=values["tail_mv"] * 1e-3,
+        vdd_v=values["vdd_mv"] * 1e-3,
+        output_v=values["output_mv"] * 1e-3,
+    )
+
+
 def read_spec(path):
     """Read a spec file and the limits file it names."""
     path = Path(path)
@@ -307,7 +350,7 @@ def read_spec(path):
     if repeated:
         raise SpecError(f"spec file {path} repeats {', '.join(repeated)} of limits file {limits_path}; "
                         "limits and the load are read from the limits file only")
-    unknown = sorted(set(data) - SPEC_KEYS - set(DESIGN_SECTIONS))
+    unknown = sorted(set(data) - SPEC_KEYS - set(DESIGN_SECTIONS) - {DROPS_SECTION})
     if unknown:
         raise SpecError(f"spec file {path}: unknown key(s) {', '.join(unknown)}")
     missing = sorted(SPEC_KEYS - set(data))
@@ -321,4 +364,5 @@ def read_spec(path):
     if not isinstance(table_fingers, int) or isinstance(table_fingers, bool) or table_fingers < 1:
         raise SpecError(f"spec file {path}: table_fingers {table_fingers!r} is not a whole number of 1 or more")
     design = read_design(path, data)
-    return Spec(path, limits_path, kit, float(finger_um), table_fingers, corners, rows, design)
+    drops = read_drops(path, data)
+    return Spec(path, limits_path, kit, float(finger_um), table_fingers, corners, rows, design, drops)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
+import numpy
 
 PCELL_SCRIPT = Path(__file__).with_name("pcells.py")
 CUT_RULES = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a"}
@@ -115,3 +116,42 @@ def layer_boxes(cell, kit, layer):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         boxes.append(Box(x0, y0, x1, y1))
     return boxes
+
+
+def check_grid(path, grid_um):
+    """Raise ValueError unless every vertex, label and placement of a GDS file lies on the grid."""
+    try:
+        library = gdstk.read_gds(str(path))
+    except OSError as error:
+        raise ValueError(f"cannot read GDS file {path}: {error}") from None
+
+    points, misses = [], []
+    for cell in library.cells:
+        for polygon in cell.polygons:
+            points.append((f"{cell.name} {polygon.layer}/{polygon.datatype}", polygon.points))
+        for track in cell.paths:
+            for polygon in track.to_polygons():
+                points.append((f"{cell.name} path {polygon.layer}/{polygon.datatype}", polygon.points))
+        for label in cell.labels:
+            points.append((f"{cell.name} label {label.text}", [label.origin]))
+        for reference in cell.references:
+            where = f"{cell.name} reference {getattr(reference.cell, 'name', reference.cell)}"
+            quarters = reference.rotation / (numpy.pi / 2)
+            if reference.magnification != 1 or abs(quarters - round(quarters)) > 1e-9:
+                misses.append(f"{where} turned {numpy.degrees(reference.rotation):g} deg, "
+                              f"magnified {reference.magnification:g}")
+            origins = numpy.array([reference.origin])
+            if reference.repetition.size:
+                origins = origins + reference.repetition.get_offsets()
+            points.append((where, origins))
+    if not points:
+        raise ValueError(f"GDS file {path} holds no shapes")
+
+    for where, vertices in points:
+        vertices = numpy.asarray(vertices, dtype=float)
+        steps = vertices / grid_um
+        off = numpy.abs(steps - numpy.round(steps)).max(axis=1) > 1e-6
+        misses += [f"{where} at ({x:.6g}, {y:.6g})" for x, y in vertices[off]]
+    if misses:
+        raise ValueError(f"GDS file {path} leaves the {grid_um * 1000:g} nm grid ({len(misses)} found): "
+                         f"{'; '.join(misses[:5])}")

@@ -8,9 +8,9 @@ The tool builds gm/ID tables from ngspice for each corner, sizes the block from 
 
 ## What is built now
 
-The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes, noise, p1db, iip3 and pulse benches with `gemsize agree`, and the unit cell `vga_unit`.
+The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes, noise, p1db, iip3 and pulse benches with `gemsize agree`, the unit cell `vga_unit`, and the block's layout with its extracted netlists, its resistive runs and its rail-drop check.
 
-`make all` builds the tables, sizes the VGA and draws the unit. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos, sg13_lv_pmos and rppd, fifteen runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each MOS run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep. The rppd run holds one resistor for every width and length of its grid and records R and the capacitance at its driven end.
+`make all` builds the tables, sizes the VGA, draws the unit and the block, and extracts the block with and without wire resistance. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos, sg13_lv_pmos and rppd, fifteen runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each MOS run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep. The rppd run holds one resistor for every width and length of its grid and records R and the capacitance at its driven end.
 
 | Axis | Values |
 |---|---|
@@ -40,8 +40,26 @@ The benches are plain ngspice decks that signoff runs on the block, each followe
 | `benches/iip3.sp` | two transients of equal tones at 10 and 11 MHz at code 31, 10 and 20 mV per tone, each with 1 µs of whole cycles | `iip3_mvpk`, the input per tone (peak) where the extrapolated IM3 meets the fundamental, refused unless IM3 rises 3 ± 0.3 dB per dB between the levels |
 | `benches/pulse.sp` | a transient of three 1 ns pulses (50 mV differential, 50 ps edges) at code 31, spaced 2R/c for R = 40 m | `residue_pct` for the first two pulses, the output left when the next arrives as a share of the pulse's peak |
 | `benches/op.sp` | operating point at code 31 | node voltages of one unit, for `signoff sim --schematic`; no row reads it |
+| `benches/rails.sp` | operating point at code 31, every node written to `rails.raw` | `idd_ma`; `gemsize drops` reads the node voltages |
 
-`gemsize layout build/vga/sizing.json` draws the block, cell vga, into `build/vga/vga.gds`: a pair core in common centroid, the switches under it, the tail array, the loads, the inverters and two p+ rings. signoff checks its DRC and LVS and judges every row on its extracted netlist. Because benches on Magic's netlist, one instance per finger, take about ten times as long, `gemsize merge-fingers` writes that netlist with each device's fingers merged into one instance (`build/vga/vga_merged.spice`), and signoff simulates it. `gemsize postlayout specs/vga.toml` runs the ac bench on an extracted netlist with pre_layout = 0, as signoff does, and with pre_layout = 1 on every MOS, and prints both bandwidths beside the overlap that pre_layout = 0 removes. The floorplan, the extracted output capacitance and the bandwidth on both models are in [doc/vga_layout.md](doc/vga_layout.md), and the figures and misses in `signoff/pending`.
+`gemsize layout build/vga/sizing.json` draws the block, cell vga, into `build/vga/vga.gds`: a pair core in common centroid, the switches under it, the tail array over a VSS bus pinned at both edges, the loads, the inverters and two p+ rings, with every rail and track on the bias current's path drawn for its current. signoff checks its DRC and LVS and judges every row on its extracted netlist. Because benches on Magic's netlist, one instance per finger, take about ten times as long, `gemsize merge-fingers` writes that netlist with each device's fingers merged into one instance (`build/vga/vga_merged.spice`), and signoff simulates it. `gemsize postlayout specs/vga.toml` runs the ac bench on an extracted netlist with pre_layout = 0, as signoff does, and with pre_layout = 1 on every MOS, and prints both bandwidths beside the overlap that pre_layout = 0 removes. The floorplan, the extracted output capacitance and the bandwidth on both models are in [doc/vga_layout.md](doc/vga_layout.md), and the figures and misses in `signoff/pending`.
+
+`gemsize rc specs/vga.toml --netlist RC.spice --merged MERGED.spice --runs DIR` runs `benches/rails.sp` and `benches/ac.sp` at tt, ss_hot and ff_cold on Magic's resistive netlist of cell vga (signoff's `parasitics = "rc"`) and on the merged capacitance-only netlist that signoff simulates, one ngspice run on one core per worker. It prints the gain, supply current and bandwidth of both netlists side by side and the wall time of every run, because one ac run on the resistive netlist takes minutes where the merged one takes seconds, and the sign-off therefore stays on the merged netlist. The resistive figures are held to the gain_max, supply_current and bandwidth rows of the limits file. The supply current row reads the codes bench, which is not run here, so it is judged on the rails deck's `idd_ma` at code 31, and the output says so. The operating point of each corner is kept at `DIR/CORNER/rails/rails.raw` for `gemsize drops`, and the merged netlist's runs go under `DIR/merged`. A miss prints `rc: miss ROW CORNER VALUE UNIT` and exits 1. A row `gemsize:rc:ROW:CORNER` in `signoff/pending` turns it into `rc: listed ...`, and the command ends with `rc: open` and exit 0, while such a row under which nothing misses exits 1. A run that cannot finish exits 2 with `rc: error: ...`.
+
+`gemsize compare-merged specs/vga.toml --merged MERGED.spice --fingers FINGERS.spice --runs DIR` holds the merged netlist to Magic's capacitance-only netlist of one instance per finger at the same three corners: the supply current of the rails deck (`idd_ma`) within 3 µA, the gain (`gain_max_db`) within 0.01 dB and the bandwidth (`bw_ghz`) within 0.5 %. The kit gives every MOS instance an outer gate fringe (`cfrw`, 2e-16/ng F for a 1 µm wide channel on each side of each finger), so a device written as one-finger instances carries more of it than the same device written with ng = 2 (0.648 fF more on each side of a pair device). The bandwidth is therefore taken on a copy of the merged netlist with four capacitors added before `.ends`, one for each output and input, each the fringe that the per-finger netlist carries between them and the merged one lacks. The command prints the capacitors and the figures of all three netlists. A miss prints `compare: miss FIGURE CORNER` and exits 1, rows `gemsize:compare:FIGURE:CORNER` in `signoff/pending` work as they do for `gemsize rc`, and a run that cannot finish exits 2 with `compare: error: ...`. Both commands refuse a netlist of the wrong kind before any run: a resistive netlist with no resistor under 1 Mohm, a capacitance-only one with such a resistor, a merged one with no device of more than one finger, or a per-finger one with ng above 1.
+
+`gemsize drops specs/vga.toml --netlist RC.spice --op rails.raw --corner NAME` measures the rail drops of Magic's resistive extraction of cell vga (signoff's `parasitics = "rc"`), which a capacitance-only netlist hides. It reads that netlist and the operating point that `benches/rails.sp` writes on it at one corner (`rails.raw`, every node voltage of the block), and holds each item to its budget in the `[drops]` table of the spec file. A node belongs to the net named before the first `__` of its name, and Magic's ties of 1e15 ohm to ground are left out.
+
+| Item | Figure |
+|---|---|
+| `vss` | highest VSS node above the VSS pin (ground) |
+| `vdd` | lowest VDD node below the VDD pin |
+| `outp`, `outn` | the highest load terminal of an output above the lowest pair drain on it |
+| `tail` | the largest spread of the node voltages of one tail net, t0 to t4 |
+| `mirror` | mean source voltage of the MREF fingers less that of the tail fingers, signed, judged by its magnitude |
+| `source_lead` | half the resistance between the INP and INN sources of one common source, through its own resistors (from the netlist alone) |
+
+A miss prints `drops: miss ITEM CORNER` and exits 1. A row `gemsize:drops:ITEM:CORNER` in the file named by `--pending` turns it into `drops: listed ITEM CORNER` and the command ends with `drops: open` and exit 0, while such a row under which nothing misses exits 1. A run that cannot measure exits 2 with `drops: error: ...`, and so does a netlist with no resistor on a net that an item reads (VSS, VDD, an output, a tail net or a common source), because a capacitance-only netlist would read no drop and pass every item.
 
 The unit cell's netlist and layout, `build/vga/vga_unit.spice` and `build/vga/vga_unit.gds`, take the unit's devices from `build/vga/sizing.json`, and signoff checks it as its own cell. The block's views other than its netlist and layout are not built yet.
 
@@ -72,7 +90,7 @@ Run the tests:
 
     make test
 
-`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables and `gemsize agree specs/vga.toml`, and first builds whatever of `make all` is missing, because some tests hold the committed benches to `build/vga/sizing.json` and one runs agree on the full tables. CI runs `.ci/run`, which checks the tools, installs, and runs both commands and the sign-off.
+`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables and `gemsize agree specs/vga.toml`, and first builds whatever of `make all` is missing, because some tests hold the committed benches to `build/vga/sizing.json` and one runs agree on the full tables. CI runs `.ci/run`, which checks the tools, installs, runs both commands, `make drops`, the sign-off, `make postlayout` and `make compare`.
 
 | Target | Runs |
 |---|---|
@@ -80,8 +98,13 @@ Run the tests:
 | `make vga` | `gemsize size specs/vga.toml`, the sizing, predictions and netlist in `build/vga` |
 | `make unit` | `gemsize unit build/vga/sizing.json`, the unit's netlist and layout |
 | `make layout` | `gemsize layout build/vga/sizing.json`, the block's layout and its region boxes |
-| `make merged` | `signoff extract -D merged=` (Magic's netlist of cell vga), then `gemsize merge-fingers`, the netlist that signoff simulates |
+| `make fingers` | `signoff extract -D merged=`, Magic's capacitance-only netlist of cell vga, one line per finger, copied to `build/vga/vga_fingers.spice` |
+| `make rc` | `signoff extract -D merged= -D parasitics=rc`, Magic's netlist with wire resistance, copied to `build/vga/vga_rc.spice` |
+| `make merged` | `gemsize merge-fingers` on Magic's netlist, the netlist that signoff simulates |
 | `make postlayout` | `gemsize postlayout specs/vga.toml` on the merged netlist and on Magic's, the bandwidth with pre_layout 0 and 1 |
+| `make compare` | `gemsize compare-merged`, the merged netlist against Magic's at three corners |
+| `make resistive` | `gemsize rc`, the operating point and the ac bench on the resistive netlist at three corners |
+| `make drops` | `make resistive`, then `gemsize drops` at ss_hot and ff_cold against the spec file's `[drops]` budget |
 | `make layout-picture` | `python3 -m gemsize.layout.picture`, which redraws `doc/vga_layout.png` from the block's GDS |
 | `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
 | `make agree` | `gemsize agree specs/vga.toml`, the predictions against ngspice at three corners |

@@ -78,3 +78,19 @@ The block is therefore signed off on the netlist of `gemsize merge-fingers`, one
 | signoff faults check (five faults) | 117 | 311 |
 
 A whole `signoff run` on the working tree just before commit 21a668e, on 8 cores with nothing else running, took 259 s.
+
+## Sign-off with wire resistance
+
+We timed single runs on Magic's resistive netlist of cell vga (`make rc`, 1,690 MOS fingers, 15,774 resistors and 5,557 capacitors on the layout of this change, 8,476 resistors on the first layout), each on one core, with ngspice's default sparse solver:
+
+| Run | Netlist | Seconds |
+|---|---|---|
+| codes at tt | first layout, commit 0111c8d | 3,986 |
+| ac at ss_hot | first layout | 214 |
+| ac at tt, ss_hot, ff_cold | this layout, in `make drops` with other runs sharing the cores | 442, 516, 653 |
+| rails (operating point) at tt, ss_hot, ff_cold | this layout, in `make drops` | 86, 88, 256 |
+| ac at tt on the merged capacitance-only netlist | this layout, in `make drops` | 6.5 |
+
+One pass of the spec check runs ac 43 times and codes 23 times, about 25 core-hours for codes alone, and the faults check repeats spec rows in a copy. A whole sign-off on the resistive netlist therefore takes several hours on this machine's 8 cores and does not fit the 45 minutes we allow it. The block stays signed off on the finger-merged capacitance-only netlist, and CI runs `make drops` (the rails and ac benches on the resistive netlist at three corners through `gemsize rc`, then `gemsize drops` at ss_hot and ff_cold) and `make compare` beside the sign-off.
+
+With `.option klu` in the deck, one ac run at tt on this layout's resistive netlist took 56 s and one codes run 718 s, and ngspice refused the noise bench ("Noise simulation is not (yet) supported with 'option KLU'"). On the first layout the KLU and sparse solvers gave the same ac figures to about 1e-9. The kit's `.spiceinit` says that KLU does not yet work correctly for every simulation, so neither the sign-off nor `gemsize rc` uses it, and even with it the codes runs alone would take about 35 minutes on 8 cores.

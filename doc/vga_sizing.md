@@ -57,7 +57,7 @@ At ss_hot the load drops 0.557 V, the pair has 0.365 V of VDS with VDSAT at 0.18
 | wiring estimate | 50 | 50 | 50 |
 | Cout | 930.7 | 932.4 | 931.2 |
 
-The drain terms are the tables' node capacitances (overlap and junction included). The switches meet the pairs at SA and SB, which stay at AC ground for a differential signal, so they add nothing to the output. The load resistor adds the rppd table's capacitance at its driven end. The wiring term is the spec file's 50 fF per half circuit, with no OUTP to OUTN coupling. The block layout's extraction puts 70 to 73 fF on each output (VGA block layout, section Output capacitance), and the third attempt on the bandwidth row sizes with that figure.
+The drain terms are the tables' node capacitances (overlap and junction included). The switches meet the pairs at SA and SB, which stay at AC ground for a differential signal, so they add nothing to the output. The load resistor adds the rppd table's capacitance at its driven end. The wiring term is the spec file's 50 fF per half circuit, with no OUTP to OUTN coupling. The first block layout's extraction put 70 to 73 fF on each output, and the layout with its rails drawn for their currents puts 89 to 96 fF (VGA block layout, section Output capacitance). The third attempt on the bandwidth row sizes with the extracted figure.
 
 ## Predictions and margins
 
@@ -189,7 +189,7 @@ The binding constraint is the gain × bandwidth of each half circuit at ss_hot, 
 | tt | 880.7 | 1.057 | 1.12 % | 50.5 |
 | ss_hot | 882.4 | 1.021 | 1.12 % | 18.7 |
 
-The block layout must therefore put at most 18.7 fF on each output at ss_hot, counting coupling to the other output twice. signoff's extracted netlist sets pre_layout = 0, which drops about 0.9 fF of gate overlap per pair device, so the layout is judged on both models (design review DR8). The first block layout puts 70 to 73 fF on each output, and its bandwidth at ss_hot is 0.996 GHz with pre_layout = 0 and 0.9445 GHz with pre_layout = 1 (VGA block layout, section Bandwidth on both models).
+The block layout must therefore put at most 18.7 fF on each output at ss_hot, counting coupling to the other output twice. signoff's extracted netlist sets pre_layout = 0, which drops about 0.9 fF of gate overlap per pair device, so the layout is judged on both models (design review DR8). The first block layout put 70 to 73 fF on each output, and its bandwidth at ss_hot was 0.996 GHz with pre_layout = 0 and 0.9445 GHz with pre_layout = 1. With its rails and output wiring widened for their currents, the layout puts 89 to 96 fF on each output and gives 0.973 and 0.924 GHz (VGA block layout, section Bandwidth on both models).
 
 ## Bandwidth records
 
@@ -222,4 +222,4 @@ Its search, with IREF fixed at 65 µA, covered the same 60 pair candidates. 22 r
 - The tables' VSB axis ends at 0.8 V, and the off pair's source sits at the outputs. A load short enough to leave the outputs above 0.8 V at any corner cannot be evaluated, and the search counts it as failing the gain row. The chosen design's outputs sit at 0.64 to 0.74 V.
 - The compression transfer holds the tail at its bias current and leaves out the off switch's leakage into SB.
 - The crossed corners are predicted and printed but not sized for. The gain at ss_hot_rlow and the bandwidth at ff_cold_rhigh miss their stretch rows, because the low sheet resistance takes the gain margin of ss_hot and the high one lowers the output pole.
-- The 0.05 dB gain margin covers either 8 Ω in each pair device's own source lead or about 2 mV of VSS drop between the tails and MREF's source, not both. signoff extracts capacitance only, so the gain after extraction (12.052 dB at ss_hot) carries neither, and neither was computed for the block layout.
+- The 0.05 dB gain margin is one budget for the signed-off netlist's error, the mirror's drop and the pairs' source leads (VGA block layout, section Drop budget). On Magic's resistive extraction the source leads come to 10.3 Ω against their 4.5 Ω share, the output drop lowers the pair's VDS, and the gain at ss_hot is 11.928 dB against 12.052 dB on the capacitance-only netlist that signoff judges (`make drops`).
