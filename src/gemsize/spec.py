@@ -273,6 +273,20 @@ def read_value(path, section, key, kind, value):
     return float(value)
 
 
+def read_table(path, data, section, keys):
+    """Return {key: value} of one table of the spec file, refusing an unknown, a missing or a garbled key."""
+    table = data[section]
+    if not isinstance(table, dict):
+        raise SpecError(f"spec file {path}: {section} is not a [{section}] table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise SpecError(f"spec file {path}: [{section}] unknown key(s) {', '.join(unknown)}")
+    absent = sorted(set(keys) - set(table))
+    if absent:
+        raise SpecError(f"spec file {path}: [{section}] lacks {', '.join(absent)}")
+    return {key: read_value(path, section, key, kind, table[key]) for key, kind in keys.items()}
+
+
 def read_design(path, data):
     present = [name for name in DESIGN_SECTIONS if name in data]
     if not present:
@@ -282,17 +296,8 @@ def read_design(path, data):
         raise SpecError(f"spec file {path} lacks section(s) {', '.join('[' + name + ']' for name in missing)}")
     values = {}
     for section, keys in DESIGN_SECTIONS.items():
-        table = data[section]
-        if not isinstance(table, dict):
-            raise SpecError(f"spec file {path}: {section} is not a [{section}] table")
-        unknown = sorted(set(table) - set(keys))
-        if unknown:
-            raise SpecError(f"spec file {path}: [{section}] unknown key(s) {', '.join(unknown)}")
-        absent = sorted(set(keys) - set(table))
-        if absent:
-            raise SpecError(f"spec file {path}: [{section}] lacks {', '.join(absent)}")
-        for key, kind in keys.items():
-            values[(section, key)] = read_value(path, section, key, kind, table[key])
+        for key, value in read_table(path, data, section, keys).items():
+            values[(section, key)] = value
     return Design(
         vincm_v=values[("interface", "vincm_v")],
         iref_range_a=tuple(value * 1e-6 for value in values[("interface", "iref_ua")]),
@@ -316,16 +321,7 @@ def read_design(path, data):
 def read_drops(path, data):
     if DROPS_SECTION not in data:
         return None
-    table = data[DROPS_SECTION]
-    if not isinstance(table, dict):
-        raise SpecError(f"spec file {path}: {DROPS_SECTION} is not a [{DROPS_SECTION}] table")
-    unknown = sorted(set(table) - set(DROPS_KEYS))
-    if unknown:
-        raise SpecError(f"spec file {path}: [{DROPS_SECTION}] unknown key(s) {', '.join(unknown)}")
-    absent = sorted(set(DROPS_KEYS) - set(table))
-    if absent:
-        raise SpecError(f"spec file {path}: [{DROPS_SECTION}] lacks {', '.join(absent)}")
-    values = {key: read_value(path, DROPS_SECTION, key, kind, table[key]) for key, kind in DROPS_KEYS.items()}
+    values = read_table(path, data, DROPS_SECTION, DROPS_KEYS)
     return Drops(
         mirror_v=values["mirror_mv"] * 1e-3,
         source_lead_ohm=values["source_lead_ohm"],

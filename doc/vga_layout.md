@@ -61,9 +61,9 @@ The bias current flows from the VDD pin through the loads, the output tracks, th
 | output lines | 2.0 mA each | Metal4 and Metal5, 2.0 µm each | 0.5 mA/µm |
 | output tracks in the core | 1.0 mA each | Metal3, 1.2 µm | 0.83 mA/µm |
 | VDD track under the loads | 3.9 mA | Metal3, 4.0 µm, out to the VDD pin | 0.98 mA/µm |
-| load plates | 1.0 mA each | 12 Via1 and 8 to 12 Via2 cuts, 0.6 µm neck | 0.08 mA a cut |
+| load plates | 1.0 mA each | 12 Via1 and 8 to 12 Via2 cuts, Metal2 with a 0.6 µm neck | 0.13 mA a cut, 1.7 mA/µm in the neck |
 
-Every wire stays at or under half its density limit. Wherever a line lands on a track, the overlap is filled with cuts, and an array of more than three cuts in both directions takes the wider spacing of V1.b1 and Vn.b1.
+Every wire stays under its density limit, and all but the plates' necks at or under half of it. We kept the necks narrow because the plates of the OUTP and dummy segments cross the OUTN track on their way up. Wherever a line lands on a track, the overlap is filled with cuts, and an array of more than three cuts in both directions takes the wider spacing of V1.b1 and Vn.b1.
 
 ### Drop budget
 
@@ -91,9 +91,9 @@ The other drops cost headroom. At ss_hot the tail keeps 56 mV of VDS above VDSAT
 
 The figures come from `make drops` on the layout of this change. On the first layout (commit 0111c8d) the same command gave 113 mV of VSS rise, 114 mV of VDD fall, 79 and 92 mV along the outputs, 76 mV across T4, +5.9 mV of mirror drop and a source lead of 32.7 Ω at ss_hot.
 
-The output drop costs gain as well as headroom, which the budget above does not price. It lowers the pair's VDS, and at a 0.13 µm length the pair's output conductance rises steeply as VDS falls. On an earlier draw with 0.4 µm output tracks in the core and 1.2 µm output lines (not committed), the outputs dropped 33 and 37 mV, and shorting every resistor on OUTP and OUTN in Magic's RC netlist raised the gain at ss_hot from 11.79 to 11.98 dB, while shorting those of VDD, of VSS and the tail nets, or of the inputs changed it by less than 0.01 dB. Widening the output tracks to 1.2 µm and the lines to 2.0 µm halved the drop and gained 0.14 dB, and cost about 20 fF on each output, about 2.2 % of bandwidth (section Output capacitance).
+The output drop costs gain as well as headroom, which the budget above does not price. It lowers the pair's VDS, and at a 0.13 µm length the pair's output conductance rises steeply as VDS falls. On an earlier draw with 0.4 µm output tracks in the core and 1.2 µm output lines (not committed), the outputs dropped 33 and 37 mV at ss_hot. Setting every resistor on OUTP and OUTN of Magic's RC netlist to 1 mΩ raised the gain at 10 MHz and code 31 from 11.79 to 11.98 dB, those of SA and SB by 0.05 dB, and those of VDD, of VSS and the tail nets, or of the inputs by less than 0.01 dB. Widening the output tracks to 1.2 µm and the lines to 2.0 µm halved the drop and gained 0.14 dB, and cost 10 to 13 fF on each output, about 1.2 % of bandwidth at ss_hot (0.985 against 0.973 GHz on the merged netlist).
 
-The source lead is the one budget the layout misses. Half the resistance between the INP and INN devices' sources of one common source is 10.3 Ω, against 4.5 Ω. The current runs through two stacks of three via levels and along the Metal4 and Metal5 lines between rows 1 and 4, because the common centroid puts MA1 and MA2 three rows apart. On earlier draws, not committed, single cuts gave 32.7 Ω on the first layout and stacks of three cuts 13 to 14 Ω. Metal2 rails beside the source strips took it to 7 Ω but coupled each pair device's drain strip to SA and SB, 24 to 48 fF more on each output, and were dropped.
+The source lead is the one budget the layout misses. Half the resistance between the INP and INN devices' sources of one common source is 10.3 Ω, against 4.5 Ω. The current runs through two stacks of three via levels and along the Metal4 and Metal5 lines between rows 1 and 4, because the common centroid puts MA1 and MA2 three rows apart. Single cuts gave 32.7 Ω on the first layout. On an earlier draw, not committed, Metal2 rails beside the source strips roughly halved the figure but coupled each pair device's drain strip to SA and SB, 24 to 48 fF more on each output, and we dropped them.
 
 ## Wire resistance
 
