@@ -189,3 +189,11 @@ def test_setting_refuses_a_sizing_of_another_spec(monkeypatch, repo, spec_cases)
     other = read_spec(spec_cases / "basic.toml")
     with pytest.raises(BenchRunError, match=r"first_cut\.json was made from specs/vga\.toml, not from .*basic\.toml$"):
         bench_runs.run_setting(other, repo / "tests" / "cases" / "sizing" / "first_cut.json")
+
+
+# OPTIONS
+
+def test_options_follow_the_title_line():
+    deck = "vga testbench: title\n.param vdd=1.2\n.end\n"
+    assert bench_runs.with_options(deck, (".option klu",)) == "vga testbench: title\n.option klu\n.param vdd=1.2\n.end\n"
+    assert bench_runs.with_options(deck, ()) == deck

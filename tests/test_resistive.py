@@ -249,3 +249,10 @@ def test_stand_ins_run_in_ngspice(repo, kit, vga_spec, tmp_path, capsys, monkeyp
     codes = run_deck(kit, deck, tmp_path / "codes", "run", outputs=("codes.txt",))
     currents = [value for name, value in codes_figures(codes) if name == "idd_ma"]
     assert currents[31] == pytest.approx(idd_ma, abs=5e-5)
+
+
+def test_only_the_rc_runs_take_the_klu_solver(vga_spec, tmp_path):
+    paths = {"rc": tmp_path / "rc.spice", "merged": tmp_path / "merged.spice"}
+    jobs = jobs_of(vga_spec.binding_corners, paths, tmp_path)
+    assert {job.options for job in jobs if job.netlist == "rc"} == {(".option klu",)}
+    assert {job.options for job in jobs if job.netlist == "merged"} == {()}

@@ -34,6 +34,7 @@ class Job:
     bench: str
     path: Path      # netlist file
     folder: Path    # run folder
+    options: tuple = ()  # lines put after the deck's title, such as ".option klu"
 
 
 @dataclass(frozen=True)
@@ -110,12 +111,18 @@ def rails_figures(folder):
 
 
 def run_job(kit, job, bench_text, cload_f, interface):
-    deck = bench_deck(kit, job.corner, bench_text, job.path, cload_f, interface)
+    deck = with_options(bench_deck(kit, job.corner, bench_text, job.path, cload_f, interface), job.options)
     start = time.monotonic()
     run_deck(kit, deck, job.folder, "run", outputs=OUTPUTS[job.bench])
     seconds = time.monotonic() - start
     values = rails_figures(job.folder) if job.bench == "rails" else dict(figures(job.bench, job.folder))
     return Run(job, values, seconds)
+
+
+def with_options(deck, options):
+    """Return the deck with the option lines after its title line."""
+    title, _, rest = deck.partition("\n")
+    return "\n".join([title, *options, rest]) if options else deck
 
 
 def run_jobs(kit, jobs, benches, cload_f, interface, workers=None):

@@ -6,6 +6,12 @@ from .bench_runs import Job, distinct, judge, read_netlist, read_pending, run_jo
 PENDING_PREFIX = "gemsize:rc:"
 NETLISTS = ("merged", "rc")
 BENCHES = ("rails", "ac")
+# The sparse solver took 440 to over 1,900 s for one ac run on the RC netlist, varying with Magic's node
+# order from one extraction to the next, because the operating point needs gmin stepping. KLU took 53 to
+# 74 s and gave the same gain, bandwidth and current to 1e-9 at ss_hot and ff_cold (CI time, section
+# Sign-off with wire resistance). The kit's .spiceinit warns that KLU fails some analyses, among them
+# .noise, which is not run here.
+RC_OPTIONS = (".option klu",)
 
 
 class ResistiveError(ValueError):
@@ -46,7 +52,8 @@ def jobs_of(corners, paths, runs, benches=BENCHES):
     RUNS/CORNER/BENCH, where gemsize drops reads rails.raw, and the merged ones to RUNS/merged/CORNER/BENCH."""
     folders = {"rc": Path(runs), "merged": Path(runs) / "merged"}
     order = [("rc", "ac"), ("merged", "ac"), ("rc", "rails"), ("merged", "rails")]
-    return [Job(netlist, corner, bench, paths[netlist], folders[netlist] / corner.name / bench)
+    return [Job(netlist, corner, bench, paths[netlist], folders[netlist] / corner.name / bench,
+                RC_OPTIONS if netlist == "rc" else ())
             for netlist, bench in order for corner in corners if bench in benches]
 
 

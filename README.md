@@ -44,7 +44,7 @@ The benches are plain ngspice decks that signoff runs on the block, each followe
 
 `gemsize layout build/vga/sizing.json` draws the block, cell vga, into `build/vga/vga.gds`: a pair core in common centroid, the switches under it, the tail array over a VSS bus pinned at both edges, the loads, the inverters and two p+ rings, with every rail and track on the bias current's path drawn for its current. signoff checks its DRC and LVS and judges every row on its extracted netlist. Because benches on Magic's netlist, one instance per finger, take about ten times as long, `gemsize merge-fingers` writes that netlist with each device's fingers merged into one instance (`build/vga/vga_merged.spice`), and signoff simulates it. `gemsize postlayout specs/vga.toml` runs the ac bench on an extracted netlist with pre_layout = 0, as signoff does, and with pre_layout = 1 on every MOS, and prints both bandwidths beside the overlap that pre_layout = 0 removes. The floorplan, the extracted output capacitance and the bandwidth on both models are in [doc/vga_layout.md](doc/vga_layout.md), and the figures and misses in `signoff/pending`.
 
-`gemsize rc specs/vga.toml --netlist RC.spice --merged MERGED.spice --runs DIR` runs `benches/rails.sp` and `benches/ac.sp` at tt, ss_hot and ff_cold on Magic's resistive netlist of cell vga (signoff's `parasitics = "rc"`) and on the merged capacitance-only netlist that signoff simulates, one ngspice run on one core per worker. It prints the gain, supply current and bandwidth of both netlists side by side and the wall time of every run, because one ac run on the resistive netlist takes minutes where the merged one takes seconds, and the sign-off therefore stays on the merged netlist. The resistive figures are held to the gain_max, supply_current and bandwidth rows of the limits file. The supply current row reads the codes bench, which is not run here, so it is judged on the rails deck's `idd_ma` at code 31, and the output says so. The operating point of each corner is kept at `DIR/CORNER/rails/rails.raw` for `gemsize drops`, and the merged netlist's runs go under `DIR/merged`. A miss prints `rc: miss ROW CORNER VALUE UNIT` and exits 1. A row `gemsize:rc:ROW:CORNER` in `signoff/pending` turns it into `rc: listed ...`, and the command ends with `rc: open` and exit 0, while such a row under which nothing misses exits 1. A run that cannot finish exits 2 with `rc: error: ...`.
+`gemsize rc specs/vga.toml --netlist RC.spice --merged MERGED.spice --runs DIR` runs `benches/rails.sp` and `benches/ac.sp` at tt, ss_hot and ff_cold on Magic's resistive netlist of cell vga (signoff's `parasitics = "rc"`) and on the merged capacitance-only netlist that signoff simulates, one ngspice run on one core per worker, the resistive netlist with ngspice's KLU solver because the default one takes up to half an hour for an ac run there. It prints the gain, supply current and bandwidth of both netlists side by side and the wall time of every run, because one ac run on the resistive netlist takes minutes where the merged one takes seconds, and the sign-off therefore stays on the merged netlist. The resistive figures are held to the gain_max, supply_current and bandwidth rows of the limits file. The supply current row reads the codes bench, which is not run here, so it is judged on the rails deck's `idd_ma` at code 31, and the output says so. The operating point of each corner is kept at `DIR/CORNER/rails/rails.raw` for `gemsize drops`, and the merged netlist's runs go under `DIR/merged`. A miss prints `rc: miss ROW CORNER VALUE UNIT` and exits 1. A row `gemsize:rc:ROW:CORNER` in `signoff/pending` turns it into `rc: listed ...`, and the command ends with `rc: open` and exit 0, while such a row under which nothing misses exits 1. A run that cannot finish exits 2 with `rc: error: ...`.
 
 `gemsize compare-merged specs/vga.toml --merged MERGED.spice --fingers FINGERS.spice --runs DIR` holds the merged netlist to Magic's capacitance-only netlist of one instance per finger at the same three corners: the supply current of the rails deck (`idd_ma`) within 3 µA, the gain (`gain_max_db`) within 0.01 dB and the bandwidth (`bw_ghz`) within 0.5 %. The kit gives every MOS instance an outer gate fringe (`cfrw`, 2e-16/ng F for a 1 µm wide channel on each side of each finger), so a device written as one-finger instances carries more of it than the same device written with ng = 2 (0.648 fF more on each side of a pair device). The bandwidth is therefore taken on a copy of the merged netlist with four capacitors added before `.ends`, one for each output and input, each the fringe that the per-finger netlist carries between them and the merged one lacks. The command prints the capacitors and the figures of all three netlists. A miss prints `compare: miss FIGURE CORNER` and exits 1, rows `gemsize:compare:FIGURE:CORNER` in `signoff/pending` work as they do for `gemsize rc`, and a run that cannot finish exits 2 with `compare: error: ...`. Both commands refuse a netlist of the wrong kind before any run: a resistive netlist with no resistor under 1 Mohm, a capacitance-only one with such a resistor, a merged one with no device of more than one finger, or a per-finger one with ng above 1.
 
