@@ -97,7 +97,7 @@ The source lead is the one budget the layout misses. Half the resistance between
 
 ## Wire resistance
 
-signoff extracts wire resistance for a cell with `parasitics = "rc"`, and `-D parasitics=rc` turns it on for cell vga (`make rc`). A whole sign-off on that netlist does not fit the CI budget (CI time, section Sign-off with wire resistance), so the block stays signed off on the finger-merged capacitance-only netlist. CI runs `make drops`, which runs `gemsize rc` (the operating point and the ac bench on Magic's RC netlist at the three binding corners, beside the merged netlist's) and then `gemsize drops` at ss_hot and ff_cold.
+signoff extracts wire resistance for a cell with `parasitics = "rc"`, and `-D parasitics=rc` turns it on for cell vga (`make rc`). A whole sign-off on that netlist does not fit the CI budget (CI time, section Sign-off with wire resistance), so the block stays signed off on the finger-merged capacitance-only netlist. CI runs `make drops`, which runs `gemsize rc` (the operating point and the ac bench on Magic's RC netlist at the three binding corners, beside the merged netlist's, with ngspice's KLU solver on the RC netlist) and then `gemsize drops` at ss_hot and ff_cold.
 
 | Corner | Gain, merged C (dB) | Gain, RC (dB) | Supply current, merged C (mA) | Supply current, RC (mA) | Bandwidth, merged C (GHz) | Bandwidth, RC (GHz) |
 |---|---|---|---|---|---|---|
