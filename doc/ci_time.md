@@ -81,16 +81,27 @@ A whole `signoff run` on the working tree just before commit 21a668e, on 8 cores
 
 ## Sign-off with wire resistance
 
-We timed single runs on Magic's resistive netlist of cell vga (`make rc`, 1,690 MOS fingers, 15,774 resistors and 5,557 capacitors on the layout of this change, 8,476 resistors on the first layout), each on one core, with ngspice's default sparse solver:
+We timed single runs on Magic's resistive netlist of cell vga (`make rc`, 1,690 MOS fingers, 15,774 resistors and 5,557 capacitors on the layout of commit cb01318, 8,476 resistors on the first layout), each on one core, with ngspice's default sparse solver:
 
 | Run | Netlist | Seconds |
 |---|---|---|
 | codes at tt | first layout, commit 0111c8d | 3,986 |
 | ac at ss_hot | first layout | 214 |
-| ac at tt, ss_hot, ff_cold | this layout, in `make drops` with other runs sharing the cores | 442, 516, 653 |
-| rails (operating point) at tt, ss_hot, ff_cold | this layout, in `make drops` | 86, 88, 256 |
-| ac at tt on the merged capacitance-only netlist | this layout, in `make drops` | 6.5 |
+| ac at tt, ss_hot, ff_cold | layout of cb01318, in a local `make drops` with other runs sharing the cores | 442, 516, 653 |
+| rails (operating point) at tt, ss_hot, ff_cold | layout of cb01318, in the same `make drops` | 86, 88, 256 |
+| ac at tt on the merged capacitance-only netlist | layout of cb01318, in the same `make drops` | 6.5 |
 
 One pass of the spec check runs ac 43 times and codes 23 times, about 25 core-hours for codes alone, and the faults check repeats spec rows in a copy. A whole sign-off on the resistive netlist therefore takes several hours on this machine's 8 cores and does not fit the 45 minutes we allow it. The block stays signed off on the finger-merged capacitance-only netlist, and CI runs `make drops` (the rails and ac benches on the resistive netlist at three corners through `gemsize rc`, then `gemsize drops` at ss_hot and ff_cold) and `make compare` beside the sign-off.
 
-With `.option klu` in the deck, one ac run on this layout's resistive netlist took 56 s at tt, 53 s at ss_hot and 74 s at ff_cold, one rails run 21 s at ff_cold and one codes run 718 s at tt, one p1db run had not finished after 49 minutes when we stopped it, and ngspice refused the noise bench ("Noise simulation is not (yet) supported with 'option KLU'"). At ss_hot and ff_cold the KLU runs gave the same gain, bandwidth and supply current as the sparse ones to about 1e-9, and on the first layout too. The sparse solver's time also varies between extractions of the same layout: the ac run at ff_cold took 653 s on one extraction and over 1,900 s on another, whose node order differed, because its operating point needs gmin stepping. `gemsize rc` therefore runs the resistive netlist with KLU. The sign-off does not, because the kit's `.spiceinit` says that KLU does not yet work correctly for every simulation, and its noise bench cannot run under KLU, and even with KLU the codes runs alone would take about 35 minutes on 8 cores.
+With `.option klu` in the deck, one ac run on the resistive netlist of commit cb01318 took 56 s at tt, 53 s at ss_hot and 74 s at ff_cold, one rails run 21 s at ff_cold and one codes run 718 s at tt, one p1db run had not finished after 49 minutes when we stopped it, and ngspice refused the noise bench ("Noise simulation is not (yet) supported with 'option KLU'"). At ss_hot and ff_cold the KLU runs gave the same gain, bandwidth and supply current as the sparse ones to about 1e-9, and on the first layout too. The sparse solver's time also varies between extractions of the same layout: the ac run at ff_cold took 653 s on one extraction and over 1,900 s on another, whose node order differed, because its operating point needs gmin stepping. `gemsize rc` therefore runs the resistive netlist with KLU. The sign-off does not, because the kit's `.spiceinit` says that KLU does not yet work correctly for every simulation, and its noise bench cannot run under KLU, and even with KLU the codes runs alone would take about 35 minutes on 8 cores.
+
+The whole `.ci/run` from a fresh clone of commit cb01318, in a virtual environment with an empty HOME, passed on both core counts. The check times are those that signoff printed in each run, and the ngspice times those that `gemsize rc` printed.
+
+| Step | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| whole `.ci/run` | 742 | 1,516 |
+| pytest (1,430 tests, 2 strict xfails) | 148 | 172 |
+| signoff drc | 28 | 30 |
+| signoff spec check | 114 | 406 |
+| signoff faults check (six faults) | 114 | 368 |
+| `gemsize rc`, ngspice time of the six runs on the resistive netlist | 197 | 193 |

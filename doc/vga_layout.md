@@ -1,6 +1,6 @@
 # VGA block layout
 
-Cell vga holds the 31 units of the VGA, its reference mirror, its two loads and its five bit inverters in one floorplan. The pair devices sit in a common-centroid core with the output tracks over their drains, the switches below the core, the tails and MREF in one array below the switches, and the loads and inverters above the core. Every rail and track that carries the block's 4 mA is drawn for its current and its drop. The layout is drawn by `gemsize layout build/vga/sizing.json --out build/vga` (`make layout`, src/gemsize/layout/block.py), which places the kit's SG13_dev PCells, drawn in KLayout, and draws every strap, bar, via, track, ring and pin with gdstk. It writes build/vga/vga.gds and build/vga/vga_regions.json, the boxes that the picture below marks. The figures in this note come from the layout of this change and the runs named beside them.
+Cell vga holds the 31 units of the VGA, its reference mirror, its two loads and its five bit inverters in one floorplan. The pair devices sit in a common-centroid core with the output tracks over their drains, the switches below the core, the tails and MREF in one array below the switches, and the loads and inverters above the core. Every rail and track that carries the block's 4 mA is drawn for its current and its drop. The layout is drawn by `gemsize layout build/vga/sizing.json --out build/vga` (`make layout`, src/gemsize/layout/block.py), which places the kit's SG13_dev PCells, drawn in KLayout, and draws every strap, bar, via, track, ring and pin with gdstk. It writes build/vga/vga.gds and build/vga/vga_regions.json, the boxes that the picture below marks. The figures in this note come from the layout of commit cb01318 and the runs named beside them, mostly its CI run from a fresh clone.
 
 ![Block layout](vga_layout.png)
 
@@ -89,7 +89,7 @@ The other drops cost headroom. At ss_hot the tail keeps 56 mV of VDS above VDSAT
 | MREF's mean source against the tails' | 0.5 mV | +0.125 mV | +0.126 mV |
 | source lead | 4.5 Ω | 10.3 Ω | 10.3 Ω |
 
-The figures come from `make drops` on the layout of this change. On the first layout (commit 0111c8d) the same command gave 113 mV of VSS rise, 114 mV of VDD fall, 79 and 92 mV along the outputs, 76 mV across T4, +5.9 mV of mirror drop and a source lead of 32.7 Ω at ss_hot.
+The figures come from `make drops` in the CI run of commit cb01318. On the first layout (commit 0111c8d) the same command gave 113 mV of VSS rise, 114 mV of VDD fall, 79 and 92 mV along the outputs, 76 mV across T4, +5.9 mV of mirror drop and a source lead of 32.7 Ω at ss_hot.
 
 The output drop costs gain as well as headroom, which the budget above does not price. It lowers the pair's VDS, and at a 0.13 µm length the pair's output conductance rises steeply as VDS falls. On an earlier draw with 0.4 µm output tracks in the core and 1.2 µm output lines (not committed), the outputs dropped 33 and 37 mV at ss_hot. Setting every resistor on OUTP and OUTN of Magic's RC netlist to 1 mΩ raised the gain at 10 MHz and code 31 from 11.79 to 11.98 dB, those of SA and SB by 0.05 dB, and those of VDD, of VSS and the tail nets, or of the inputs by less than 0.01 dB. Widening the output tracks to 1.2 µm and the lines to 2.0 µm halved the drop and gained 0.14 dB, and cost 10 to 13 fF on each output, about 1.2 % of bandwidth at ss_hot (0.985 against 0.973 GHz on the merged netlist).
 
@@ -105,11 +105,11 @@ signoff extracts wire resistance for a cell with `parasitics = "rc"`, and `-D pa
 | ss_hot | 12.052 | **11.928** | 3.9269 | 3.9127 | 0.9734 | **0.8639** |
 | ff_cold | 13.024 | 12.922 | 3.9864 | 3.9733 | 1.0494 | **0.9107** |
 
-The figures come from `make drops` on the layout of this change. The supply current is the rails deck's at code 31. On the first layout the RC netlist gave 10.557 dB and 3.474 mA at ss_hot and 4.069 mA at ff_cold, over the supply current row. The gain now misses the row at ss_hot by 0.07 dB, because the source leads and the output drop take more than the 0.05 dB margin (section Drop budget). The bandwidth on the RC netlist is 12 % under the merged netlist's at every corner and 8 % under Magic's per-finger capacitance-only netlist's at tt (0.968 GHz), so wire resistance in the output's and the sources' paths lowers the pole too. That was not traced to a net here. Every miss stands in `signoff/pending` as a `gemsize:rc` row.
+The figures come from `make drops` in the CI run of commit cb01318. The supply current is the rails deck's at code 31. On the first layout the RC netlist gave 10.557 dB and 3.474 mA at ss_hot and 4.069 mA at ff_cold, over the supply current row. The gain now misses the row at ss_hot by 0.07 dB, because the source leads and the output drop take more than the 0.05 dB margin (section Drop budget). The bandwidth on the RC netlist is 12 % under the merged netlist's at every corner and 8 % under Magic's per-finger capacitance-only netlist's at tt (0.968 GHz), so wire resistance in the output's and the sources' paths lowers the pole too. That was not traced to a net here. Every miss stands in `signoff/pending` as a `gemsize:rc` row.
 
 ## Output capacitance
 
-Magic's extraction of this layout (`make merged`, which merges the fingers of `make fingers`) puts on each output:
+Magic's extraction of the layout of commit cb01318 (`make merged`, which merges the fingers of `make fingers`) puts on each output:
 
 | Coupled to | OUTP (fF) | OUTN (fF) |
 |---|---|---|
@@ -133,7 +133,7 @@ The first layout (commit 7cb7613) gave 70.0 and 72.8 fF. The SA and SB share is 
 | ss_hot | 0.9734 | 0.9244 | 0.9327 | 0.8876 |
 | ff_cold | 1.0494 | 0.9911 | 1.0052 | 0.9517 |
 
-The figures come from `make postlayout` on the layout of this change. The gain is 12.685, 12.052 and 13.024 dB at tt, ss_hot and ff_cold on every netlist, and signoff's own ac runs on the merged netlist give the same bandwidths to four digits. pre_layout = 0 removes 56.1, 53.9 and 58.4 fF of gate-drain overlap from each output at tt, ss_hot and ff_cold, and Magic puts 6.4 to 6.5 fF back between each output and the inputs.
+The figures come from `make postlayout` in the CI run of commit cb01318. The gain is 12.685, 12.052 and 13.024 dB at tt, ss_hot and ff_cold on every netlist, and signoff's own ac runs on the merged netlist give the same bandwidths to four digits. pre_layout = 0 removes 56.1, 53.9 and 58.4 fF of gate-drain overlap from each output at tt, ss_hot and ff_cold, and Magic puts 6.4 to 6.5 fF back between each output and the inputs.
 
 The overlap comes from the kit's own overlap parameters (`gemsize postlayout`, hand calculation held to a one-finger simulation in its tests). The pre_layout = 1 run is therefore the one that the layout budget and the next attempt are judged on.
 
@@ -149,7 +149,7 @@ The kit gives each instance a gate fringe capacitance that is divided by its fin
 | ss_hot | 3.92688, 3.92688 | 12.0519, 12.0519 | 0.9330 | 0.9327 | +0.026 % |
 | ff_cold | 3.98642, 3.98643 | 13.0240, 13.0240 | 1.0055 | 1.0052 | +0.030 % |
 
-The figures come from `make compare` on the layout of this change. Without the fringe capacitors the merged netlist gives 1.0107, 0.9734 and 1.0494 GHz.
+The figures come from `make compare` in the CI run of commit cb01318. Without the fringe capacitors the merged netlist gives 1.0107, 0.9734 and 1.0494 GHz.
 
 ## Known limits
 
