@@ -91,7 +91,7 @@ We timed single runs on Magic's resistive netlist of cell vga (`make rc`, 1,690 
 | rails (operating point) at tt, ss_hot, ff_cold | layout of cb01318, in the same `make drops` | 86, 88, 256 |
 | ac at tt on the merged capacitance-only netlist | layout of cb01318, in the same `make drops` | 6.5 |
 
-One pass of the spec check runs ac 43 times and codes 23 times, about 25 core-hours for codes alone, and the faults check repeats spec rows in a copy. A whole sign-off on the resistive netlist therefore takes several hours on this machine's 8 cores and does not fit the 45 minutes we allow it. The block stays signed off on the finger-merged capacitance-only netlist, and CI runs `make drops` (the rails and ac benches on the resistive netlist at three corners through `gemsize rc`, then `gemsize drops` at ss_hot and ff_cold) and `make compare` beside the sign-off.
+One pass of the spec check runs ac 43 times and codes 23 times. At 500 s an ac run and 4,000 s a codes run that is about 31 core-hours for one block, 63 for the two blocks, before the transient benches and the faults check, which repeats spec rows in a copy. That is about 8 hours on this machine's 8 cores and 32 hours on two, against the 45 minutes we allow the whole run. With KLU (below) the ac and codes runs of two blocks would still take about 38,000 core-seconds, 80 minutes on 8 cores and over 5 hours on two, and the noise bench could not run. The block stays signed off on the finger-merged capacitance-only netlist, and CI runs `make drops` (the rails and ac benches on the resistive netlist at three corners through `gemsize rc`, then `gemsize drops` at ss_hot and ff_cold) and `make compare` beside the sign-off.
 
 With `.option klu` in the deck, one ac run on the resistive netlist of commit cb01318 took 56 s at tt, 53 s at ss_hot and 74 s at ff_cold, one rails run 21 s at ff_cold and one codes run 718 s at tt, one p1db run had not finished after 49 minutes when we stopped it, and ngspice refused the noise bench ("Noise simulation is not (yet) supported with 'option KLU'"). At ss_hot and ff_cold the KLU runs gave the same gain, bandwidth and supply current as the sparse ones to about 1e-9, and on the first layout too. The sparse solver's time also varies between extractions of the same layout: the ac run at ff_cold took 653 s on one extraction and over 1,900 s on another, whose node order differed, because its operating point needs gmin stepping. `gemsize rc` therefore runs the resistive netlist with KLU. The sign-off does not, because the kit's `.spiceinit` says that KLU does not yet work correctly for every simulation, and its noise bench cannot run under KLU, and even with KLU the codes runs alone would take about 35 minutes on 8 cores.
 
