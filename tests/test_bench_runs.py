@@ -197,3 +197,11 @@ def test_options_follow_the_title_line():
     deck = "vga testbench: title\n.param vdd=1.2\n.end\n"
     assert bench_runs.with_options(deck, (".option klu",)) == "vga testbench: title\n.option klu\n.param vdd=1.2\n.end\n"
     assert bench_runs.with_options(deck, ()) == deck
+
+
+def test_rows_of_a_figure_not_run_are_neither_stale_nor_judged(vga_spec):
+    listed = {("gain_max", "tt"), ("supply_current", "tt")}
+    verdict = judge([], listed, vga_spec.binding_corners, "gemsize:rc:", judged={"supply_current"})
+    assert verdict.unrun == ["gemsize:rc:gain_max:tt"]
+    assert verdict.stale == ["gemsize:rc:supply_current:tt"]
+    assert verdict.status == 1

@@ -165,6 +165,7 @@ def test_rails_alone_runs_no_ac_and_leaves_the_ac_rows_unjudged(monkeypatch, rep
     assert {job.bench for job in call["jobs"]} == {"rails"}
     out = capsys.readouterr().out.splitlines()
     assert not any("gain_max_db" in line or "stale" in line for line in out)
+    assert "rc: pending row gemsize:rc:gain_max:tt not judged: its bench was not run" in out
 
 
 def test_rails_alone_still_judges_the_current(monkeypatch, repo, tmp_path, capsys):

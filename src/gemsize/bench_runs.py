@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .agree import bench_deck
+from .kit import load_kit
 from .post import figures
 from .postlayout import PostlayoutError, read_extracted
-from .kit import load_kit
 from .sizing_file import read_sizing
 from .spec import Corner
 from .spice import cores, run_deck
@@ -50,6 +50,7 @@ class Verdict:
     listed: list = field(default_factory=list)    # (name, corner, text) outside the limit and listed
     stale: list = field(default_factory=list)     # pending rows under which nothing misses
     unjudged: list = field(default_factory=list)  # pending rows at a corner that was not run
+    unrun: list = field(default_factory=list)     # pending rows of a figure whose bench was not run
 
     @property
     def status(self):
@@ -187,20 +188,27 @@ def read_pending(path, prefix, names):
     return listed
 
 
-def judge(missed, listed, corners, prefix):
-    """Sort the misses, each (name, corner, text), into listed and unlisted ones, and find the stale rows."""
+def judge(missed, listed, corners, prefix, judged=None):
+    """Sort the misses, each (name, corner, text), into listed and unlisted ones, and find the stale rows.
+
+    judged names the figures that were run, all of the listed ones unless given."""
     verdict = Verdict()
     for name, corner, text in missed:
         (verdict.listed if (name, corner) in listed else verdict.misses).append((name, corner, text))
     keys = {(name, corner) for name, corner, _ in missed}
     run = {corner.name for corner in corners}
     for name, corner in sorted(listed - keys):
-        (verdict.stale if corner in run else verdict.unjudged).append(f"{prefix}{name}:{corner}")
+        row = f"{prefix}{name}:{corner}"
+        if judged is not None and name not in judged:
+            verdict.unrun.append(row)
+        else:
+            (verdict.stale if corner in run else verdict.unjudged).append(row)
     return verdict
 
 
 def verdict_lines(tool, verdict, pending):
     lines = [f"{tool}: pending row {row} not judged: its corner was not run" for row in verdict.unjudged]
+    lines += [f"{tool}: pending row {row} not judged: its bench was not run" for row in verdict.unrun]
     lines += [" ".join(f"{tool}: listed {name} {corner} {text}".split()) + f", open in {pending}"
               for name, corner, text in verdict.listed]
     lines += [f"{tool}: stale pending row {row}: nothing misses there, remove it" for row in verdict.stale]

@@ -168,29 +168,10 @@ def command_compare_merged(args):
 
 
 def command_drops(args):
-    from .drops import PENDING_PREFIX, drops
+    from .drops import drops
 
-    # A miss exits 1 and any failure to run exits 2, so that a netlist or raw file that cannot be read
-    # is never taken for a pass.
-    try:
-        spec = read_spec(args.spec)
-        judgement = drops(spec, Path(args.netlist), Path(args.op), args.corner,
-                          pending=Path(args.pending) if args.pending else None)
-    except Exception as error:
-        kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
-        print(f"drops: error: {kind}{error}", file=sys.stderr)
-        return 2
-
-    corner = judgement.corner
-    for item in judgement.listed:
-        print(f"drops: listed {item} {corner}, open in {args.pending}")
-    for item in judgement.misses:
-        print(f"drops: miss {item} {corner}")
-    for item in judgement.stale:
-        print(f"drops: stale pending row {PENDING_PREFIX}{item}:{corner}: nothing misses there, remove it")
-    if judgement.status == 0:
-        print("drops: open" if judgement.listed else "drops: pass")
-    return judgement.status
+    return judged("drops", lambda: drops(read_spec(args.spec), Path(args.netlist), Path(args.op), args.corner,
+                                         pending=Path(args.pending) if args.pending else None), args.pending)
 
 
 def command_mismatch(args):

@@ -1,8 +1,9 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .bench_runs import judge
 from .extracted import ExtractedError, read_subcircuit
 from .kit import load_kit
 from .spice import SpiceError
@@ -396,39 +397,20 @@ def read_pending(path, corners):
     return listed
 
 
-@dataclass
-class Judgement:
-    corner: str
-    figures: dict
-    listed: list = field(default_factory=list)
-    misses: list = field(default_factory=list)
-    stale: list = field(default_factory=list)
-
-    @property
-    def status(self):
-        return 1 if self.misses or self.stale else 0
-
-
 # RUN
 
 def drops(spec, netlist, operating_point, corner, pending=None, report=print):
     """Measure the rail drops of a resistive netlist at one operating point, print their table and return
-    the Judgement against the spec's [drops] budget and the pending rows of that corner."""
+    the Verdict against the spec's [drops] budget and the pending rows, rows of other corners unjudged."""
     limits = budgets(spec.drop_budget())
-    corner = spec.corner(corner).name
-    corners = [entry.name for entry in spec.corners]
-    listed = {item for item, row_corner in read_pending(pending, corners) if row_corner == corner} \
-        if pending is not None else set()
+    corner = spec.corner(corner)
+    listed = read_pending(pending, [entry.name for entry in spec.corners]) if pending is not None else set()
 
     network = read_network(netlist, load_kit(spec.kit))
     voltages = read_operating_point(operating_point, network)
     figures = measure(network, voltages)
     missed = misses(figures, limits)
 
-    report(f"rail drops of {netlist} at {corner}, operating point {operating_point}")
+    report(f"rail drops of {netlist} at {corner.name}, operating point {operating_point}")
     report(table(figures, limits, missed))
-    judgement = Judgement(corner, figures)
-    for item in missed:
-        (judgement.listed if item in listed else judgement.misses).append(item)
-    judgement.stale = sorted(set(listed) - set(missed), key=ITEMS.index)
-    return judgement
+    return judge([(item, corner.name, "") for item in missed], listed, [corner], PENDING_PREFIX)

@@ -92,7 +92,6 @@ def resistive(spec, netlist, merged, sizing, benches, runs, pending, corners=Non
     run_benches = (only,) if only else BENCHES
     limits = tuple(limit for limit in LIMITS if limit.bench in run_benches)
     listed = read_pending(pending, PENDING_PREFIX, tuple(limit.row for limit in LIMITS))
-    listed = {(row, corner) for row, corner in listed if row in {limit.row for limit in limits}}
     rows = {limit.row: spec.row(limit.row, limit.figure) for limit in limits}
     corners, design, kit = run_setting(spec, sizing, corners)
     distinct({"--netlist": netlist, "--merged": merged})
@@ -114,4 +113,5 @@ def resistive(spec, netlist, merged, sizing, benches, runs, pending, corners=Non
                f"{', '.join(name for name in row.corners if name in run)}{instead}")
     report("")
     report(time_table(found, corners, [(netlist, bench) for netlist in NETLISTS for bench in run_benches]))
-    return judge(misses(found, corners, rows, limits), listed, corners, PENDING_PREFIX)
+    return judge(misses(found, corners, rows, limits), listed, corners, PENDING_PREFIX,
+                 {limit.row for limit in limits})
