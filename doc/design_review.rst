@@ -3,7 +3,9 @@ Design review table
 
 This table repeats each finding of the Design review of the plan, DR1 to DR7
 from its first part, DR8 to DR12 from its part "Review before the block
-layout" and DR13 to DR19 from its part "Review of the resistive sign-off". For each we give the case that fails, its severity, the fix taken
+layout" and DR13 to DR19 from its part "Review of the resistive sign-off".
+The last row, on the conditions under which the rows hold, is not from that
+review. For each we give the case that fails, its severity, the fix taken
 into the plan, the test or run that covers it, and its status. Until a
 finding's test or run is built and passes, its part keeps a row in
 ``signoff/pending``, and the Status column names the rows.
@@ -328,3 +330,10 @@ finding's test or run is built and passes, its part keeps a row in
        checked at codes 31 and 16.
      - Not built.
      - Open. ``gemsize:veriloga`` stands in ``signoff/pending``.
+   * - Unstated conditions of the rows
+     - Rows miss at 125 °C with typical devices, with IREF slightly off, and
+       under mismatch.
+     - medium
+     - State the conditions.
+     - VGA sizing, section Design point.
+     - Done. Benches hold IREF exact, at the limits file's corners.

@@ -2,7 +2,7 @@
 
 gemsize sizes, netlists and draws the baseband VGA of a pulse-radar receiver in IHP SG13G2.
 
-The VGA is five binary-weighted (1, 2, 4, 8, 16) current-commutating cells built from 31 identical units, summed into one pair of rppd load resistors to VDD. A 5-bit code k sets a signed gain A(k) = (2k − 31)·Au, so codes 31 and 0 are full scale with opposite sign, and the DC current does not change with the code.
+The VGA is five binary-weighted (1, 2, 4, 8, 16) current-commutating cells built from 31 identical units, summed into one pair of rppd load resistors to VDD. A 5-bit code k sets a signed gain A(k) = (2k − 31)·Au, so codes 31 and 0 are full scale with opposite sign, and the DC current does not change with the code. The block meets the specification's rows, except those listed in `signoff/pending`, at tt, ss_hot and ff_cold only, with IREF an exact 18.6 µA and without mismatch (VGA sizing, section Design point).
 
 The tool builds gm/ID tables from ngspice for each corner, sizes the block from a spec file against the sign-off limits, writes the netlist and its predictions, and draws the layout with gdstk around the kit's SG13_dev PCells (instantiated in KLayout). The findings of the plan's design review, and the checks that cover them, are in [doc/design_review.rst](doc/design_review.rst).
 

@@ -13,7 +13,9 @@ The VGA is sized by `gemsize size specs/vga.toml` against the rows of `signoff/v
 | MN, MP | bit inverter (one per bit) | 3.25/0.13 | 1 |
 | RL | rppd load, one per output | 4/3.7 | b = 0 |
 
-VINCM is 0.85 V and IREF 18.6 µA. The supply current is 3.931, 3.925 and 3.986 mA at tt, ss_hot and ff_cold, so the highest corner spends the 4.0 mA row less the spec file's 0.25 % reserve. The unit current is 126.2, 126.0 and 128.0 µA.
+VINCM is 0.85 V and IREF 18.6 µA. The rows are met at tt, ss_hot and ff_cold only, with IREF an exact 18.6 µA at every corner and temperature, and without mismatch. At 125 °C, with typical devices or with fast devices and low sheet resistance, the gain is below 12 dB and the supply current above 4 mA. A reference current slightly high fails the supply-current row at ff_cold, and slightly low the gain row at ss_hot. With mismatch, the supply current at ff_cold exceeds 4 mA in many samples.
+
+The supply current is 3.931, 3.925 and 3.986 mA at tt, ss_hot and ff_cold, so the highest corner spends the 4.0 mA row less the spec file's 0.25 % reserve. The unit current is 126.2, 126.0 and 128.0 µA.
 
 ## How the sizer spends the budget
 
