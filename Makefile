@@ -5,7 +5,7 @@ TABLES := build/tables
 TABLE_SOURCES := $(addprefix src/gemsize/,tables.py resistors.py table_files.py spice.py spec.py kit.py)
 SIZER_SOURCES := $(addprefix src/gemsize/,sizing.py predict.py corner_tables.py netlist.py sizing_file.py) $(TABLE_SOURCES)
 
-.PHONY: all tables vga unit layout fingers rc merged test check-lookup agree mismatch small-tables table-plots signoff clean
+.PHONY: all tables vga unit layout fingers rc merged test rules check-lookup agree mismatch small-tables table-plots signoff clean
 
 all: tables vga unit layout merged rc
 
@@ -75,8 +75,13 @@ $(BUILD)/vga_merged.spice: $(BUILD)/vga_fingers.spice src/gemsize/merged.py src/
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory check-lookup
 	$(MAKE) --no-print-directory agree
+
+# The kit's KLayout deck, which signoff runs, does not report these rules as the kit states them.
+rules: layout unit
+	gemsize rules $(BUILD)/vga.gds $(BUILD)/vga_unit.gds
 
 check-lookup: tables
 	gemsize check-lookup --tables $(TABLES) --pending signoff/pending

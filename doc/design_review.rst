@@ -4,8 +4,8 @@ Design review table
 This table repeats each finding of the Design review of the plan, DR1 to DR7
 from its first part, DR8 to DR12 from its part "Review before the block
 layout" and DR13 to DR19 from its part "Review of the resistive sign-off".
-The last row, on the conditions under which the rows hold, is not from that
-review. For each we give the case that fails, its severity, the fix taken
+The last two rows, on the conditions under which the rows hold and on the
+layout rules that the kit's deck misses, are not from that review. For each we give the case that fails, its severity, the fix taken
 into the plan, the test or run that covers it, and its status. Until a
 finding's test or run is built and passes, its part keeps a row in
 ``signoff/pending``, and the Status column names the rows.
@@ -337,3 +337,12 @@ finding's test or run is built and passes, its part keeps a row in
      - State the conditions.
      - VGA sizing, section Design point.
      - Done. Benches hold IREF exact, at the limits file's corners.
+   * - Layout rules that the kit's deck misses
+     - The deck passes 0.4 µm Metal3 tracks at 0.22 µm (M3.e) and tail
+       rows whose middle lies 45 µm from any tie (LU.b).
+     - high
+     - 0.38 µm tracks, tie strips in the tail array and the switches, and
+       an own check of both rules.
+     - ``gemsize rules`` in ``make test``, ``tests/test_rules.py`` and the
+       faults ``track_wide`` and ``tail_ties_left_out``.
+     - Built. Both cells are clean.

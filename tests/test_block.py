@@ -6,16 +6,19 @@ import math
 import re
 import shutil
 from collections import Counter
+from types import SimpleNamespace
 
 import gdstk
 import pytest
 
 from gemsize.cli import main
-from gemsize.layout.block import (CORE_ROWS, OUTPUT_SPACE_UM, TAIL_COLUMNS, WIDE_GAP_UM, LayoutError, band_positions,
+from gemsize.layout.block import (CORE_ROWS, OUTPUT_SPACE_UM, REGION_GAP_UM, RING_WIDTH_UM, TAIL_COLUMNS,
+                                  TRACK_PITCH_UM, TRACK_WIDTH_UM, WIDE_GAP_UM, LayoutError, band_positions,
                                   channel_positions, check_design, cut_array, draw_block, landing, slot_plan,
-                                  stack_bar_um, tail_plan)
+                                  stack_bar_um, tail_plan, tail_row_bases)
 from gemsize.layout.geometry import Box, Drawing, check_grid
 from gemsize.netlist import VGA_CELL, VGA_PORTS
+from gemsize.rules import run_rules
 from gemsize.sizing_file import CELL_WEIGHTS, read_sizing
 
 REGIONS = ("pair core", "tail array", "switches", "loads", "inverters", "block ring")
@@ -237,16 +240,21 @@ def pitches(nets):
 
 def test_band_of_ordinary_tracks():
     positions, top = band_positions(10.0, ["VSS", "INP", "INN"])
-    assert positions["VSS"] == pytest.approx(10.8, abs=1e-9)
+    assert positions["VSS"] == pytest.approx(10.79, abs=1e-9)
     assert pitches(["VSS", "INP", "INN"]) == pytest.approx([0.62, 0.62], abs=1e-9)
-    assert top == pytest.approx(positions["INN"] + 0.8, abs=1e-9)
+    assert top == pytest.approx(positions["INN"] + 0.79, abs=1e-9)
+
+
+def test_ordinary_tracks_keep_the_wide_metal_space(kit):
+    assert TRACK_PITCH_UM - TRACK_WIDTH_UM >= kit.rule("Mn_b")
+    assert TRACK_WIDTH_UM <= kit.rule("Mn_e_w") or TRACK_PITCH_UM - TRACK_WIDTH_UM >= kit.rule("Mn_e")
 
 
 @pytest.mark.parametrize("nets, expected", [
-    (["OUTP", "VSS", "INP"], [1.6, 0.62]),
-    (["INP", "VSS", "OUTN"], [0.62, 1.6]),
-    (["VSS", "OUTN", "INN"], [1.6, 1.6]),
-    (["OUTN", "OUTP"], [1.6]),
+    (["OUTP", "VSS", "INP"], [1.58, 0.62]),
+    (["INP", "VSS", "OUTN"], [0.62, 1.58]),
+    (["VSS", "OUTN", "INN"], [1.58, 1.58]),
+    (["OUTN", "OUTP"], [1.58]),
 ])
 def test_band_spaces_outputs(nets, expected):
     assert pitches(nets) == pytest.approx(expected, abs=1e-9)
@@ -256,8 +264,8 @@ def test_band_of_mixed_widths():
     positions, top = band_positions(10.0, ["T3", "T4", "VSS"], {"T3": 1.2, "T4": 2.4})
     assert positions["T3"] == pytest.approx(10.0 + 0.6 + 0.6, abs=1e-9)
     assert positions["T4"] - positions["T3"] == pytest.approx(0.6 + WIDE_GAP_UM + 1.2, abs=1e-9)
-    assert positions["VSS"] - positions["T4"] == pytest.approx(1.2 + WIDE_GAP_UM + 0.2, abs=1e-9)
-    assert top == pytest.approx(positions["VSS"] + 0.2 + 0.6, abs=1e-9)
+    assert positions["VSS"] - positions["T4"] == pytest.approx(1.2 + WIDE_GAP_UM + 0.19, abs=1e-9)
+    assert top == pytest.approx(positions["VSS"] + 0.19 + 0.6, abs=1e-9)
 
 
 def test_channel_of_mixed_widths():
@@ -316,6 +324,81 @@ def test_landing_keeps_endcaps(kit):
 def test_stack_bar_holds_its_cuts(kit):
     assert stack_bar_um(kit, 1) == pytest.approx(0.29, abs=1e-9)
     assert stack_bar_um(kit, 4) == pytest.approx(4 * 0.19 + 3 * 0.22 + 0.1, abs=1e-9)
+
+
+# TIE STRIPS OF THE TAIL ARRAY
+
+class RuleKit:
+    """A kit that gives LU_b and M1_e as asked and snaps to 5 nm."""
+
+    def __init__(self, lu_b, m1_e=0.22):
+        self.rules = {"LU_b": lu_b, "M1_e": m1_e}
+
+    def rule(self, name):
+        return self.rules[name]
+
+    def snap(self, value):
+        return round(value / 0.005) * 0.005
+
+
+def row_geometry(bottom_local, height, activ_height):
+    return SimpleNamespace(bottom_local=bottom_local, height=height, activ=SimpleNamespace(height=activ_height))
+
+
+# the drawn tail row: 4.86 um from its VSS bar to its drain pads, Activ from 1.06 to 4.31 um above its base
+TAIL_ROW = row_geometry(-1.06, 4.86, 3.25)
+
+
+def farthest_from_ties(bases, ties, geometry, pitch, floor_tie):
+    """The largest distance from any part of any row's Activ to the nearest tie, in the vertical alone, since
+    every tie spans the rows."""
+    edges = [(-math.inf, floor_tie)] + [(y - RING_WIDTH_UM / 2, y + RING_WIDTH_UM / 2) for y in ties]
+    edges.append((bases[-1] + pitch + REGION_GAP_UM, math.inf))
+    worst = 0.0
+    for base in bases:
+        low, high = base - geometry.bottom_local, base - geometry.bottom_local + geometry.activ.height
+        below = max(top for _, top in edges if top <= low)
+        above = min(bottom for bottom, _ in edges if bottom >= high)
+        point = min(max((below + above) / 2, low), high)
+        worst = max(worst, min(point - below, above - point))
+    return worst
+
+
+def test_tail_ties_of_the_drawn_rows(kit):
+    bases, ties = tail_row_bases(kit, TAIL_ROW, 5.96, 30, 5.16, 1.36)
+    gaps = [row for row in range(1, 30) if bases[row] - bases[row - 1] > 5.16 + 1e-6]
+    assert gaps == [7, 15, 23]
+    for row in gaps:
+        assert bases[row] - bases[row - 1] == pytest.approx(4.86 + 0.22 + RING_WIDTH_UM, abs=1e-9)
+    assert len(ties) == 3
+    assert farthest_from_ties(bases, ties, TAIL_ROW, 5.16, 1.36) <= kit.rule("LU_b")
+
+
+# rows 5 um apart, Activ from 1 to 3 um above the base, floor tie at the first base: the floor reaches rows 0
+# to 2, and the strip under row 3 sits three rows up while 10 + 4 + 0.22 - 1 um stays within LU_b
+@pytest.mark.parametrize("lu_b, strip_y", [(13.22, 15 + 10 + 4 + 0.22 + 0.18), (13.215, 15 + 5 + 4 + 0.22 + 0.18)])
+def test_tail_strip_as_far_up_as_the_reach_allows(lu_b, strip_y):
+    geometry = row_geometry(-1.0, 4.0, 2.0)
+    bases, ties = tail_row_bases(RuleKit(lu_b), geometry, 0.0, 10, 5.0, 0.0)
+    assert ties[0] == pytest.approx(strip_y, abs=1e-9)
+    assert farthest_from_ties(bases, ties, geometry, 5.0, 0.0) <= lu_b + 1e-9
+
+
+def test_tail_rows_near_both_ties_need_no_strip():
+    bases, ties = tail_row_bases(RuleKit(13.0), row_geometry(-1.0, 4.0, 2.0), 0.0, 3, 5.0, 0.0)
+    assert ties == []
+    assert bases == pytest.approx([0.0, 5.0, 10.0], abs=1e-9)
+
+
+def test_last_tail_row_out_of_every_reach_refused():
+    # the strip over the array lies 5 + 0.6 - 1 um from the row's Activ, and no strip fits above the last row
+    with pytest.raises(LayoutError, match=r"tail row 0 lies farther than 4 um \(LU_b\) from every tie"):
+        tail_row_bases(RuleKit(4.0), row_geometry(-1.0, 4.0, 2.0), 0.0, 1, 5.0, -100.0)
+
+
+def test_tail_row_taller_than_the_reach_refused():
+    with pytest.raises(LayoutError, match=r"within 20 um \(LU_b\) of no tie strip"):
+        tail_row_bases(RuleKit(20.0), row_geometry(-1.0, 30.0, 28.0), 0.0, 4, 30.3, 0.0)
 
 
 # DRAWN BLOCK
@@ -416,6 +499,13 @@ def test_block_pair_placements(block_top):
 def test_block_tail_row_placements(block_top, current_design):
     rows, _ = tail_plan(tail_groups(current_design), TAIL_COLUMNS)
     assert placements(block_top, "tail_row") == rows + 2
+
+
+def test_block_keeps_the_rules_that_the_kit_deck_misses(block_out, kit):
+    out, _, _ = block_out
+    cell, markers = run_rules(kit, out / f"{VGA_CELL}.gds")
+    assert cell == VGA_CELL
+    assert {rule: places[:3] for rule, places in markers.items() if places} == {}
 
 
 def test_block_leaves_no_layout_in_repository(block_out):

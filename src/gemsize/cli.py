@@ -93,6 +93,28 @@ def command_check_lookup(args):
         return 2
 
 
+def command_rules(args):
+    from .rules import kit_rules, run_rules, verdict_lines
+
+    # Every layout is checked before any verdict is printed, and a run that cannot finish exits 2
+    # with no verdict at all, because exit 1 means a miss.
+    try:
+        kit = load_kit()
+        rules = kit_rules(kit)
+        checked = [run_rules(kit, Path(gds)) for gds in args.gds]
+    except Exception as error:
+        kind = "" if isinstance(error, (ValueError, RuntimeError, OSError)) else f"{type(error).__name__}: "
+        print(f"rules: error: {kind}{error}", file=sys.stderr)
+        return 2
+
+    for cell, markers in checked:
+        for line in verdict_lines(cell, markers, rules, verbose=args.verbose):
+            print(line)
+    missed = any(places for _, markers in checked for places in markers.values())
+    print("rules: fail" if missed else "rules: pass")
+    return 1 if missed else 0
+
+
 def command_agree(args):
     from .agree import agree
 
@@ -264,6 +286,12 @@ def main(argv=None):
     check.add_argument("--pending", default=None, help="pending file whose gemsize:check_lookup:POINT:QUANTITY rows list misses")
     check.add_argument("--jobs", type=int, default=None, help="parallel runs (default one per run, up to the cores)")
     check.set_defaults(run=command_check_lookup)
+
+    layout_rules = commands.add_parser("rules", help="wide-metal spacing (M1.e to M5.f) and latch-up tie reach "
+                                                     "(LU.b) of the single top cell of each GDS file")
+    layout_rules.add_argument("gds", nargs="+", help="GDS file with exactly one top cell")
+    layout_rules.add_argument("-v", "--verbose", action="store_true", help="print every clean rule as well")
+    layout_rules.set_defaults(run=command_rules)
 
     agreement = commands.add_parser("agree", help="predictions of the sized block against ngspice at the binding corners")
     sized_block_arguments(agreement, "ac.sp, noise.sp and p1db.sp")

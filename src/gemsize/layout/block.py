@@ -12,7 +12,9 @@ from .geometry import Box, Drawing, layer_boxes, read_cells, run_pcells
 from .unit import (BAR_HEIGHT_UM, DRAIN_BAR_GAP_UM, GATE_CONTACT_CLEARANCE_UM, Router, Vertical, bar_candidates,
                    device_geometry, draw_ring, draw_tie, via_pad)
 
-TRACK_WIDTH_UM = 0.4
+# An ordinary track stays under Mn_e_w (0.39 um), because a wider one needs 0.24 um of space (Mn.e) beside any
+# parallel run of more than 1 um.
+TRACK_WIDTH_UM = 0.38
 TRACK_PITCH_UM = 0.62
 LINE_WIDTH_UM = 0.28
 LINE_PITCH_UM = 0.5
@@ -581,7 +583,10 @@ class Floorplan:
         duo_pitch = strips[3].cx - strips[1].cx
         self.tail_rows, self.tail_assignment = tail_plan(self.groups, TAIL_COLUMNS,
                                                          row_weight=self.tail_pitch / duo_pitch)
-        y = self.tail_base + (self.tail_rows + 2) * self.tail_pitch
+        floor_tie = BLOCK_MARGIN_UM + RING_WIDTH_UM
+        self.row_bases, self.tail_ties = tail_row_bases(kit, self.tail_geometry, self.tail_base, self.tail_rows + 2,
+                                                        self.tail_pitch, floor_tie)
+        y = self.row_bases[-1] + self.tail_pitch
         self.tail_top = y - ROW_GAP_UM
         self.tie_y = kit.snap(y + REGION_GAP_UM + RING_WIDTH_UM / 2)
         self.switch_bottom = self.tie_y + RING_WIDTH_UM / 2 + REGION_GAP_UM
@@ -664,6 +669,11 @@ class Floorplan:
         self.band_widths = {f"T{bit}": TAIL_BAND_WIDTH_UM[bit] for bit in range(bits)}
         y = self.switch_bottom
         for role, gate in (("MSB", "BN"), ("MSA", "B")):
+            if role == "MSA":
+                # a tie strip between the roles keeps the middle rows within LU_b of a tie
+                clearance = kit.rule("M1_e")
+                self.switch_tie_y = kit.snap(y - ROW_GAP_UM + clearance + RING_WIDTH_UM / 2)
+                y = self.switch_tie_y + RING_WIDTH_UM / 2 + clearance
             band_nets = [f"T{bit}" for bit in range(bits)] + ["VSS"] + [f"{gate}{bit}" for bit in range(bits)]
             placed = 0
             while placed < switch_rows:
@@ -683,6 +693,12 @@ class Floorplan:
 
     def draw_switches(self):
         wiring = self.wiring
+
+        # the tie strip reaches VSS through a stack under the left channel's VSS line
+        x_line = self.channel_left["VSS"]
+        draw_tie(self.drawing, x_line - self.pad / 2, self.slots_x1, self.switch_tie_y)
+        wiring.stack(x_line, self.switch_tie_y, 1, 4)
+
         for role, module, slot in self.switch_modules:
             positions = nearest_band(self.band_tracks[role], module)
             if self.slots[slot] is None:
@@ -717,8 +733,7 @@ class Floorplan:
         kit = self.kit
         wiring = self.wiring
         self.tail_modules = []
-        for row in range(self.tail_rows + 2):
-            base = self.tail_base + row * self.tail_pitch
+        for row, base in enumerate(self.row_bases):
             names = None
             if 0 < row <= self.tail_rows:
                 names = [self.tail_assignment.get((row - 1, column)) for column in range(TAIL_COLUMNS)]
@@ -743,7 +758,9 @@ class Floorplan:
             for y_track in vss_tracks:
                 cut_array(self.drawing, "Via3", landing(x, VSS_STRAP_WIDTH_UM, y_track, TRACK_WIDTH_UM, kit))
 
-        # TIE between the tail array and the switches
+        # TIES inside the array, each under a row's VSS bar, and between the array and the switches
+        for y_tie in self.tail_ties:
+            draw_tie(self.drawing, self.tail_x0, self.tail_x1, y_tie)
         draw_tie(self.drawing, self.tail_x0, self.tail_x1, self.tie_y)
         for x_tie in (self.tail_x0 + TAP_UM / 2, (self.tail_x0 + self.tail_x1) / 2, self.tail_x1 - TAP_UM / 2):
             wiring.stack(x_tie, self.tie_y, 1, 3)
@@ -963,6 +980,46 @@ def tail_row_geometry(cell, kit, fingers):
                            width=geometry.activ.width, height=probe.height, gate_local=probe.gate_local,
                            bottom_local=probe.bottom_local, top_local=probe.top_local, pad=probe.pad,
                            gate_pad_height=probe.gate_pad_height)
+
+
+def tail_row_bases(kit, geometry, base, rows, pitch, floor_tie):
+    """Bases of the tail array's rows from base up, and the centres of the tie strips between them.
+
+    A row whose Activ lies farther than LU_b from the ties below it (the block ring's top edge at floor_tie and
+    the strips so far) gets a strip above it, as many rows up as the reach allows, unless the strip over the
+    array reaches it. A strip's Metal1 abuts the VSS bar of the row above it."""
+    reach = kit.rule("LU_b")
+    clearance = kit.rule("M1_e")
+    activ_low = -geometry.bottom_local
+    activ_high = activ_low + geometry.activ.height
+    rows_under_strip = math.floor((reach - geometry.height - clearance + activ_low) / pitch + 1e-9)
+    if rows_under_strip < 0:
+        raise LayoutError(f"a tail row of {geometry.height:.2f} um keeps its Activ within {reach:g} um (LU_b) "
+                          "of no tie strip above it")
+    bases, ties = [], []
+    tie_top = floor_tie
+    y = base
+    row = 0
+    while row < rows:
+        if y + activ_high - tie_top <= reach + 1e-9:
+            bases.append(kit.snap(y))
+            y += pitch
+            row += 1
+            continue
+        over_array = y + (rows - row) * pitch + REGION_GAP_UM
+        if over_array - (y + activ_low) <= reach + 1e-9:
+            bases += [kit.snap(y + index * pitch) for index in range(rows - row)]
+            break
+        count = min(rows_under_strip, rows - row - 2) + 1
+        if count < 1:
+            raise LayoutError(f"tail row {row} lies farther than {reach:g} um (LU_b) from every tie")
+        bases += [kit.snap(y + index * pitch) for index in range(count)]
+        strip_low = y + (count - 1) * pitch + geometry.height + clearance
+        ties.append(kit.snap(strip_low + RING_WIDTH_UM / 2))
+        y = kit.snap(strip_low + RING_WIDTH_UM)
+        tie_top = y
+        row += count
+    return bases, ties
 
 
 TAIL_TRACKS = ("VSS", "IREF", "T0", "T1", "T2", "T3", "T4")

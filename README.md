@@ -8,7 +8,7 @@ The tool builds gm/ID tables from ngspice for each corner, sizes the block from 
 
 ## What is built now
 
-The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes, noise, p1db, iip3 and pulse benches with `gemsize agree`, the unit cell `vga_unit`, and the block's layout with its extracted netlists, its resistive runs and its rail-drop check.
+The gm/ID tables, the sizer with its predictions and the block's netlist, the ac, codes, noise, p1db, iip3 and pulse benches with `gemsize agree`, the unit cell `vga_unit`, and the block's layout with its extracted netlists, its resistive runs, its rail-drop check and a check of the layout rules that the kit's DRC deck does not report.
 
 `make all` builds the tables, sizes the VGA, draws the unit and the block, and extracts the block with and without wire resistance. `gemsize tables specs/vga.toml` runs ngspice once for each corner of `signoff/vga.limits.toml` and each of sg13_lv_nmos, sg13_lv_pmos and rppd, fifteen runs in parallel, and writes `build/tables/CORNER/DEVICE.npz` with a `.json` that names the corner, the model section, the kit and ngspice versions and the command. Each MOS run holds one device for every pair of length and source-bulk voltage and sweeps VGS and VDS in one nested DC sweep. The rppd run holds one resistor for every width and length of its grid and records R and the capacitance at its driven end.
 
@@ -25,7 +25,7 @@ The devices are drawn with the fingers of `specs/vga.toml` (two fingers of 3.25 
 
 `gemsize size specs/vga.toml` sizes the VGA at tt, ss_hot and ff_cold at once from the tables and the rows of the limits file. The spec file adds only what the rows do not say: VINCM, the range of IREF, the finger width, the lengths the search may use and the design margins, each margin with its reason. IREF is solved so that the corner of highest supply current spends the budget less the reserve, and MREF takes the fewest fingers that keep the predicted gain spread inside its row. The command writes `build/vga/sizing.json` (every device, the load and each corner's operating point), `build/vga/predictions.csv` (gain, bandwidth, supply current, noise, compression and the mismatch spreads at each corner) and the block's netlist `build/vga/vga.spice`, and prints the margin of each row, the stretch rows at the crossed resistor corners, and the wiring capacitance each output can take before the bandwidth row is missed (the layout budget). The netlist is committed as `views/vga.spice`, and signoff checks that it is rebuilt unchanged. In it each unit is an instance of `vga_slice`, the unit's seven devices with its tail node T as a ninth port, and the slices of bit k share the tail net Tk, as the block's layout joins them. The design point, its budgets and what limits it are in [doc/vga_sizing.md](doc/vga_sizing.md).
 
-`gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp`, `benches/noise.sp` and `benches/p1db.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current, noise and output 1 dB compression point at each corner with their errors. Gain must agree within 15 % (linear), bandwidth within 20 % and compression within 10 %, and current and noise are only printed. A gain or bandwidth miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. A compression miss may stand in `signoff/pending` as `gemsize:agree:op1db:CORNER`. It is then printed as `agree: listed op1db CORNER` and the command ends with `agree: open` and exit 0. An unlisted compression miss, or such a row under which nothing misses, exits 1 without the words `agree: miss`, which belong to the table faults. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants the two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
+`gemsize agree specs/vga.toml` predicts the sized block again from the tables (it never reads `predictions.csv`), writes its netlist to `build/runs/agree/vga.spice`, and runs `benches/ac.sp`, `benches/noise.sp` and `benches/p1db.sp` on it in ngspice at tt, ss_hot and ff_cold. It prints the predicted and simulated gain, bandwidth, supply current, noise and output 1 dB compression point at each corner with their errors. Gain must agree within 15 % (linear), bandwidth within 20 % and compression within 10 %, and current and noise are only printed. A gain or bandwidth miss ends with `agree: miss ROW CORNER` and exits 1, and a run that fails ends with `agree: error: ...` and exits 2. A compression miss may stand in `signoff/pending` as `gemsize:agree:op1db:CORNER`. It is then printed as `agree: listed op1db CORNER` and the command ends with `agree: open` and exit 0. An unlisted compression miss, or such a row under which nothing misses, exits 1 without the words `agree: miss`, which belong to the table faults. The predictions leave out the wiring term, because the written netlist has none. Signoff's faults check plants two patches of `tests/faults` in a copy of the project (predict.py reading the PMOS table, and the pair's lookups with VGS and VDS exchanged) and requires agree to report a miss on each.
 
 `gemsize mismatch specs/vga.toml` runs the ac bench 40 times and the codes bench 20 times at tt with the kit's mismatch models and seeds from 1, as signoff does, once with mismatch on every device and once for each device group (MREF, the tails, the pairs, the switches and the loads) with mismatch off elsewhere (mm_ok = 0). It writes the full-scale gain and the MSB step of every sample to `build/mismatch/samples.csv` and prints each group's sigma against its predicted share. `tests/cases/mismatch` holds one such run, against which `tests/test_montecarlo.py` holds the mismatch model.
 
@@ -43,6 +43,16 @@ The benches are plain ngspice decks that signoff runs on the block, each followe
 | `benches/rails.sp` | operating point at code 31, every node written to `rails.raw` | `idd_ma`; `gemsize drops` reads the node voltages |
 
 `gemsize layout build/vga/sizing.json` draws the block, cell vga, into `build/vga/vga.gds`: a pair core in common centroid, the switches under it, the tail array over a VSS bus pinned at both edges, the loads, the inverters and two p+ rings, with every rail and track on the bias current's path drawn for its current. signoff checks its DRC and LVS and judges every row on its extracted netlist. Because benches on Magic's netlist, one instance per finger, take about ten times as long, `gemsize merge-fingers` writes that netlist with each device's fingers merged into one instance (`build/vga/vga_merged.spice`), and signoff simulates it. `gemsize postlayout specs/vga.toml` runs the ac bench on an extracted netlist with pre_layout = 0, as signoff does, and with pre_layout = 1 on every MOS, and prints both bandwidths beside the overlap that pre_layout = 0 removes. The floorplan, the extracted output capacitance and the bandwidth on both models are in [doc/vga_layout.md](doc/vga_layout.md), and the figures and misses in `signoff/pending`.
+
+`gemsize rules GDS ...` holds the single top cell of each layout to the kit's wide-metal spacing and latch-up rules as the SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.16, 5.17 and 7.2) state them, because the kit's KLayout deck, which signoff runs, reports neither (VGA block layout, section Layout rules). It runs `src/gemsize/layout/rule_markers.py` in KLayout with the values of the kit's technology file. A space includes a notch inside one shape.
+
+| Rule | Layer | Checked |
+|---|---|---|
+| M1.e, M1.f | Metal1 | 0.22 µm of space beside a line wider than 0.3 µm over a parallel run of more than 1.0 µm, and 0.6 µm beside one wider than 10 µm over more than 10 µm |
+| M2.e to M5.e, M2.f to M5.f | Metal2 to Metal5 | 0.24 µm beside a line wider than 0.39 µm over more than 1.0 µm, and 0.6 µm beside one wider than 10 µm over more than 10 µm |
+| LU.b | N+Activ outside NWell | every part within 20 µm of a substrate tie (p+ Activ outside NWell) |
+
+A miss prints `rules: miss CELL/RULE COUNT at (x, y), ...` with the first three places and the rule, and the command ends with `rules: fail` and exit 1. A clean run ends with `rules: pass`, and a layout that cannot be checked exits 2 with `rules: error: ...`. Signoff's faults check draws the block with 0.4 µm tracks at the 0.62 µm pitch (`track_wide`) and without the tie strips inside the tail array (`tail_ties_left_out`), and requires a miss of M3.e and of LU.b.
 
 `gemsize rc specs/vga.toml --netlist RC.spice --merged MERGED.spice --runs DIR` runs `benches/rails.sp` and `benches/ac.sp` at tt, ss_hot and ff_cold on Magic's resistive netlist of cell vga (signoff's `parasitics = "rc"`) and on the merged capacitance-only netlist that signoff simulates, one ngspice run on one core per worker, the resistive netlist with ngspice's KLU solver because the default one takes up to half an hour for an ac run there. It prints the gain, supply current and bandwidth of both netlists side by side and the wall time of every run, because one ac run on the resistive netlist takes minutes where the merged one takes seconds, and the sign-off therefore stays on the merged netlist. The resistive figures are held to the gain_max, supply_current and bandwidth rows of the limits file. The supply current row reads the codes bench, which is not run here, so it is judged on the rails deck's `idd_ma` at code 31, and the output says so. The operating point of each corner is kept at `DIR/CORNER/rails/rails.raw` for `gemsize drops`, and the merged netlist's runs go under `DIR/merged`. A miss prints `rc: miss ROW CORNER VALUE UNIT` and exits 1. A row `gemsize:rc:ROW:CORNER` in `signoff/pending` turns it into `rc: listed ...`, and the command ends with `rc: open` and exit 0, while such a row under which nothing misses exits 1. A run that cannot finish exits 2 with `rc: error: ...`.
 
@@ -90,7 +100,7 @@ Run the tests:
 
     make test
 
-`make test` is `python3 -m pytest` followed by `gemsize check-lookup` on the tables and `gemsize agree specs/vga.toml`, and first builds whatever of `make all` is missing, because some tests hold the committed benches to `build/vga/sizing.json` and one runs agree on the full tables. CI runs `.ci/run`, which checks the tools, installs, runs both commands, `make drops`, the sign-off, `make postlayout` and `make compare`.
+`make test` is `python3 -m pytest` followed by `gemsize rules` on both layouts, `gemsize check-lookup` on the tables and `gemsize agree specs/vga.toml`, and first builds whatever of `make all` is missing, because some tests hold the committed benches to `build/vga/sizing.json` and one runs agree on the full tables. CI runs `.ci/run`, which checks the tools, installs, runs both commands, `make drops`, the sign-off, `make postlayout` and `make compare`.
 
 | Target | Runs |
 |---|---|
@@ -105,6 +115,7 @@ Run the tests:
 | `make compare` | `gemsize compare-merged`, the merged netlist against Magic's at three corners |
 | `make resistive` | `gemsize rc`, the operating point and the ac bench on the resistive netlist at three corners |
 | `make drops` | `make resistive`, then `gemsize drops` at ss_hot and ff_cold against the spec file's `[drops]` budget |
+| `make rules` | `gemsize rules` on the layouts of cells vga and vga_unit |
 | `make layout-picture` | `python3 -m gemsize.layout.picture`, which redraws `doc/vga_layout.png` from the block's GDS |
 | `make check-lookup` | `gemsize check-lookup --pending signoff/pending` on the tables |
 | `make agree` | `gemsize agree specs/vga.toml`, the predictions against ngspice at three corners |

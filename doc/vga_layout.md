@@ -11,14 +11,14 @@ The picture is drawn by `make layout-picture` (src/gemsize/layout/picture.py) fr
 | Region | Contents | Size (µm) |
 |---|---|---|
 | VSS bus | Metal3 and Metal4, 3 µm, under the tail array from edge to edge | 92.9 × 3.0 |
-| tail array | 28 rows of 16 duos (2 fingers of MT or MREF each) with dummy lines, under nine VSS straps | 81.2 × 154.5 |
-| switches | 4 rows of 33 switch halves, two bands of bit and tail tracks | 56.4 × 43.6 |
-| pair core | the 124 pair devices, in 33 slots of 4 rows, with dummies, inside a p+ ring | 58.0 × 61.0 |
+| tail array | 28 rows of 16 duos (2 fingers of MT or MREF each) with dummy lines and three tie strips, under nine VSS straps | 81.2 × 155.3 |
+| switches | 4 rows of 33 switch halves, two bands of bit and tail tracks, a tie strip | 56.4 × 44.1 |
+| pair core | the 124 pair devices, in 33 slots of 4 rows, with dummies, inside a p+ ring | 58.0 × 60.8 |
 | loads | 6 rppd segments of 2/3.7 µm above the core's right end | 18.4 × 17.2 |
-| inverters | 5 NMOS and 5 PMOS in an n-well with its own tap | 20.6 × 14.3 |
-| block | all of the above inside a second p+ ring | 92.9 × 302.9 |
+| inverters | 5 NMOS and 5 PMOS in an n-well with its own tap | 20.6 × 14.2 |
+| block | all of the above inside a second p+ ring | 92.9 × 304.0 |
 
-The block covers 28,138 µm², against the area stretch row of 20,000 µm² (23,675 µm² before the rails were widened). The tail array is 44 % of it. Its gate area is fixed by the sizer (5,668 µm² for the 31 tails and MREF), and the rest is contacts, bars and the tracks between rows.
+The block covers 28,238 µm², against the area stretch row of 20,000 µm² (23,675 µm² before the rails were widened, 28,138 µm² before the tie strips). The tail array is 45 % of it. Its gate area is fixed by the sizer (5,668 µm² for the 31 tails and MREF), and the rest is contacts, bars and the tracks between rows.
 
 ## Pair core
 
@@ -33,13 +33,13 @@ The core holds only the devices whose drains are on OUTP or OUTN. Each of its fo
 
 A and B devices take rows 1 and 4 and rows 2 and 3, so both share the centroid of their slot. The 33 slots hold the five cells in common centroid about the middle slot. The LSB takes the middle slot and every other bit takes mirrored pairs of slots, spread as a binary ruler (bit 4 at odd distances from the middle, bit 3 at distances 2, 6, 10 and 14, bit 2 at 4 and 12, bit 1 at 8). The two end slots hold dummy units, and a dummy line of pair devices lies below row 1 and above row 4. Every dummy has its gate, source and drain on VSS. A p+ tie strip runs under the VSS track of the middle band, joined to the ring at both ends, because the rows grew taller than the kit's 20 µm latch-up reach (LU.b) from the ring.
 
-Each output runs on two Metal3 tracks of 1.2 µm, one over each of its rows' drains, joined by a Metal4 line at the core's right edge, where a VSS line runs between the two output lines. The outputs never run side by side. An output track keeps 1.2 µm from any other track. Each unit's SA and SB leave its slot on Metal4 lines of 0.44 µm straight down through the core's ring to its switches, doubled on Metal5 across the core, and they are the only nets that cross into the core from below. Each pair device reaches its line through a stack of four cuts on every via level, on a source bar made tall enough to hold them.
+Ordinary Metal3 tracks are 0.38 µm wide at a 0.62 µm pitch, just under the 0.39 µm beyond which Mn.e asks 0.24 µm of space. Each output runs on two Metal3 tracks of 1.2 µm, one over each of its rows' drains, joined by a Metal4 line at the core's right edge, where a VSS line runs between the two output lines. The outputs never run side by side. An output track keeps 1.2 µm from any other track. Each unit's SA and SB leave its slot on Metal4 lines of 0.44 µm straight down through the core's ring to its switches, doubled on Metal5 across the core, and they are the only nets that cross into the core from below. Each pair device reaches its line through a stack of four cuts on every via level, on a source bar made tall enough to hold them.
 
 ## Switches, tails and mirror
 
-Each switch is drawn as two halves of 2 fingers, so that a half fits under its slot. The MSA halves take the two upper rows and the MSB halves the two lower rows, and every unit's switches sit under its own slot. The tails of one bit share one net, Tk, as the block's netlist joins them (`vga_slice`). Five Metal4 lines in the left channel, doubled on Metal5, carry T0 to T4 from the switches' bands to the tail array.
+Each switch is drawn as two halves of 2 fingers, so that a half fits under its slot. The MSA halves take the two upper rows and the MSB halves the two lower rows, and every unit's switches sit under its own slot. A p+ tie strip runs between the MSB and MSA rows and reaches VSS through a via stack under the left channel's VSS line, because the middle rows lie more than 20 µm from the tie strip under the switches and from the core's ring. The tails of one bit share one net, Tk, as the block's netlist joins them (`vga_slice`). Five Metal4 lines in the left channel, doubled on Metal5, carry T0 to T4 from the switches' bands to the tail array.
 
-The tail array is one Activ per row: a dummy finger at each end and 16 duos between, all gates on one strap at IREF except the dummies'. The 434 tail duos and the 2 MREF duos take the cells of a 28 × 16 grid in point symmetry about its centre, so that every bit's duos and MREF's share the array's centroid. MREF takes the two cells nearest the centre, the 12 dummy duos the farthest, and the bits are spread over the rings between. A dummy line of the same fingers lies below and above the array, and a p+ tie strip separates it from the switches.
+The tail array is one Activ per row: a dummy finger at each end and 16 duos between, all gates on one strap at IREF except the dummies'. The 434 tail duos and the 2 MREF duos take the cells of a 28 × 16 grid in point symmetry about its centre, so that every bit's duos and MREF's share the array's centroid. MREF takes the two cells nearest the centre, the 12 dummy duos the farthest, and the bits are spread over the rings between. A dummy line of the same fingers lies below and above the array, and a p+ tie strip separates it from the switches. The block ring and that strip reach only three rows at each end of the array within 20 µm, so three more strips run across it, under rows 7, 15 and 23 (the lower dummy line is row 0). Each lies 0.22 µm (M1.e) above the row below it, and its Metal1 abuts the VSS bar of the row above it. The layout places each strip as high as the rows under it allow (`tail_row_bases`), and at the drawn rows the three fall symmetric about the array's centre.
 
 ## Loads, inverters and rings
 
@@ -151,9 +151,19 @@ The kit gives each instance a gate fringe capacitance that is divided by its fin
 
 The figures come from `make compare` in the CI run of commit cb01318. Without the fringe capacitors the merged netlist gives 1.0107, 0.9734 and 1.0494 GHz.
 
+## Layout rules
+
+signoff's drc check runs the kit's KLayout deck, and the block passes it. That deck does not report two of the kit's rules as the SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.16, 5.17 and 7.2) state them:
+
+- M1.e, M1.f, Mn.e and Mn.f, the wider space beside a wide metal line. The deck measures the metal against its own wide part with KLayout's default shielding, so the metal's own edges hide every pair. Two Metal3 lines 0.4 µm wide at 0.22 µm pass it.
+- LU.b, the 20 µm from any part of N+Activ to a substrate tie. The deck flags an Activ only when no part of it comes within reach of a tie, so a row that reaches one at its end passes.
+
+`gemsize rules` checks both as the rules state them, on cells vga and vga_unit, in `make test`. On the layout of commit 53211ff it reports 192 places of M3.e, between the 0.4 µm tracks that then sat at the 0.62 µm pitch, and 82 of LU.b, in the middle rows of the tail array and between the switch rows. The 0.38 µm tracks and the tie strips of sections Pair core and Switches, tails and mirror clear both. The kit's deck, run by its run_drc.py on every table but density, still finds nothing in the block, and signoff's drc and lvs pass.
+
 ## Known limits
 
 - The source lead misses its budget (section Drop budget), and the gain on Magic's RC netlist misses the gain row at ss_hot (section Wire resistance). Both stand in `signoff/pending`.
+- `gemsize rules` covers only the two rules above. The kit's deck was not read for other rules that it misses in the same way.
 - The output wiring trades bandwidth for DC drop, and the split chosen here is one of two draws compared, not an optimum.
 - The tail array's dummies sit at the farthest cells by the plan's weighting of rows against columns, which follows the drawn pitches (5.16 µm rows, 4.76 µm duos).
 - The design must have even finger counts for the pair, the switches, MT and MREF, and MT's and MREF's fingers must share width and length. `check_design` refuses anything else, and a tail whose fingers are too short for a Metal2 stub at every strip is refused when it is drawn.
