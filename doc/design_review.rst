@@ -261,8 +261,8 @@ finding's test or run is built and passes, its part keeps a row in
      - ``make drops`` in ``.ci/run`` (``gemsize rc`` and ``gemsize drops``),
        ``tests/test_drops.py``, ``tests/test_resistive.py``, and the fault
        ``rail_thin``.
-     - Built. On the layout of commit cb01318 the largest VSS rise is 3.6 mV and the VDD
-       fall 5.8 mV at ss_hot, and the RC netlist gives 11.928 dB against
+     - Built. On the layout of commit 883db45 the largest VSS rise is 3.4 mV and the VDD
+       fall 5.8 mV at ss_hot, and the RC netlist gives 11.926 dB against
        12.052 dB on the merged netlist. ``gemsize:rc:gain_max:ss_hot``, the
        three ``gemsize:rc:bandwidth`` rows and
        ``gemsize:drops:source_lead`` stand in ``signoff/pending`` (VGA block
@@ -309,7 +309,7 @@ finding's test or run is built and passes, its part keeps a row in
      - ``make compare`` (``gemsize compare-merged``) in ``.ci/run``, and
        ``tests/test_merged_compare.py`` with its one-device fringe
        simulation.
-     - Built. On the layout of commit cb01318 the current agrees within 0.01 µA, the gain
+     - Built. On the layout of commit 883db45 the current agrees within 0.01 µA, the gain
        within 0.0001 dB and the bandwidth within 0.03 % at all three
        corners.
    * - Design review of the plan, DR18: rail_thin could pass or be uncatchable

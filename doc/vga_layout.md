@@ -1,6 +1,6 @@
 # VGA block layout
 
-Cell vga holds the 31 units of the VGA, its reference mirror, its two loads and its five bit inverters in one floorplan. The pair devices sit in a common-centroid core with the output tracks over their drains, the switches below the core, the tails and MREF in one array below the switches, and the loads and inverters above the core. Every rail and track that carries the block's 4 mA is drawn for its current and its drop. The layout is drawn by `gemsize layout build/vga/sizing.json --out build/vga` (`make layout`, src/gemsize/layout/block.py), which places the kit's SG13_dev PCells, drawn in KLayout, and draws every strap, bar, via, track, ring and pin with gdstk. It writes build/vga/vga.gds and build/vga/vga_regions.json, the boxes that the picture below marks. The figures in this note come from the layout of commit cb01318 and the runs named beside them, mostly its CI run from a fresh clone.
+Cell vga holds the 31 units of the VGA, its reference mirror, its two loads and its five bit inverters in one floorplan. The pair devices sit in a common-centroid core with the output tracks over their drains, the switches below the core, the tails and MREF in one array below the switches, and the loads and inverters above the core. Every rail and track that carries the block's 4 mA is drawn for its current and its drop. The layout is drawn by `gemsize layout build/vga/sizing.json --out build/vga` (`make layout`, src/gemsize/layout/block.py), which places the kit's SG13_dev PCells, drawn in KLayout, and draws every strap, bar, via, track, ring and pin with gdstk. It writes build/vga/vga.gds and build/vga/vga_regions.json, the boxes that the picture below marks. The figures in this note come from the layout of commit 883db45 and the runs named beside them, mostly its CI run from a fresh clone.
 
 ![Block layout](vga_layout.png)
 
@@ -81,15 +81,15 @@ The other drops cost headroom. At ss_hot the tail keeps 56 mV of VDS above VDSAT
 
 | Item | Budget | ss_hot | ff_cold |
 |---|---|---|---|
-| VSS rise | 5 mV | 3.6 mV | 3.7 mV |
+| VSS rise | 5 mV | 3.4 mV | 3.4 mV |
 | VDD fall | 10 mV | 5.8 mV | 5.9 mV |
-| OUTP, load terminal to farthest drain | 40 mV | 15.9 mV | 16.2 mV |
-| OUTN, load terminal to farthest drain | 40 mV | 18.0 mV | 18.3 mV |
+| OUTP, load terminal to farthest drain | 40 mV | 15.9 mV | 16.1 mV |
+| OUTN, load terminal to farthest drain | 40 mV | 18.0 mV | 18.2 mV |
 | spread of a tail net (T4) | 10 mV | 7.4 mV | 7.5 mV |
-| MREF's mean source against the tails' | 0.5 mV | +0.125 mV | +0.126 mV |
+| MREF's mean source against the tails' | 0.5 mV | +0.003 mV | +0.003 mV |
 | source lead | 4.5 Ω | 10.3 Ω | 10.3 Ω |
 
-The figures come from `make drops` in the CI run of commit cb01318. On the first layout (commit 0111c8d) the same command gave 113 mV of VSS rise, 114 mV of VDD fall, 79 and 92 mV along the outputs, 76 mV across T4, +5.9 mV of mirror drop and a source lead of 32.7 Ω at ss_hot.
+The figures come from `make drops` in the CI run of commit 883db45. Before the tie strips, the same command in the CI run of commit cb01318 gave 3.6 mV of VSS rise and +0.125 mV for MREF's source at ss_hot. On the first layout (commit 0111c8d) the same command gave 113 mV of VSS rise, 114 mV of VDD fall, 79 and 92 mV along the outputs, 76 mV across T4, +5.9 mV of mirror drop and a source lead of 32.7 Ω at ss_hot.
 
 The output drop costs gain as well as headroom, which the budget above does not price. It lowers the pair's VDS, and at a 0.13 µm length the pair's output conductance rises steeply as VDS falls. On an earlier draw with 0.4 µm output tracks in the core and 1.2 µm output lines (not committed), the outputs dropped 33 and 37 mV at ss_hot. Setting every resistor on OUTP and OUTN of Magic's RC netlist to 1 mΩ raised the gain at 10 MHz and code 31 from 11.79 to 11.98 dB, those of SA and SB by 0.05 dB, and those of VDD, of VSS and the tail nets, or of the inputs by less than 0.01 dB. Widening the output tracks to 1.2 µm and the lines to 2.0 µm halved the drop and gained 0.14 dB, and cost 10 to 13 fF on each output, about 1.2 % of bandwidth at ss_hot (0.985 against 0.973 GHz on the merged netlist).
 
@@ -101,11 +101,11 @@ signoff extracts wire resistance for a cell with `parasitics = "rc"`, and `-D pa
 
 | Corner | Gain, merged C (dB) | Gain, RC (dB) | Supply current, merged C (mA) | Supply current, RC (mA) | Bandwidth, merged C (GHz) | Bandwidth, RC (GHz) |
 |---|---|---|---|---|---|---|
-| tt | 12.685 | 12.579 | 3.9315 | 3.9184 | 1.0107 | 0.8859 |
-| ss_hot | 12.052 | **11.928** | 3.9269 | 3.9127 | 0.9734 | **0.8639** |
-| ff_cold | 13.024 | 12.922 | 3.9864 | 3.9733 | 1.0494 | **0.9107** |
+| tt | 12.685 | 12.575 | 3.9315 | 3.9127 | 1.0107 | 0.8846 |
+| ss_hot | 12.052 | **11.926** | 3.9269 | 3.9086 | 0.9735 | **0.8626** |
+| ff_cold | 13.024 | 12.916 | 3.9864 | 3.9659 | 1.0494 | **0.9091** |
 
-The figures come from `make drops` in the CI run of commit cb01318. The supply current is the rails deck's at code 31. On the first layout the RC netlist gave 10.557 dB and 3.474 mA at ss_hot and 4.069 mA at ff_cold, over the supply current row. The gain now misses the row at ss_hot by 0.07 dB, because the source leads and the output drop take more than the 0.05 dB margin (section Drop budget). The bandwidth on the RC netlist is 12 % under the merged netlist's at every corner and 8 % under Magic's per-finger capacitance-only netlist's at tt (0.968 GHz), so wire resistance in the output's and the sources' paths lowers the pole too. That was not traced to a net here. Every miss stands in `signoff/pending` as a `gemsize:rc` row.
+The figures come from `make drops` in the CI run of commit 883db45. The supply current is the rails deck's at code 31. On the first layout the RC netlist gave 10.557 dB and 3.474 mA at ss_hot and 4.069 mA at ff_cold, over the supply current row. The gain now misses the row at ss_hot by 0.07 dB, because the source leads and the output drop take more than the 0.05 dB margin (section Drop budget). The bandwidth on the RC netlist is 11 to 13 % under the merged netlist's and 9 % under Magic's per-finger capacitance-only netlist's at tt (0.968 GHz), so wire resistance in the output's and the sources' paths lowers the pole too. That was not traced to a net here. Every miss stands in `signoff/pending` as a `gemsize:rc` row.
 
 ## Output capacitance
 
@@ -121,7 +121,7 @@ Magic's extraction of the layout of commit cb01318 (`make merged`, which merges 
 | the other output (counts twice) | 2.5 | 2.5 |
 | half circuit, other output twice | 88.6 | 95.8 |
 
-The first layout (commit 7cb7613) gave 70.0 and 72.8 fF. The SA and SB share is mostly the drain's Metal1 strip beside the two source strips inside each PCell, about 0.75 fF for each of the 62 pair devices on an output. The rest of the rise comes from the wider output tracks and lines and the load plates. The sizer counts 50 fF per output and the layout budget leaves 18.7 fF at ss_hot, so this layout misses the bandwidth row at ss_hot, and feeding the extracted capacitance back into the sizer is the third recorded attempt on the row.
+The layout of commit 883db45 gives the same figures within 0.1 fF (a script run on its merged netlist, not kept). The first layout (commit 7cb7613) gave 70.0 and 72.8 fF. The SA and SB share is mostly the drain's Metal1 strip beside the two source strips inside each PCell, about 0.75 fF for each of the 62 pair devices on an output. The rest of the rise comes from the wider output tracks and lines and the load plates. The sizer counts 50 fF per output and the layout budget leaves 18.7 fF at ss_hot, so this layout misses the bandwidth row at ss_hot, and feeding the extracted capacitance back into the sizer is the third recorded attempt on the row.
 
 ## Bandwidth on both models
 
@@ -130,10 +130,10 @@ The first layout (commit 7cb7613) gave 70.0 and 72.8 fF. The SA and SB share is 
 | Corner | Merged, pre_layout 0 (GHz) | Merged, pre_layout 1 (GHz) | Per finger, pre_layout 0 (GHz) | Per finger, pre_layout 1 (GHz) |
 |---|---|---|---|---|
 | tt | 1.0107 | 0.9574 | 0.9682 | 0.9191 |
-| ss_hot | 0.9734 | 0.9244 | 0.9327 | 0.8876 |
+| ss_hot | 0.9735 | 0.9244 | 0.9328 | 0.8876 |
 | ff_cold | 1.0494 | 0.9911 | 1.0052 | 0.9517 |
 
-The figures come from `make postlayout` in the CI run of commit cb01318. The gain is 12.685, 12.052 and 13.024 dB at tt, ss_hot and ff_cold on every netlist, and signoff's own ac runs on the merged netlist give the same bandwidths to four digits. pre_layout = 0 removes 56.1, 53.9 and 58.4 fF of gate-drain overlap from each output at tt, ss_hot and ff_cold, and Magic puts 6.4 to 6.5 fF back between each output and the inputs.
+The figures come from `make postlayout` in the CI run of commit 883db45. The gain is 12.685, 12.052 and 13.024 dB at tt, ss_hot and ff_cold on every netlist, and signoff's own ac runs on the merged netlist give the same bandwidths to four digits. pre_layout = 0 removes 56.1, 53.9 and 58.4 fF of gate-drain overlap from each output at tt, ss_hot and ff_cold, and Magic puts 6.4 to 6.5 fF back between each output and the inputs.
 
 The overlap comes from the kit's own overlap parameters (`gemsize postlayout`, hand calculation held to a one-finger simulation in its tests). The pre_layout = 1 run is therefore the one that the layout budget and the next attempt are judged on.
 
@@ -146,10 +146,10 @@ The kit gives each instance a gate fringe capacitance that is divided by its fin
 | Corner | Supply current, merged and per finger (mA) | Gain, merged and per finger (dB) | Bandwidth, merged with fringe (GHz) | Bandwidth, per finger (GHz) | Error |
 |---|---|---|---|---|---|
 | tt | 3.93148, 3.93148 | 12.6855, 12.6854 | 0.9685 | 0.9682 | +0.028 % |
-| ss_hot | 3.92688, 3.92688 | 12.0519, 12.0519 | 0.9330 | 0.9327 | +0.026 % |
+| ss_hot | 3.92688, 3.92688 | 12.0519, 12.0519 | 0.9330 | 0.9328 | +0.026 % |
 | ff_cold | 3.98642, 3.98643 | 13.0240, 13.0240 | 1.0055 | 1.0052 | +0.030 % |
 
-The figures come from `make compare` in the CI run of commit cb01318. Without the fringe capacitors the merged netlist gives 1.0107, 0.9734 and 1.0494 GHz.
+The figures come from `make compare` in the CI run of commit 883db45. Without the fringe capacitors the merged netlist gives 1.0107, 0.9735 and 1.0494 GHz.
 
 ## Layout rules
 

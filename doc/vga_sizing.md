@@ -224,4 +224,4 @@ Its search, with IREF fixed at 65 µA, covered the same 60 pair candidates. 22 r
 - The tables' VSB axis ends at 0.8 V, and the off pair's source sits at the outputs. A load short enough to leave the outputs above 0.8 V at any corner cannot be evaluated, and the search counts it as failing the gain row. The chosen design's outputs sit at 0.64 to 0.74 V.
 - The compression transfer holds the tail at its bias current and leaves out the off switch's leakage into SB.
 - The crossed corners are predicted and printed but not sized for. The gain at ss_hot_rlow and the bandwidth at ff_cold_rhigh miss their stretch rows, because the low sheet resistance takes the gain margin of ss_hot and the high one lowers the output pole.
-- The 0.05 dB gain margin is one budget for the signed-off netlist's error, the mirror's drop and the pairs' source leads (VGA block layout, section Drop budget). On Magic's resistive extraction the source leads come to 10.3 Ω against their 4.5 Ω share, the output drop lowers the pair's VDS, and the gain at ss_hot is 11.928 dB against 12.052 dB on the capacitance-only netlist that signoff judges (`make drops` in the CI run of commit cb01318).
+- The 0.05 dB gain margin is one budget for the signed-off netlist's error, the mirror's drop and the pairs' source leads (VGA block layout, section Drop budget). On Magic's resistive extraction the source leads come to 10.3 Ω against their 4.5 Ω share, the output drop lowers the pair's VDS, and the gain at ss_hot is 11.926 dB against 12.052 dB on the capacitance-only netlist that signoff judges (`make drops` in the CI run of commit 883db45).
